@@ -1,0 +1,50 @@
+* loop.sp    meerkat_iref translinear loop bias at codes 0, 12 and 31
+* ------------------------------------------------------------------------------
+
+X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref
+
+Vdd  vdd  0  {vdd}
+Vss  vss  0  0
+Vout iout 0  {vout}
+Vt4  t4   0  0
+Vt3  t3   0  0
+Vt2  t2   0  0
+Vt1  t1   0  0
+Vt0  t0   0  0
+
+.nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let vgs_sum_max = 0
+let source_min = supply
+let gate_max = 0
+
+* codes 0, 12 and 31 cover the loop currents of the trim range
+foreach code 0 12 31
+  let bits = $code
+  alter Vt0 dc = supply * (bits - 2 * floor(bits / 2))
+  alter Vt1 dc = supply * (floor(bits / 2) - 2 * floor(bits / 4))
+  alter Vt2 dc = supply * (floor(bits / 4) - 2 * floor(bits / 8))
+  alter Vt3 dc = supply * (floor(bits / 8) - 2 * floor(bits / 16))
+  alter Vt4 dc = supply * floor(bits / 16)
+  op
+  let vgs_sum = v(x1.la) + v(x1.lc) - v(x1.lb)
+  if vgs_sum > vgs_sum_max
+    let vgs_sum_max = vgs_sum
+  end
+  if v(x1.lb) < source_min
+    let source_min = v(x1.lb)
+  end
+  if v(x1.lc) > gate_max
+    let gate_max = v(x1.lc)
+  end
+end
+
+echo "vgs_sum_max_v = $&vgs_sum_max"
+echo "source_min_v = $&source_min"
+echo "gate_max_v = $&gate_max"
+.endc
+
+.end

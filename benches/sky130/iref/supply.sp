@@ -1,0 +1,45 @@
+* supply.sp    meerkat_iref supply current at the worst trim code
+* ------------------------------------------------------------------------------
+* Every code is one operating point with the output held at the corner vout; the
+* largest supply current is printed, output branch included.
+
+X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref
+
+Vdd  vdd  0  {vdd}
+Vss  vss  0  0
+Vout iout 0  {vout}
+Vt4  t4   0  0
+Vt3  t3   0  0
+Vt2  t2   0  0
+Vt1  t1   0  0
+Vt0  t0   0  0
+
+.nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let idd_max_ua = 0
+let worst_code = 0
+
+let code = 0
+while code < 32
+  alter Vt0 dc = supply * (code - 2 * floor(code / 2))
+  alter Vt1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter Vt2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter Vt3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter Vt4 dc = supply * floor(code / 16)
+  op
+  let idd_ua = -i(vdd) * 1e6
+  if idd_ua > idd_max_ua
+    let idd_max_ua = idd_ua
+    let worst_code = code
+  end
+  let code = code + 1
+end
+
+echo "idd_max_ua = $&idd_max_ua"
+echo "idd_worst_code = $&worst_code"
+.endc
+
+.end

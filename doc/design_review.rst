@@ -1,0 +1,163 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    design review findings and their cover
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Scope
+=======
+
+The plan of the translinear reference and its mirror bank was reviewed before
+any design work. Reviewers who had no part in the plan worked concrete cases
+through it and reported the faults they could show, each with its failing
+case. A second set of cases was later found by reading the plan and the
+specification. This page keeps each finding, the fix or the reason for none,
+and the test or run that covers it. Where that test is not built yet, the row
+says so and the item stands on ``signoff/pending``.
+
+Runs named here are those of the first SKY130 cut. Bench figures come from
+``signoff sim signoff/iref_sky130.toml BENCH --schematic`` at the corner
+given. The figures of R7, Q2, Q3 and Q4 come from ``study/sky130/iref/run``,
+which runs its decks with plain ngspice on the schematic netlist.
+
+2 Findings of the first review
+==============================
+
+The findings are listed below, most severe first within each severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The supply current at the worst trim code, 0 C and 100 C, exceeds
+       5 uA with I1 = I2 = 0.5 uA and a 1 uA loop.
+     - high
+     - Currents cut to I1 = 0.5 uA in the loop with 0.25 uA in its
+       generator, I2 = 0.25 uA in the beta multiplier with 0.125 uA copies,
+       a 0.25 uA loop and a 1:4 output copy. Worst case on the schematic is
+       4.56 uA at res_low, code 0, 100 C.
+     - The idd row at five corners and two temperatures (supply bench).
+       The optimiser's supply constraint is not built yet
+       (``brief:optimiser``).
+   * - R2
+     - SG13G2 box TC of 408 ppm/C at tt and 446 ppm/C at ss with the I1
+       gate at VDD and rppd.
+     - high
+     - I1 overdrive lowered on SG13G2, TC budget closed with 10% margin by
+       the optimiser before layout.
+     - Not built yet (``iref_sg13g2:*``).
+   * - R3
+     - The trim window closes when the trim exponent p is below 1: at
+       p = 0.87 reach_low is -19.8%, and scaling Ru by 1/p breaks the step
+       row.
+     - high
+     - I2 held in strong inversion (M15 and M13 as two 15 um devices in
+       series) and the ladder sized from the simulated law at the five
+       corners. On the schematic p runs from 0.82 to 0.91 and the tightest
+       margins are 0.09% on the step (ss) and 0.32% on reach_low (ff).
+     - The trim rows at five corners (trim bench). Calibration against a
+       p = 0.85 law in ``tests/test_trim.py``. The trim sizing routine is
+       not built yet (``brief:optimiser``).
+   * - R4
+     - A start-up bench measured against the end of its own transient passes
+       a circuit that stays off; measured against a live value it crashes,
+       and a crash is no catch.
+     - high
+     - t90 against an operating point with the core nodes set on, a 200 us
+       window, 200 us printed when the output never settles, only an
+       ngspice error voids a run. The core nets are labelled in the top
+       cell.
+     - Not built yet (``iref_sky130:spec:startup_ramp``,
+       ``iref_sky130:spec:startup_zero``, ``brief:fault_startup_open``).
+   * - R5
+     - Two stacked pfet_01v8 loop devices do not fit 1.8 V, and a pfet of
+       W/L 90 at 1 uA is near IC 1.
+     - high
+     - nMOS loop in the up-down arrangement: M6 and M18 have their sources
+       on vss, M17 and M10 share the source node lb, so no two loop devices
+       are stacked. At ss and 0 C the loop's largest VGS sum is 1.053 V and
+       the highest loop gate sits at 0.567 V (loop bench).
+     - The loop bench on the schematic at ss, 0 C. The headroom constraint
+       of the optimiser is not built yet (``brief:optimiser``).
+   * - R6
+     - A 2 uA sg13_lv_nmos cascode sink at 0.2 V reaches only 8.2 MOhm.
+     - high
+     - The lowest load compliance of the SG13G2 bank is 0.3 V, as on
+       SKY130; the 50 MOhm limit is unchanged.
+     - Not built yet (``mirrors_sg13g2:*``).
+   * - R7
+     - Raising the M13/M15 ratio at fixed R pushes M13 into stronger
+       inversion and restores the 1/mu slope, so the planted fault does not
+       move tc_box past 400 ppm/C.
+     - medium
+     - The patch widens M15 alone (case Q4 below). With beta3 raised from
+       0.25 to 0.9 the schematic gives 0.27 uA untrimmed, the calibration
+       clamps at code 0 and tc_box is 2605 ppm/C at tt.
+     - Not built yet; the fault comes with the tc bench
+       (``brief:fault_m13_m15``).
+   * - R8
+     - A part outside the trim reach clamps, the bench exits non-zero and
+       signoff counts a crash instead of a failing row.
+     - medium
+     - The trim bench prints its figures at the clamped code with
+       ``trim_clamped = 1`` and exits 0; only the command line reports a
+       clamp as an error (exit 3). The arithmetic exists once, in
+       ``meerkat_bias.trim``, which the bench's post-processor calls, so no
+       ngspice copy of it has to be kept equal.
+     - Clamp cases in ``tests/test_trim.py`` and ``tests/test_bench.py``.
+
+3 Cases of the second review
+============================
+
+The second set of cases came from reading the plan; each was tried with the
+shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 50
+
+   * - Id
+     - Case
+     - Status
+     - Result and cover
+   * - Q1
+     - t90 is met by a start-up spike even if the output falls back, and an
+       operating point that converges off makes any circuit pass.
+     - not built yet
+     - The start-up benches will take t90 as the last entry into +-10% of
+       the on-state value, held to the end of the 200 us window, and print
+       200 us otherwise or when the on-state value is below 0.5 uA. Listed
+       as ``iref_sky130:spec:startup_ramp`` and ``startup_zero``.
+   * - Q2
+     - A composite of res_xhigh_po and res_generic_nd drifts when the two
+       sheets move apart, beyond what the resistor corners show.
+     - fixed
+     - R is a string of res_high_po_0p35 units only, so there is no ratio
+       to drift. The change was forced anyway: ngspice evaluates the body of
+       the kit's res_xhigh_po as a behavioural resistor and drops its tc1
+       of -2.47e-3/K, so its simulated TC is zero while the model card
+       gives -2470 ppm/K. res_high_po simulates at +522 ppm/K at tt,
+       res_low and res_high alike (a 10.9 um unit from 0 C to 100 C).
+   * - Q3
+     - The reference is only tested into a fixed voltage, never into the
+       bank it drives, whose input falls by about 1 mV/K.
+     - not built yet
+     - Into a 1 um by 2 um nMOS diode, whose voltage falls from 0.706 V to
+       0.652 V over 0 C to 100 C, the schematic gives 143 ppm/C against
+       141 ppm/C into 0.7 V at tt. The bench with the real bank comes with
+       the mirror bank (``brief:joined_bench``).
+   * - Q4
+     - The M13/M15 fault planted by widening both devices leaves the ratio
+       unchanged.
+     - not built yet
+     - The fault will widen M15 alone. On the schematic, beta3 raised from
+       0.25 to 0.9 clamps the calibration at code 0 and gives a tc_box of
+       2605 ppm/C at tt (``brief:fault_m13_m15``).

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# bench.py    post-processors for the signoff benches
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from meerkat_bias.trim import CODES, TrimError, calibrate, load_law, trim_figures
+
+SWEEP_NAME = "trim_sweep.txt"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Sweep file
+# ------------------------------------------------------------------------------
+
+def _parse_code(token):
+    try:
+        return int(token)
+    except ValueError:
+        pass
+
+    # ngspice may print the code as a float such as 1.200000e+01
+    number = float(token)
+    if not number.is_integer():
+        raise ValueError(token)
+    return int(number)
+
+
+def read_sweep(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise BenchError(f"{path}: sweep file not found") from None
+    except UnicodeDecodeError:
+        raise BenchError(f"{path}: sweep file is not text") from None
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read sweep file ({error.strerror or error})") from None
+
+    outputs = {}
+    lines = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith(("*", "#")):
+            continue
+
+        fields = stripped.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: expected 'code iout_ua', got {line!r}")
+        try:
+            code = _parse_code(fields[0])
+            output = float(fields[1])
+        except (ValueError, OverflowError):
+            raise BenchError(f"{path}:{number}: expected 'code iout_ua', got {line!r}") from None
+
+        if not 0 <= code < CODES:
+            raise BenchError(f"{path}:{number}: code {code} is outside 0 to {CODES - 1}")
+        if code in outputs:
+            raise BenchError(f"{path}:{number}: code {code} already given on line {lines[code]}")
+        if not math.isfinite(output) or output <= 0:
+            raise BenchError(f"{path}:{number}: output {fields[1]} at code {code} is not a positive current")
+        outputs[code] = output
+        lines[code] = number
+
+    missing = [code for code in range(CODES) if code not in outputs]
+    if missing:
+        raise BenchError(f"{path}: no output for code {', '.join(str(code) for code in missing)}")
+
+    return [outputs[code] for code in range(CODES)]
+
+
+# ------------------------------------------------------------------------------
+# Trim bench
+# ------------------------------------------------------------------------------
+
+def trim_bench(sizing, sweep):
+    trim_law = load_law(sizing)
+    outputs = read_sweep(sweep)
+    figures = trim_figures(outputs, trim_law.nominal_code)
+
+    untrimmed = outputs[trim_law.nominal_code]
+    result = calibrate(untrimmed, trim_law.target_ua, trim_law.law)
+
+    return [
+        ("iout_untrimmed_ua", untrimmed),
+        ("reach_low_pct",     figures["reach_low_pct"]),
+        ("reach_high_pct",    figures["reach_high_pct"]),
+        ("step_max_pct",      figures["step_max_pct"]),
+        ("trim_code",         result.code),
+        ("trim_clamped",      int(result.clamped)),
+        ("iout_trimmed_ua",   outputs[result.code]),
+    ]
+
+
+def _run_trim(args):
+    if args.sweep is not None:
+        sweep = Path(args.sweep)
+    else:
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set and no --sweep was given")
+        sweep = Path(folder) / SWEEP_NAME
+    return trim_bench(args.sizing, sweep)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meerkat_bias.bench",
+        description="Reduce the output of a signoff bench to figures.")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    trim = benches.add_parser("trim", help="trim reach, step and one-point calibration")
+    trim.add_argument("sizing", metavar="SIZING_TOML", help="sizing file with the [trim] table")
+    trim.add_argument("--sweep", metavar="FILE",
+                      help=f"sweep file, default $SIGNOFF_DIR/{SWEEP_NAME}")
+    trim.set_defaults(run=_run_trim)
+
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+
+    # print nothing until every figure is known, so a failure leaves no partial result
+    try:
+        figures = args.run(args)
+    except (BenchError, TrimError) as error:
+        print(f"bench {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

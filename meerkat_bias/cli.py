@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------------------
+# cli.py    meerkat-bias command-line commands
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from meerkat_bias.trim import TrimError, calibrate, load_law
+
+
+def calibrate_command(argv):
+    parser = argparse.ArgumentParser(
+        prog="meerkat-bias calibrate",
+        description="Pick the trim code from one measurement at the nominal code, 27 C.")
+    parser.add_argument("sizing", metavar="SIZING_TOML", help="sizing file with the [trim] table")
+    parser.add_argument("--measured", metavar="UA", type=float, required=True,
+                        help="output measured at the nominal code, uA")
+    parser.add_argument("--target", metavar="UA", type=float,
+                        help="wanted output, uA, default target_ua of the sizing file")
+
+    # return the exit status instead of leaving the process on a usage error
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 1
+
+    try:
+        trim_law = load_law(args.sizing)
+        target = trim_law.target_ua if args.target is None else args.target
+        result = calibrate(args.measured, target, trim_law.law)
+    except TrimError as error:
+        print(f"meerkat-bias calibrate: {error}", file=sys.stderr)
+        return 1
+
+    if result.clamped:
+        print(f"meerkat-bias calibrate: target {target:.6g} uA is outside the trim range "
+              f"for {args.measured:.6g} uA measured, code {result.code} would give "
+              f"{result.predicted:.6g} uA", file=sys.stderr)
+        return 3
+
+    print(f"trim_code = {result.code}")
+    print(f"predicted_ua = {result.predicted:.6g}")
+    return 0
+
+
+def sizing_command(argv):
+    from meerkat_bias import sizing
+    return sizing.main(argv)
+
+
+def guard_ring_command(argv):
+    from meerkat_bias.checks import guard_ring
+    return guard_ring.main(argv)
+
+
+COMMANDS = {
+    "calibrate":  calibrate_command,
+    "sizing":     sizing_command,
+    "guard-ring": guard_ring_command,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        names = ", ".join(COMMANDS)
+        print(f"usage: meerkat-bias COMMAND ...   (commands: {names})", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

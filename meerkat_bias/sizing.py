@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# sizing.py    block sizing files and their Tcl view
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = {
+    "sky130": {"nfet_01v8", "pfet_01v8", "res_high_po_0p35"},
+}
+
+DEVICE_KEYS = {"model", "w", "l", "fingers", "series", "stacks"}
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizing:
+    path: Path
+    name: str
+    kit: str
+    vdd: float
+    devices: dict
+    resistor: dict
+    trim: dict
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def _positive(where, value, integer=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where} must be a number, not {value!r}")
+    if integer and not isinstance(value, int):
+        raise SizingError(f"{where} must be a whole number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where} must be above zero, not {value!r}")
+    return value
+
+
+def _table(data, key, where):
+    table = data.get(key)
+    if not isinstance(table, dict):
+        raise SizingError(f"{where}: missing table [{key}]")
+    return table
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such sizing file") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: unreadable sizing file ({error})") from None
+
+    block = _table(data, "block", path)
+    for key in ("name", "kit"):
+        if not isinstance(block.get(key), str):
+            raise SizingError(f"{path}: [block] needs a text {key}")
+    kit = block["kit"]
+    if kit not in MODELS:
+        raise SizingError(f"{path}: unknown kit {kit!r}, known kits are {', '.join(sorted(MODELS))}")
+    vdd = _positive(f"{path}: [block] vdd", block.get("vdd"))
+
+    devices = {}
+    for name, device in _table(data, "device", path).items():
+        where = f"{path}: [device.{name}]"
+        if not isinstance(device, dict):
+            raise SizingError(f"{where} must be a table")
+        unknown = set(device) - DEVICE_KEYS
+        if unknown:
+            raise SizingError(f"{where}: unknown key {sorted(unknown)[0]!r}")
+        if device.get("model") not in MODELS[kit]:
+            raise SizingError(f"{where}: model {device.get('model')!r} is not a {kit} device")
+        entry = {"model": device["model"]}
+        entry["w"] = _positive(f"{where} w", device.get("w"))
+        entry["l"] = _positive(f"{where} l", device.get("l"))
+        for key in ("fingers", "series", "stacks"):
+            entry[key] = _positive(f"{where} {key}", device.get(key, 1), integer=True)
+        devices[name] = entry
+
+    resistor = _table(data, "resistor", path)
+    if resistor.get("model") not in MODELS[kit]:
+        raise SizingError(f"{path}: [resistor] model {resistor.get('model')!r} is not a {kit} device")
+    resistor = {
+        "model": resistor["model"],
+        "unit_l": _positive(f"{path}: [resistor] unit_l", resistor.get("unit_l")),
+        "r0_units": _positive(f"{path}: [resistor] r0_units", resistor.get("r0_units"), integer=True),
+    }
+
+    trim = _table(data, "trim", path)
+    nominal = trim.get("nominal_code")
+    if isinstance(nominal, bool) or not isinstance(nominal, int) or not 0 <= nominal <= 31:
+        raise SizingError(f"{path}: [trim] nominal_code must be a code 0 to 31")
+    trim = {"nominal_code": nominal,
+            "target_ua": _positive(f"{path}: [trim] target_ua", trim.get("target_ua"))}
+
+    return Sizing(path, block["name"], kit, vdd, devices, resistor, trim)
+
+
+# ------------------------------------------------------------------------------
+# Tcl view
+# ------------------------------------------------------------------------------
+
+def _tcl_value(value):
+    if isinstance(value, float):
+        return repr(value)
+    return str(value)
+
+
+def tcl(sizing):
+    pairs = [("block.name", sizing.name), ("block.kit", sizing.kit), ("block.vdd", sizing.vdd)]
+    for name, device in sorted(sizing.devices.items()):
+        pairs += [(f"{name}.{key}", value) for key, value in device.items()]
+    pairs += [(f"resistor.{key}", value) for key, value in sizing.resistor.items()]
+    pairs += [(f"trim.{key}", value) for key, value in sizing.trim.items()]
+
+    width = max(len(key) for key, _ in pairs)
+    lines = [
+        "# ------------------------------------------------------------------------------",
+        f"# sizing.tcl    generated from {sizing.path.name} by meerkat_bias.sizing",
+        "# ------------------------------------------------------------------------------",
+        "",
+        "array set ::sz {",
+    ]
+    lines += [f"    {key:<{width}}  {_tcl_value(value)}" for key, value in pairs]
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meerkat_bias.sizing")
+    parser.add_argument("command", choices=["tcl"])
+    parser.add_argument("sizing", metavar="SIZING_TOML")
+    parser.add_argument("-o", "--output", metavar="FILE")
+    args = parser.parse_args(argv)
+
+    try:
+        text = tcl(load(args.sizing))
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    if args.output:
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

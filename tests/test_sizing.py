@@ -1,0 +1,143 @@
+# ------------------------------------------------------------------------------
+# test_sizing.py    sizing file reading and its Tcl view
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from meerkat_bias import sizing
+from meerkat_bias.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = ROOT / "designs" / "sky130" / "iref" / "sizing.toml"
+
+GOOD = """
+[block]
+name = "cell"
+kit  = "sky130"
+vdd  = 1.8
+
+[device.m1]
+model   = "nfet_01v8"
+w       = 2
+l       = 0.5
+fingers = 4
+
+[device.m2]
+model   = "pfet_01v8"
+w       = 1.5
+l       = 8
+series  = 3
+
+[resistor]
+model    = "res_high_po_0p35"
+unit_l   = 10.9
+r0_units = 48
+
+[trim]
+nominal_code = 12
+target_ua    = 1.0
+law          = []
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def test_reference_sizing_loads():
+    result = sizing.load(REFERENCE)
+    assert result.kit == "sky130"
+    assert result.devices["m17"]["fingers"] == 48
+    assert result.devices["mi1"]["series"] == 13
+    assert result.resistor["r0_units"] == 48
+    assert result.trim["nominal_code"] == 12
+
+
+def test_defaults_for_counts(tmp_path):
+    result = sizing.load(write(tmp_path, GOOD))
+    assert result.devices["m1"] == {"model": "nfet_01v8", "w": 2, "l": 0.5,
+                                    "fingers": 4, "series": 1, "stacks": 1}
+    assert result.devices["m2"]["series"] == 3
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kit  = "sky130"', 'kit  = "nokit"', "unknown kit 'nokit'"),
+    ("vdd  = 1.8", "vdd  = 0", "vdd must be above zero"),
+    ("w       = 2\n", "w       = -2\n", "w must be above zero"),
+    ("w       = 2\n", 'w       = "2"\n', "w must be a number"),
+    ("fingers = 4", "fingers = 4.0", "fingers must be a whole number"),
+    ("fingers = 4", "fingers = 0", "fingers must be above zero"),
+    ("series  = 3", "series  = true", "series must be a number"),
+    ('model   = "nfet_01v8"', 'model   = "nfet_g5v0d10v5"', "is not a sky130 device"),
+    ("fingers = 4", "fingers = 4\nwidth = 3", "unknown key 'width'"),
+    ("r0_units = 48", "r0_units = 0", "r0_units must be above zero"),
+    ("nominal_code = 12", "nominal_code = 32", "nominal_code must be a code 0 to 31"),
+    ("nominal_code = 12", "nominal_code = -1", "nominal_code must be a code 0 to 31"),
+    ("target_ua    = 1.0", "target_ua    = nan", "target_ua must be above zero"),
+])
+def test_bad_values_fail(tmp_path, old, new, message):
+    assert old in GOOD
+    with pytest.raises(SizingError, match=message):
+        sizing.load(write(tmp_path, GOOD.replace(old, new, 1)))
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_nominal_code_at_the_ends(tmp_path, code):
+    text = GOOD.replace("nominal_code = 12", f"nominal_code = {code}")
+    assert sizing.load(write(tmp_path, text)).trim["nominal_code"] == code
+
+
+@pytest.mark.parametrize("table", ["[block]", "[resistor]", "[trim]"])
+def test_missing_table_fails(tmp_path, table):
+    text = GOOD.replace(table, "[spare]")
+    with pytest.raises(SizingError, match="missing table"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such sizing file"):
+        sizing.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="unreadable sizing file"):
+        sizing.load(write(tmp_path, GOOD + "\n[device.m3\nw = "))
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_bytes(bytes(range(256)))
+    with pytest.raises(SizingError, match="unreadable sizing file"):
+        sizing.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Tcl view
+# ------------------------------------------------------------------------------
+
+def test_tcl_view_reads_back(tmp_path):
+    out = tmp_path / "sizing.tcl"
+    status = sizing.main(["tcl", str(write(tmp_path, GOOD)), "-o", str(out)])
+    assert status == 0
+    script = f"source {out}; puts \"$::sz(m1.w) $::sz(m2.series) $::sz(resistor.unit_l) $::sz(block.kit)\""
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    assert result.stdout.split() == ["2", "3", "10.9", "sky130"]
+
+
+def test_command_line_fails_on_bad_file(tmp_path):
+    bad = write(tmp_path, GOOD.replace('kit  = "sky130"', 'kit  = "nokit"'))
+    result = subprocess.run([sys.executable, "-m", "meerkat_bias.sizing", "tcl", str(bad)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "unknown kit 'nokit'" in result.stderr
+    assert result.stdout == ""
