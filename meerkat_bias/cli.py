@@ -43,6 +43,36 @@ def calibrate_command(argv):
     return 0
 
 
+def law_command(argv):
+    from meerkat_bias.bench import BenchError, read_sweep
+
+    parser = argparse.ArgumentParser(
+        prog="meerkat-bias law",
+        description="Write the [trim] law of a sizing file from one simulated trim sweep.")
+    parser.add_argument("sweep", metavar="SWEEP", help="trim_sweep.txt of the trim bench")
+    parser.add_argument("--nominal", metavar="CODE", type=int, required=True,
+                        help="nominal code, 0 to 31")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 1
+
+    try:
+        if not 0 <= args.nominal <= 31:
+            raise BenchError(f"nominal code {args.nominal} is outside 0 to 31")
+        outputs = read_sweep(args.sweep)
+    except BenchError as error:
+        print(f"meerkat-bias law: {error}", file=sys.stderr)
+        return 1
+
+    law = [output / outputs[args.nominal] for output in outputs]
+    print("law = [")
+    for start in range(0, len(law), 8):
+        print("  " + ", ".join(f"{value:.6f}" for value in law[start:start + 8]) + ",")
+    print("]")
+    return 0
+
+
 def sizing_command(argv):
     from meerkat_bias import sizing
     return sizing.main(argv)
@@ -55,6 +85,7 @@ def guard_ring_command(argv):
 
 COMMANDS = {
     "calibrate":  calibrate_command,
+    "law":        law_command,
     "sizing":     sizing_command,
     "guard-ring": guard_ring_command,
 }

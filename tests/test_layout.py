@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# test_layout.py    guard-ring check on the generated SKY130 layout
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from meerkat_bias import sizing
+from meerkat_bias.checks.guard_ring import check_guard_ring
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = Path(__file__).resolve().parent / "faults"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def build_copy(tmp_path, patch=None):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    if patch is not None:
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+
+    sizing_tcl = copy / "build" / "sizing.tcl"
+    sizing_tcl.parent.mkdir(parents=True)
+    sizing_tcl.write_text(sizing.tcl(sizing.load(ROOT / "designs/sky130/iref/sizing.toml")))
+
+    out = copy / "build" / "gds"
+    environment = dict(os.environ, SIZING_TCL=str(sizing_tcl), OUT_DIR=str(out))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/sky130/iref.tcl"],
+        cwd=copy, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+        timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    gds = out / "meerkat_iref.gds"
+    assert gds.is_file()
+    return gds
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build_copy(tmp_path_factory.mktemp("layout"))
+
+
+def test_built_layout_has_a_closed_guard_ring(built):
+    result = check_guard_ring(built)
+    assert result.ok, result.lines()
+    assert result.figures["licon_on_ring"] > 0
+    assert result.figures["ring_width_um"] >= 0.4
+
+
+def test_check_command_passes_on_built_layout(built):
+    result = subprocess.run([sys.executable, "-m", "meerkat_bias.checks.guard_ring", str(built)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1].startswith("guard_ring: PASS")
+
+
+def test_open_ring_fault_fails(tmp_path):
+    patch = FAULTS / "guard_ring_open.patch"
+    assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")
+    result = check_guard_ring(build_copy(tmp_path, patch))
+    assert not result.ok
+    assert result.judged
+    assert result.exit_code == 1
+    assert "guard ring not closed" in result.reasons
