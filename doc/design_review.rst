@@ -17,9 +17,10 @@ specification. This page keeps each finding, the fix or the reason for none,
 and the test or run that covers it. Where that test is not built yet, the row
 says so and the item stands on ``signoff/pending``.
 
-Runs named here are those of the first SKY130 cut. Bench figures come from
-``signoff sim signoff/iref_sky130.toml BENCH --schematic`` at the corner
-given. The figures of R7, Q2, Q3 and Q4 come from ``study/sky130/iref/run``,
+Runs named here are those of the first SKY130 cut. Figures of the extracted
+layout come from ``signoff run signoff/iref_sky130.toml``, schematic
+figures from ``signoff sim signoff/iref_sky130.toml BENCH --schematic`` at
+the corner given. The figures of R7, Q2, Q3 and Q4 come from ``study/sky130/iref/run``,
 which runs its decks with plain ngspice on the schematic netlist.
 
 2 Findings of the first review
@@ -42,8 +43,8 @@ The findings are listed below, most severe first within each severity.
      - high
      - Currents cut to I1 = 0.5 uA in the loop with 0.25 uA in its
        generator, I2 = 0.25 uA in the beta multiplier with 0.125 uA copies,
-       a 0.25 uA loop and a 1:4 output copy. Worst case on the schematic is
-       4.56 uA at res_low, code 0, 100 C.
+       a 0.25 uA loop and a 1:4 output copy. Worst case on the extracted
+       layout is 4.56 uA at res_low, code 0, 100 C.
      - The idd row at five corners and two temperatures (supply bench).
        The optimiser's supply constraint is not built yet
        (``brief:optimiser``).
@@ -61,8 +62,8 @@ The findings are listed below, most severe first within each severity.
      - high
      - I2 held in strong inversion (M15 and M13 as two 15 um devices in
        series) and the ladder sized from the simulated law at the five
-       corners. On the schematic p runs from 0.82 to 0.91 and the tightest
-       margins are 0.09% on the step (ss) and 0.32% on reach_low (ff).
+       corners. On the extracted layout the tightest margins are 0.11% on
+       the step (tt) and 0.32% on reach_low (ff).
      - The trim rows at five corners (trim bench). Calibration against a
        p = 0.85 law in ``tests/test_trim.py``. The trim sizing routine is
        not built yet (``brief:optimiser``).
