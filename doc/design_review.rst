@@ -85,7 +85,7 @@ The findings are listed below, most severe first within each severity.
      - nMOS loop in the up-down arrangement: M6 and M18 have their sources
        on vss, M17 and M10 share the source node lb, so no two loop devices
        are stacked. At ss and 0 C the loop's largest VGS sum is 1.053 V and
-       the highest loop gate sits at 0.567 V (loop bench).
+       the highest loop gate sits at 0.577 V (loop bench).
      - The loop bench on the schematic at ss, 0 C. The headroom constraint
        of the optimiser is not built yet (``brief:optimiser``).
    * - R6
@@ -162,3 +162,80 @@ shortest run that could show it.
      - The fault will widen M15 alone. On the schematic, beta3 raised from
        0.25 to 0.9 clamps the calibration at code 0 and gives a tc_box of
        2605 ppm/C at tt (``brief:fault_m13_m15``).
+
+4 Review of the first SKY130 cut
+================================
+
+The first cut changed the plan: the loop is an nMOS up-down loop with an I2
+sink on lb, R is made of res_high_po units alone, and the currents were cut
+to a 0.25 uA loop with a 1:4 output copy. That design went through the same
+kind of review, by a reviewer who had no part in it and was given the
+requirements, the specification and sections 1 to 3 of the datasheet with
+the schematic. The reviewer ran plain ngspice on the schematic netlist with
+iout at 0.7 V. Its findings are listed below; none was mended in this cut,
+and each stands on ``signoff/pending`` under ``brief:crossings`` or
+``brief:supply_range``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Cause
+     - Status
+   * - C1
+     - TC after one-point trim at vdd 1.62 V: 575 ppm/C at ff, 513 ppm/C
+       at tt, 581 ppm/C at res_high; 450 ppm/C at ff and 1.98 V.
+     - high
+     - MI1 has its gates on vdd, so I1 and the cancellation follow the
+       supply (line sensitivity about 99%/V at tt).
+     - open, listed; the specification holds vdd at 1.8 V, and the fix is
+       a supply-independent gate bias for MI1.
+   * - C2
+     - Trim reach high at slow MOS with low resistors, 27 C, 1.8 V:
+       +18.97% against +20%.
+     - medium
+     - At code 0 M13 leaves saturation (bma - bms = 0.279 V against an
+       overdrive of 0.40 V), because MPB1 needs 1.207 V.
+     - open, listed; wider beta-multiplier pMOS mend it but worsen C3.
+   * - C3
+     - Trim reach low at fast MOS with high resistors, 27 C, 1.8 V:
+       -19.64% against -20%.
+     - medium
+     - The output exponent of R falls to 0.795 there; with R0 of 48 units
+       no integer nominal code meets both reaches at the crossings.
+     - open, listed; the trim exponent must vary less with code and
+       corner, which is the optimiser's work.
+   * - C4
+     - Supply at 1.98 V, code 0, 100 C: 5.20 uA at res_low, 5.55 uA at
+       slow MOS with low resistors.
+     - low
+     - I1 rises with the supply.
+     - open, listed with C1.
+   * - C5
+     - 30 mismatch samples at 1.62 V: 8 outside +-3% after calibration,
+       16 clamped at code 0.
+     - low
+     - as C1
+     - open, listed with C1.
+   * - C6
+     - Largest step at 100 C: 2.02% at tt, 2.04% at res_high.
+     - low
+     - as C3; the row is judged at 27 C, where the step is 1.89%.
+     - open, listed with C3.
+   * - C7
+     - ``set rndseed`` gives a new mismatch draw on every ngspice run.
+     - low
+     - ngspice 45 behaviour; ``.option seed=N`` repeats.
+     - kept in mind for the project's own mismatch runs outside signoff.
+
+The reviewer found these sound: at 1.8 V every binding row at the five
+corners and at the crossings other than C2 and C3; TC after trim from 3 to
+284 ppm/C over eleven corners and crossings; 30 mismatch samples at each of
+five corners within -1.35% to +1.11% after calibration, one clamped; start-up
+in 162 runs (ramps of 1 us and 10 us and the forced zero state, 0 C and
+100 C, codes 0, 12 and 31) within 13.1 us, and within 16.2 us with 100 fF
+on every internal net; a single operating point at every corner; lb at
+0.083 V at least; the start-up device passing at most 3 pA once on.

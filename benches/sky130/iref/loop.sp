@@ -38,6 +38,9 @@ foreach code 0 12 31
   if v(x1.lb) < source_min
     let source_min = v(x1.lb)
   end
+  if v(x1.la) > gate_max
+    let gate_max = v(x1.la)
+  end
   if v(x1.lc) > gate_max
     let gate_max = v(x1.lc)
   end
