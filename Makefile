@@ -54,7 +54,8 @@ layouts: $(GDS)/meerkat_iref.gds
 $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(IREF_SKY)/sizing.tcl
 	mkdir -p $(GDS)
 	SIZING_TCL=$(IREF_SKY)/sizing.tcl OUT_DIR=$(GDS) \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(GDS)/meerkat_iref.log 2>&1 \
+	    || (tail -40 $(GDS)/meerkat_iref.log; exit 1)
 	test -s $@
 
 # ------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 * trim.sp    meerkat_iref output at every trim code
 * ------------------------------------------------------------------------------
-* The output is held at the corner vout. Each code is one operating point; the list
-* goes to trim_sweep.txt, from which meerkat_bias.bench picks the code.
+* One operating point per code. The outputs go to trim_sweep.txt, where
+* meerkat_bias.bench finds the calibrated code.
 
 X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref
 
@@ -15,6 +15,8 @@ Vt1  t1   0  0
 Vt0  t0   0  0
 
 .nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51
+* Adjacent trim codes differ by 1% to 2%, and the default reltol of 1e-3
+* moved single codes by 0.15%, so the tolerances are tightened.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
