@@ -5,7 +5,20 @@
 import argparse
 import sys
 
-from meerkat_bias.trim import TrimError, calibrate, load_law
+from meerkat_bias.trim import CODES, TrimError, calibrate, load_law
+
+
+class UsageStop(Exception):
+    def __init__(self, status):
+        self.status = status
+
+
+def _parse(parser, argv):
+    # return the exit status instead of leaving the process on a usage error
+    try:
+        return parser.parse_args(argv)
+    except SystemExit as stop:
+        raise UsageStop(stop.code if isinstance(stop.code, int) else 1) from None
 
 
 def calibrate_command(argv):
@@ -18,11 +31,10 @@ def calibrate_command(argv):
     parser.add_argument("--target", metavar="UA", type=float,
                         help="wanted output, uA, default target_ua of the sizing file")
 
-    # return the exit status instead of leaving the process on a usage error
     try:
-        args = parser.parse_args(argv)
-    except SystemExit as stop:
-        return stop.code if isinstance(stop.code, int) else 1
+        args = _parse(parser, argv)
+    except UsageStop as stop:
+        return stop.status
 
     try:
         trim_law = load_law(args.sizing)
@@ -53,13 +65,13 @@ def law_command(argv):
     parser.add_argument("--nominal", metavar="CODE", type=int, required=True,
                         help="nominal code, 0 to 31")
     try:
-        args = parser.parse_args(argv)
-    except SystemExit as stop:
-        return stop.code if isinstance(stop.code, int) else 1
+        args = _parse(parser, argv)
+    except UsageStop as stop:
+        return stop.status
 
     try:
-        if not 0 <= args.nominal <= 31:
-            raise BenchError(f"nominal code {args.nominal} is outside 0 to 31")
+        if not 0 <= args.nominal < CODES:
+            raise BenchError(f"nominal code {args.nominal} is outside 0 to {CODES - 1}")
         outputs = read_sweep(args.sweep)
     except BenchError as error:
         print(f"meerkat-bias law: {error}", file=sys.stderr)
