@@ -13,7 +13,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 IREF_SKY := build/sky130/iref
 GDS      := build/gds
 
-.PHONY: all venv netlists layouts checks signoff test clean
+.PHONY: all venv netlists layouts checks tables extracts bench signoff test clean
 
 all: netlists layouts checks
 
@@ -68,6 +68,27 @@ $(IREF_SKY)/guard_ring.txt: $(GDS)/meerkat_iref.gds meerkat_bias/checks/guard_ri
 	$(PYTHON) -m meerkat_bias.checks.guard_ring $< > $@.new || (cat $@.new; rm -f $@.new; exit 1)
 	mv $@.new $@
 	tail -1 $@
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+# The full tables are cached in build/tables, keyed by the kit's model files.
+# The extracts under tests/cases are committed, so the tests need no full
+# table; remake them after a kit update.
+
+KITS := sky130 sg13g2
+
+tables: $(VENV)/installed
+	for kit in $(KITS); do $(PYTHON) -m meerkat_bias.tables $$kit || exit 1; done
+
+extracts: $(VENV)/installed
+	$(PYTHON) -m meerkat_bias.tables sky130 --output tests/cases/tables_sky130.npz \
+	    --corners tt --temps 0 50 100 --lengths 1 2 --vds 0.1 0.45 0.9
+	$(PYTHON) -m meerkat_bias.tables sg13g2 --output tests/cases/tables_sg13g2.npz \
+	    --corners tt --temps 0 50 100 --lengths 1 2 --vds 0.1 0.3 0.6
+
+bench: $(VENV)/installed
+	$(PYTHON) -m meerkat_bias.benchmark
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -95,11 +95,30 @@ def guard_ring_command(argv):
     return guard_ring.main(argv)
 
 
+def tables_command(argv):
+    from meerkat_bias import tables
+    return _exit_status(tables.main, argv)
+
+
+def prove_command(argv):
+    from meerkat_bias import equations
+    return _exit_status(equations.main, argv)
+
+
+def _exit_status(command, argv):
+    try:
+        return command(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 1
+
+
 COMMANDS = {
     "calibrate":  calibrate_command,
     "law":        law_command,
     "sizing":     sizing_command,
     "guard-ring": guard_ring_command,
+    "tables":     tables_command,
+    "prove":      prove_command,
 }
 
 

@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------------------
+# kits.py    process kit facts for sizing and simulation
+# ------------------------------------------------------------------------------
+
+import hashlib
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+DEFAULT_PDK_ROOT = "/opt/pdk"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    name:     str
+    polarity: str
+    cell:     str
+    probe:    str
+    unit:     str
+    width:    float
+    lengths:  tuple
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name:    str
+    cell:    str
+    unit:    str
+    width:   float
+    lengths: tuple
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    res:     str
+    lines:   tuple
+
+
+@dataclass(frozen=True)
+class Kit:
+    name:        str
+    signoff_kit: str
+    vdd:         float
+    mos:         dict
+    resistors:   dict
+    corners:     dict
+    init:        tuple
+    model_files: tuple
+    vds:         tuple
+    vsb:         tuple
+    vgs_step:    float
+    tolerated:   tuple = ()
+
+    def device(self, name):
+        if name in self.mos:
+            return self.mos[name]
+        if name in self.resistors:
+            return self.resistors[name]
+        known = ", ".join(sorted(self.mos) + sorted(self.resistors))
+        raise KitError(f"{self.name} has no device {name!r}, its devices are {known}")
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise KitError(f"{self.name} has no corner {name!r}, its corners are {', '.join(self.corners)}")
+        return self.corners[name]
+
+
+# ------------------------------------------------------------------------------
+# SKY130
+# ------------------------------------------------------------------------------
+# Corners use the combined model library, which is the one signoff simulates.
+# Its ll and hh sections are the typical devices with low and high resistors
+# and capacitors, the res_low and res_high corners of the specification; sf
+# and fs serve the mirror bank.
+
+SKY130_LIB = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
+SKY130_LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 15.0, 20.0)
+
+SKY130 = Kit(
+    name        = "sky130",
+    signoff_kit = "sky130",
+    vdd         = 1.8,
+    mos = {
+        "nfet_01v8": Mos("nfet_01v8", "n", "sky130_fd_pr__nfet_01v8",
+                         "@m.{instance}.msky130_fd_pr__nfet_01v8", "", 2.0, SKY130_LENGTHS),
+        "pfet_01v8": Mos("pfet_01v8", "p", "sky130_fd_pr__pfet_01v8",
+                         "@m.{instance}.msky130_fd_pr__pfet_01v8", "", 2.0, SKY130_LENGTHS),
+    },
+    resistors = {
+        "res_xhigh_po":   Resistor("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", "", 0.35, (5.0, 20.0)),
+        "res_high_po":    Resistor("res_high_po", "sky130_fd_pr__res_high_po", "", 0.35, (5.0, 20.0)),
+        "res_generic_nd": Resistor("res_generic_nd", "sky130_fd_pr__res_generic_nd", "", 1.0, (5.0, 20.0)),
+    },
+    corners = {
+        "tt":       Corner("tt", "tt", "typical", (f".lib {SKY130_LIB} tt",)),
+        "ss":       Corner("ss", "ss", "typical", (f".lib {SKY130_LIB} ss",)),
+        "ff":       Corner("ff", "ff", "typical", (f".lib {SKY130_LIB} ff",)),
+        "sf":       Corner("sf", "sf", "typical", (f".lib {SKY130_LIB} sf",)),
+        "fs":       Corner("fs", "fs", "typical", (f".lib {SKY130_LIB} fs",)),
+        "res_low":  Corner("res_low", "tt", "low", (f".lib {SKY130_LIB} ll",)),
+        "res_high": Corner("res_high", "tt", "high", (f".lib {SKY130_LIB} hh",)),
+    },
+    init = (),
+    model_files = (
+        "sky130A/libs.tech/combined/sky130.lib.spice",
+        "sky130A/libs.tech/combined/continuous/*.spice",
+        "sky130A/libs.tech/combined/corners/*.spice",
+        "sky130A/libs.tech/combined/corners/*/*.spice",
+        "sky130A/libs.tech/combined/rescap/*.spice",
+    ),
+    vds      = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8),
+    vsb      = (0.0, 0.2),
+    vgs_step = 0.01,
+
+    # ngspice's R model has no tref, so the diffusion resistors take their
+    # tc1 and tc2 about TNOM (27 C) instead of 30 C; the tables record that
+    tolerated = (
+        r"Warning: Model issue on line \d+ :\n\s*\.model \w+ r [^\n]*\n"
+        r"\s*unrecognized parameter \(tref\) - ignored\n",
+    ),
+)
+
+# ------------------------------------------------------------------------------
+# SG13G2
+# ------------------------------------------------------------------------------
+# The MOS and resistor models are Verilog-A, compiled to OSDI; ngspice must
+# load them before it reads a deck, so they go into the run folder's
+# .spiceinit. psp103_nqs is loaded too, because the MOS library names its
+# RF models and ngspice warns without it.
+
+SG13G2_MODELS = "{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_OSDI = "{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi"
+SG13G2_LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 15.0, 20.0)
+
+
+def _sg13g2_corner(name, mos, res, process, res_label):
+    return Corner(name, process, res_label, (
+        f".lib {SG13G2_MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {SG13G2_MODELS}/cornerRES.lib {res}",
+    ))
+
+
+SG13G2 = Kit(
+    name        = "sg13g2",
+    signoff_kit = "ihp-sg13g2",
+    vdd         = 1.2,
+    mos = {
+        "sg13_lv_nmos": Mos("sg13_lv_nmos", "n", "sg13_lv_nmos",
+                            "@n.{instance}.nsg13_lv_nmos", "u", 2.0, SG13G2_LENGTHS),
+        "sg13_lv_pmos": Mos("sg13_lv_pmos", "p", "sg13_lv_pmos",
+                            "@n.{instance}.nsg13_lv_pmos", "u", 2.0, SG13G2_LENGTHS),
+    },
+    resistors = {
+        "rppd": Resistor("rppd", "rppd", "u", 1.0, (5.0, 20.0)),
+    },
+    corners = {
+        "tt":      _sg13g2_corner("tt", "mos_tt", "res_typ", "tt", "typical"),
+        "ss":      _sg13g2_corner("ss", "mos_ss", "res_typ", "ss", "typical"),
+        "ff":      _sg13g2_corner("ff", "mos_ff", "res_typ", "ff", "typical"),
+        "sf":      _sg13g2_corner("sf", "mos_sf", "res_typ", "sf", "typical"),
+        "fs":      _sg13g2_corner("fs", "mos_fs", "res_typ", "fs", "typical"),
+        "res_bcs": _sg13g2_corner("res_bcs", "mos_tt", "res_bcs", "tt", "bcs"),
+        "res_wcs": _sg13g2_corner("res_wcs", "mos_tt", "res_wcs", "tt", "wcs"),
+    },
+    init = (
+        f"osdi '{SG13G2_OSDI}/psp103.osdi'",
+        f"osdi '{SG13G2_OSDI}/psp103_nqs.osdi'",
+        f"osdi '{SG13G2_OSDI}/r3_cmc.osdi'",
+    ),
+    model_files = (
+        "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+        "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+        "ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib",
+        "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib",
+        "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+        "ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi",
+        "ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi",
+    ),
+    vds      = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
+    vsb      = (0.0, 0.2),
+    vgs_step = 0.01,
+)
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
+
+# ------------------------------------------------------------------------------
+# Lookup
+# ------------------------------------------------------------------------------
+
+def get(name):
+    if isinstance(name, Kit):
+        return name
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}, the kits are {', '.join(KITS)}")
+    return KITS[name]
+
+
+def pdk_root(root=None):
+    return Path(root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+
+
+def model_lines(kit, corner, root=None):
+    kit = get(kit)
+    return [line.format(pdk_root=pdk_root(root)) for line in kit.corner(corner).lines]
+
+
+def init_lines(kit, root=None):
+    kit = get(kit)
+    return [line.format(pdk_root=pdk_root(root)) for line in kit.init]
+
+
+def model_files(kit, root=None):
+    kit = get(kit)
+    base = pdk_root(root)
+    files = []
+    for pattern in kit.model_files:
+        found = sorted(path for path in base.glob(pattern) if path.is_file())
+        if not found:
+            raise KitError(f"{kit.name}: model file {base / pattern} is missing (PDK_ROOT is {base})")
+        files += found
+    return files
+
+
+def model_hash(kit, root=None):
+    kit = get(kit)
+    base = pdk_root(root)
+    digest = hashlib.sha256()
+    for path in model_files(kit, root):
+        digest.update(str(path.relative_to(base)).encode())
+        digest.update(b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
