@@ -13,12 +13,16 @@ class UsageStop(Exception):
         self.status = status
 
 
+def _status(stop):
+    return stop.code if isinstance(stop.code, int) else 1
+
+
 def _parse(parser, argv):
     # return the exit status instead of leaving the process on a usage error
     try:
         return parser.parse_args(argv)
     except SystemExit as stop:
-        raise UsageStop(stop.code if isinstance(stop.code, int) else 1) from None
+        raise UsageStop(_status(stop)) from None
 
 
 def calibrate_command(argv):
@@ -97,19 +101,12 @@ def guard_ring_command(argv):
 
 def tables_command(argv):
     from meerkat_bias import tables
-    return _exit_status(tables.main, argv)
+    return tables.main(argv)
 
 
 def prove_command(argv):
     from meerkat_bias import equations
-    return _exit_status(equations.main, argv)
-
-
-def _exit_status(command, argv):
-    try:
-        return command(argv)
-    except SystemExit as stop:
-        return stop.code if isinstance(stop.code, int) else 1
+    return equations.main(argv)
 
 
 COMMANDS = {
@@ -128,7 +125,10 @@ def main(argv=None):
         names = ", ".join(COMMANDS)
         print(f"usage: meerkat-bias COMMAND ...   (commands: {names})", file=sys.stderr)
         return 2
-    return COMMANDS[argv[0]](argv[1:])
+    try:
+        return COMMANDS[argv[0]](argv[1:])
+    except SystemExit as stop:
+        return _status(stop)
 
 
 if __name__ == "__main__":

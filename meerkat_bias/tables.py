@@ -284,9 +284,9 @@ def cache_path(kit, cache=CACHE, root=None):
     return Path(cache) / f"{kit.name}-{grid_key(kit, default_grid(kit), root)[:16]}.npz"
 
 
-def load_or_build(kit, cache=CACHE, workers=None, progress=None, root=None):
+def load_or_build(kit, cache=CACHE, workers=None, progress=None, root=None, force=False):
     path = cache_path(kit, cache, root)
-    if path.exists():
+    if path.exists() and not force:
         return Tables.load(path)
     return build(kit, path, workers=workers, progress=progress, root=root,
                  command=f"meerkat-bias tables {kits.get(kit).name}")
@@ -546,15 +546,11 @@ def main(argv=None):
                 if values is not None:
                     words.append(f"--{option} " + " ".join(f"{value:g}" if isinstance(value, float)
                                                             else value for value in values))
-            path = Path(args.output)
-            build(kit, path, grid, args.workers, _progress(kit.name), command=" ".join(words))
+            path = build(kit, args.output, grid, args.workers, _progress(kit.name),
+                         command=" ".join(words)).path
         else:
-            path = cache_path(kit, args.cache)
-            if args.force or not path.exists():
-                build(kit, path, workers=args.workers, progress=_progress(kit.name),
-                      command=f"meerkat-bias tables {kit.name}")
-            else:
-                Tables.load(path)
+            path = load_or_build(kit, args.cache, args.workers, _progress(kit.name),
+                                 force=args.force).path
     except (kits.KitError, TableError, spice.SpiceError) as error:
         print(f"meerkat-bias tables: {error}", file=sys.stderr)
         return 1

@@ -56,3 +56,9 @@ def test_garbled_sweep_fails(capsys, tmp_path):
     garbled.write_text(GOOD.read_text().replace("\n5 ", "\nfive ", 1))
     assert law_command([str(garbled), "--nominal", "12"]) == 1
     assert "expected 'code iout_ua'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["calibrate", "law", "sizing", "guard-ring", "tables", "prove"])
+def test_usage_error_is_an_exit_status(capsys, command):
+    assert main([command, "--no-such-option"]) == 2
+    assert capsys.readouterr().err.startswith("usage: ")

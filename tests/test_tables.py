@@ -351,6 +351,14 @@ def test_cache_is_read_without_a_sweep(tmp_path, monkeypatch):
     assert tables.load_or_build("sg13g2", tmp_path).path == path
 
 
+def test_force_sweeps_again(tmp_path, monkeypatch):
+    tables.cache_path("sg13g2", tmp_path).write_bytes(EXTRACT["sg13g2"].read_bytes())
+    built = []
+    monkeypatch.setattr(tables, "build", lambda kit, path, **keywords: built.append(path) or "swept")
+    assert tables.load_or_build("sg13g2", tmp_path, force=True) == "swept"
+    assert built == [tables.cache_path("sg13g2", tmp_path)]
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
