@@ -32,7 +32,7 @@ $(VENV)/installed: pyproject.toml
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(IREF_SKY)/meerkat_iref.spice
+netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl
 
 $(IREF_SKY)/sizing.tcl: designs/sky130/iref/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
@@ -44,6 +44,10 @@ $(IREF_SKY)/meerkat_iref.spice: designs/sky130/iref/meerkat_iref.sch $(IREF_SKY)
 	    --tcl "set undo_type memory; source $(IREF_SKY)/sizing.tcl; set top_is_subckt 1" \
 	    -o $(IREF_SKY) --netlist_filename meerkat_iref.spice $<
 	test -s $@
+
+# the benches read the trim law from here, through calibrate.ctl
+$(IREF_SKY)/trim_law.ctl: designs/sky130/iref/sizing.toml meerkat_bias/trim.py $(VENV)/installed
+	$(PYTHON) -m meerkat_bias.trim include $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layouts
@@ -97,7 +101,8 @@ bench: $(VENV)/installed
 signoff: all
 	PATH=$(BIN):$$PATH signoff run signoff/iref_sky130.toml
 
-test: $(VENV)/installed
+# the bench deck tests simulate the schematic netlist with the built trim law
+test: $(VENV)/installed netlists
 	$(PYTHON) -m pytest -q
 
 clean:

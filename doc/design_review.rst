@@ -17,10 +17,11 @@ specification. This page keeps each finding, the fix or the reason for none,
 and the test or run that covers it. Where that test is not built yet, the row
 says so and the item stands on ``signoff/pending``.
 
-Runs named here are those of the first SKY130 cut. Figures of the extracted
-layout come from ``signoff run signoff/iref_sky130.toml``, schematic
-figures from ``signoff sim signoff/iref_sky130.toml BENCH --schematic`` at
-the corner given. The figures of R7, Q2, Q3 and Q4 come from ``study/sky130/iref/run``,
+Figures of the extracted layout come from ``signoff run
+signoff/iref_sky130.toml`` on the block re-sized by ``meerkat-bias size
+sky130`` (``doc/iref_sky130.rst`` section 4), schematic figures from
+``signoff sim signoff/iref_sky130.toml BENCH --schematic`` at the corner
+given. The second review's cases were run on the hand-sized first cut. The figures of R7, Q2, Q3 and Q4 come from ``study/sky130/iref/run``,
 which runs its decks with plain ngspice on the schematic netlist.
 
 2 Findings of the first review
@@ -44,17 +45,26 @@ The findings are listed below, most severe first within each severity.
      - Currents cut to I1 = 0.5 uA in the loop with 0.25 uA in its
        generator, I2 = 0.25 uA in the beta multiplier with 0.125 uA copies,
        a 0.25 uA loop and a 1:4 output copy. Worst case on the extracted
-       layout is 4.56 uA at res_low, code 0, 100 C.
+       layout of the re-sized block is 4.55 uA at res_low, code 0, 100 C.
      - The idd row at five corners and two temperatures (supply bench).
-       The optimiser's supply constraint is not built yet
-       (``brief:optimiser``).
+       The optimiser holds the supply at codes 0 and 31, 0 C and 100 C at
+       every corner (``supply@`` constraints, ``tests/test_optimise.py``).
    * - R2
      - SG13G2 box TC of 408 ppm/C at tt and 446 ppm/C at ss with the I1
        gate at VDD and rppd.
      - high
-     - I1 overdrive lowered on SG13G2, TC budget closed with 10% margin by
-       the optimiser before layout.
-     - Not built yet (``iref_sg13g2:*``).
+     - I1 overdrive lowered on SG13G2 by source degeneration (rppd units
+       under the I1 stack), an optimiser variable. The budget is not closed.
+       The best sizing found (``doc/sizing_sg13g2.rst``) simulates at 340 to
+       2270 ppm/C, because the sg13_lv_nmos loop cannot be both in weak
+       inversion and above VGS = 0 at 100 C with the sparse M17 and M10:
+       the optimiser chose long loop fingers, which leave the loop near
+       IC 1 with a product-law error of 10% to 50% that changes with
+       temperature, and the beta multiplier's fingers run I2 near moderate
+       inversion, with a trim exponent of about 0.55.
+     - The sizing report's temperature budget (section 7) and its
+       predicted and simulated TC per corner. The block itself is not
+       built yet (``iref_sg13g2:*``).
    * - R3
      - The trim window closes when the trim exponent p is below 1: at
        p = 0.87 reach_low is -19.8%, and scaling Ru by 1/p breaks the step
@@ -62,11 +72,16 @@ The findings are listed below, most severe first within each severity.
      - high
      - I2 held in strong inversion (M15 and M13 as two 15 um devices in
        series) and the ladder sized from the simulated law at the five
-       corners. On the extracted layout the tightest margins are 0.11% on
-       the step (tt) and 0.32% on reach_low (ff).
+       corners, switch resistance included (optimiser constraints, then the
+       nominal code chosen again from the simulated laws of every corner).
+       The re-sized block keeps p between 0.75 and 0.79 on the tables,
+       below the 0.9 guide, and meets the rows on the extracted layout with
+       0.04% on the step (ss) and 0.09% on reach_low (ff).
      - The trim rows at five corners (trim bench). Calibration against a
-       p = 0.85 law in ``tests/test_trim.py``. The trim sizing routine is
-       not built yet (``brief:optimiser``).
+       p = 0.85 law in ``tests/test_trim.py``; the nominal-code choice
+       against power laws in both corner orders, and the optimiser's
+       exponent, reach and step constraints just inside and just past
+       their limits.
    * - R4
      - A start-up bench measured against the end of its own transient passes
        a circuit that stays off; measured against a live value it crashes,
@@ -85,9 +100,10 @@ The findings are listed below, most severe first within each severity.
      - nMOS loop in the up-down arrangement: M6 and M18 have their sources
        on vss, M17 and M10 share the source node lb, so no two loop devices
        are stacked. At ss and 0 C the loop's largest VGS sum is 1.053 V and
-       the highest loop gate sits at 0.577 V (loop bench).
-     - The loop bench on the schematic at ss, 0 C. The headroom constraint
-       of the optimiser is not built yet (``brief:optimiser``).
+       the highest loop gate sits at 0.580 V (loop bench, re-sized block).
+     - The loop bench on the schematic at ss, 0 C. The optimiser's headroom,
+       saturation and inversion constraints, each with a case just past its
+       limit in ``tests/test_optimise.py``.
    * - R6
      - A 2 uA sg13_lv_nmos cascode sink at 0.2 V reaches only 8.2 MOhm.
      - high
@@ -102,7 +118,7 @@ The findings are listed below, most severe first within each severity.
      - The patch widens M15 alone (case Q4 below). With beta3 raised from
        0.25 to 0.9 the schematic gives 0.27 uA untrimmed, the calibration
        clamps at code 0 and tc_box is 2605 ppm/C at tt.
-     - Not built yet; the fault comes with the tc bench
+     - Not built yet; the tc bench it needs now runs in signoff
        (``brief:fault_m13_m15``).
    * - R8
      - A part outside the trim reach clamps, the bench exits non-zero and
@@ -110,10 +126,12 @@ The findings are listed below, most severe first within each severity.
      - medium
      - The trim bench prints its figures at the clamped code with
        ``trim_clamped = 1`` and exits 0; only the command line reports a
-       clamp as an error (exit 3). The arithmetic exists once, in
-       ``meerkat_bias.trim``, which the bench's post-processor calls, so no
-       ngspice copy of it has to be kept equal.
-     - Clamp cases in ``tests/test_trim.py`` and ``tests/test_bench.py``.
+       clamp as an error (exit 3). The tc and mc benches carry the same
+       arithmetic in ngspice lines (``benches/common/calibrate.ctl``) and
+       go on at the clamped code.
+     - Clamp cases in ``tests/test_trim.py`` and ``tests/test_bench.py``;
+       ``tests/test_calibrate_include.py`` feeds the Python routine and the
+       ngspice lines the same cases, both clamps included.
 
 3 Cases of the second review
 ============================

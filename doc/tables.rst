@@ -25,8 +25,12 @@ the number of cores.
 2 Devices and grid
 ==================
 
-The devices are listed in the table below. MOS tables are drawn at W = 2 um
-and scale with W; each resistor is drawn at one width, given here.
+The devices are listed in the table below. MOS tables are drawn at one
+finger width each and scale with the number of fingers. The SKY130 models
+are binned by finger width, and narrow fingers have a threshold of their
+own on both kits, so each finger width that a design draws has its own
+table, and a lookup takes the table of the nearest width. Each resistor is
+drawn at one width, given here.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +40,13 @@ and scale with W; each resistor is drawn at one width, given here.
      - Kind
      - Table width (um)
    * - sky130
-     - nfet_01v8, pfet_01v8
+     - nfet_01v8
      - MOS
-     - 2
+     - 2, 1 and 0.5
+   * - sky130
+     - pfet_01v8
+     - MOS
+     - 2 and 8
    * - sky130
      - res_xhigh_po, res_high_po
      - poly resistor
@@ -50,7 +58,7 @@ and scale with W; each resistor is drawn at one width, given here.
    * - sg13g2
      - sg13_lv_nmos, sg13_lv_pmos
      - MOS
-     - 2
+     - 2, 1 and 0.5
    * - sg13g2
      - rppd
      - poly resistor
@@ -76,14 +84,20 @@ bank's sf and fs).
      - 0.15 0.25 0.5 1 2 4 8 15 20
      - 0.13 0.25 0.5 1 2 4 8 15 20
    * - \|VDS\| (V)
-     - 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2 1.8
-     - 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2
+     - 0.01 0.025 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2 1.8
+     - 0.01 0.025 0.05 0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2
    * - \|VSB\| (V)
-     - 0 and 0.2
-     - 0 and 0.2
+     - 0, 0.2 and 0.4
+     - 0, 0.2 and 0.4
    * - \|VGS\| (V)
      - 0 to 1.8 in steps of 0.01
      - 0 to 1.2 in steps of 0.01
+
+Each VSB value is swept in a run of its own. With all three in one deck
+(270 instances), ngspice returned for most instances the gm of another
+one, while the same deck with 180 instances was right. No SKY130 table is
+drawn at 0.42 um, because the kit's ss model of that width at L = 20 um
+stops on a negative pclm.
 
 Each MOS point holds ID/W, gm/ID, gds/ID and the model's threshold
 voltage. The current is the drain terminal current, so at gate voltages far
@@ -103,7 +117,18 @@ density, and any quantity at that current (gm/ID at a given ID/W).
 
 Interpolation is accurate except between the short lengths. Against direct
 operating points at random points of the grid (gate voltage from 0.2 V
-below threshold to the supply), the errors were as follows.
+below threshold to the supply), the errors were as follows. These figures
+were measured by ``make bench`` on the earlier grid, before the VDS points
+below 50 mV, the VSB point of 0.4 V and the finger widths other than 2 um
+were added, and have not been measured again.
+
+The reference model of the sizing tool (``meerkat_bias.reference``) reads
+the tables its own way. It interpolates the current itself, not its log,
+along VDS, because the log of a linear-region current bends over and read
+2.5% low between VDS points 0.3 V apart. It takes VSB on a quadratic
+through the three VSB points in the square root of 0.8 V plus VSB, which
+read a loop device at VSB = 0.12 V within 0.2% where a straight line was
+1.4% low. Series stacks are solved finger by finger.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from meerkat_bias.trim import CODES, TrimError, calibrate, load_law
 
@@ -89,6 +90,73 @@ def law_command(argv):
     return 0
 
 
+def apply_command(argv):
+    from meerkat_bias.schematic import SCHEMATIC, SchematicError, apply
+    from meerkat_bias.sizing import SizingError
+
+    parser = argparse.ArgumentParser(
+        prog="meerkat-bias apply",
+        description="Set the schematic bus widths to the topology counts of a sizing file.")
+    parser.add_argument("sizing", metavar="SIZING_TOML", help="sizing file")
+    parser.add_argument("--schematic", metavar="SCH",
+                        help=f"xschem schematic, default {SCHEMATIC} beside the sizing file")
+    try:
+        args = _parse(parser, argv)
+    except UsageStop as stop:
+        return stop.status
+
+    schematic = Path(args.schematic) if args.schematic else Path(args.sizing).parent / SCHEMATIC
+    try:
+        changes = apply(args.sizing, schematic)
+    except (SizingError, SchematicError) as error:
+        print(f"meerkat-bias apply: {error}", file=sys.stderr)
+        return 1
+
+    for change in changes:
+        print(f"{schematic}: {change.instance} {change.old} -> {change.new}")
+    if not changes:
+        print(f"{schematic}: bus widths already match")
+    return 0
+
+
+def size_command(argv):
+    from meerkat_bias import size
+    from meerkat_bias.kits import KitError
+    from meerkat_bias.optimise import OptimiseError
+    from meerkat_bias.reference import ReferenceError
+    from meerkat_bias.schematic import SchematicError
+    from meerkat_bias.spice import SpiceError
+    from meerkat_bias.tables import TableError
+
+    parser = argparse.ArgumentParser(
+        prog="meerkat-bias size",
+        description="Size the reference on the tables, check it in ngspice and write the sizing and its report.")
+    parser.add_argument("kit", metavar="KIT", help="sky130 or sg13g2")
+    parser.add_argument("--generations", type=int, default=8, help="optimiser generations, default 8")
+    parser.add_argument("--population", type=int, default=5, help="population per variable, default 5")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs, default the cores")
+    try:
+        args = _parse(parser, argv)
+    except UsageStop as stop:
+        return stop.status
+
+    def progress(count, key, cost):
+        print(f"size {args.kit}: {count} sizings, {key} cost {cost:.4g}", file=sys.stderr)
+
+    try:
+        evaluation, simulated, sizing, report = size.run(args.kit, args.generations, args.population,
+                                                         args.workers, progress)
+    except (size.SizeError, OptimiseError, ReferenceError, SchematicError, SpiceError, TableError,
+            KitError, TrimError) as error:
+        print(f"meerkat-bias size: {error}", file=sys.stderr)
+        return 1
+    for corner, entry in simulated.items():
+        print(f"{corner:<9} code {entry['code']:>2}  tc {entry['tc']:7.1f} ppm/C  "
+              f"supply {entry['supply'] * 1e6:5.2f} uA  step {entry['trim']['step_max_pct']:.3f} %")
+    print(f"wrote {sizing} and {report}")
+    return 0
+
+
 def sizing_command(argv):
     from meerkat_bias import sizing
     return sizing.main(argv)
@@ -112,6 +180,8 @@ def prove_command(argv):
 COMMANDS = {
     "calibrate":  calibrate_command,
     "law":        law_command,
+    "apply":      apply_command,
+    "size":       size_command,
     "sizing":     sizing_command,
     "guard-ring": guard_ring_command,
     "tables":     tables_command,

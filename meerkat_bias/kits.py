@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import hashlib
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,7 +56,15 @@ class Kit:
     vds:         tuple
     vsb:         tuple
     vgs_step:    float
+    drawn:       dict
     tolerated:   tuple = ()
+
+    def table_device(self, cell_name, width):
+        # the table of the same cell whose width is nearest on a log scale, wider on a tie
+        matches = [mos for mos in self.mos.values() if mos.name == cell_name or mos.name.startswith(cell_name + "_w")]
+        if not matches:
+            raise KitError(f"{self.name} has no MOS device {cell_name!r}")
+        return min(matches, key=lambda mos: (abs(math.log(mos.width / width)), -mos.width)).name
 
     def device(self, name):
         if name in self.mos:
@@ -82,16 +91,42 @@ class Kit:
 SKY130_LIB = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
 SKY130_LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 15.0, 20.0)
 
+
+# ------------------------------------------------------------------------------
+# Other finger widths
+# ------------------------------------------------------------------------------
+# The SKY130 models are binned by finger width, and narrow fingers have their
+# own threshold on both kits, so a finger width that the design draws gets a
+# table of its own instead of a scaled copy. The 8 um pfet_01v8 finger sits
+# about 40 mV of VSG from the 2 um one at 0.26 uA. SKY130 has no 0.42 um
+# table, because its ss model of that width at L = 20 um stops on a negative
+# pclm.
+
+def finger(mos, width):
+    label = f"{width:g}".replace(".", "p")
+    return Mos(f"{mos.name}_w{label}", mos.polarity, mos.cell, mos.probe, mos.unit, width, mos.lengths)
+
+
+def with_fingers(devices, widths):
+    table = {}
+    for mos in devices:
+        table[mos.name] = mos
+        for width in widths.get(mos.name, ()):
+            variant = finger(mos, width)
+            table[variant.name] = variant
+    return table
+
+
 SKY130 = Kit(
     name        = "sky130",
     signoff_kit = "sky130",
     vdd         = 1.8,
-    mos = {
-        "nfet_01v8": Mos("nfet_01v8", "n", "sky130_fd_pr__nfet_01v8",
-                         "@m.{instance}.msky130_fd_pr__nfet_01v8", "", 2.0, SKY130_LENGTHS),
-        "pfet_01v8": Mos("pfet_01v8", "p", "sky130_fd_pr__pfet_01v8",
-                         "@m.{instance}.msky130_fd_pr__pfet_01v8", "", 2.0, SKY130_LENGTHS),
-    },
+    mos = with_fingers((
+        Mos("nfet_01v8", "n", "sky130_fd_pr__nfet_01v8",
+            "@m.{instance}.msky130_fd_pr__nfet_01v8", "", 2.0, SKY130_LENGTHS),
+        Mos("pfet_01v8", "p", "sky130_fd_pr__pfet_01v8",
+            "@m.{instance}.msky130_fd_pr__pfet_01v8", "", 2.0, SKY130_LENGTHS),
+    ), {"nfet_01v8": (0.5, 1.0), "pfet_01v8": (8.0,)}),
     resistors = {
         "res_xhigh_po":   Resistor("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", "", 0.35, (5.0, 20.0)),
         "res_high_po":    Resistor("res_high_po", "sky130_fd_pr__res_high_po", "", 0.35, (5.0, 20.0)),
@@ -114,9 +149,17 @@ SKY130 = Kit(
         "sky130A/libs.tech/combined/corners/*/*.spice",
         "sky130A/libs.tech/combined/rescap/*.spice",
     ),
-    vds      = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8),
-    vsb      = (0.0, 0.2),
+    vds      = (0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8),
+    vsb      = (0.0, 0.2, 0.4),
     vgs_step = 0.01,
+
+    # drawn model names against their table devices; the resistor table holds
+    # the body at the drawn width
+    drawn = {
+        "nfet_01v8":        "nfet_01v8",
+        "pfet_01v8":        "pfet_01v8",
+        "res_high_po_0p35": "res_high_po",
+    },
 
     # ngspice's R model has no tref, so the diffusion resistors take their
     # tc1 and tc2 about TNOM (27 C) instead of 30 C; the tables record that
@@ -150,12 +193,12 @@ SG13G2 = Kit(
     name        = "sg13g2",
     signoff_kit = "ihp-sg13g2",
     vdd         = 1.2,
-    mos = {
-        "sg13_lv_nmos": Mos("sg13_lv_nmos", "n", "sg13_lv_nmos",
-                            "@n.{instance}.nsg13_lv_nmos", "u", 2.0, SG13G2_LENGTHS),
-        "sg13_lv_pmos": Mos("sg13_lv_pmos", "p", "sg13_lv_pmos",
-                            "@n.{instance}.nsg13_lv_pmos", "u", 2.0, SG13G2_LENGTHS),
-    },
+    mos = with_fingers((
+        Mos("sg13_lv_nmos", "n", "sg13_lv_nmos",
+            "@n.{instance}.nsg13_lv_nmos", "u", 2.0, SG13G2_LENGTHS),
+        Mos("sg13_lv_pmos", "p", "sg13_lv_pmos",
+            "@n.{instance}.nsg13_lv_pmos", "u", 2.0, SG13G2_LENGTHS),
+    ), {"sg13_lv_nmos": (0.5, 1.0), "sg13_lv_pmos": (0.5, 1.0)}),
     resistors = {
         "rppd": Resistor("rppd", "rppd", "u", 1.0, (5.0, 20.0)),
     },
@@ -183,9 +226,14 @@ SG13G2 = Kit(
         "ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi",
         "ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi",
     ),
-    vds      = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
-    vsb      = (0.0, 0.2),
+    vds      = (0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
+    vsb      = (0.0, 0.2, 0.4),
     vgs_step = 0.01,
+    drawn = {
+        "sg13_lv_nmos": "sg13_lv_nmos",
+        "sg13_lv_pmos": "sg13_lv_pmos",
+        "rppd":         "rppd",
+    },
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

@@ -9,11 +9,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-MODELS = {
-    "sky130": {"nfet_01v8", "pfet_01v8", "res_high_po_0p35"},
-}
+from meerkat_bias import kits
+
+MODELS = {name: set(kit.drawn) for name, kit in kits.KITS.items()}
 
 DEVICE_KEYS = {"model", "w", "l", "fingers", "series", "stacks"}
+
+# resistor models whose cell fixes the drawn width, um
+FIXED_WIDTHS = {"res_high_po_0p35": 0.35}
 
 
 class SizingError(Exception):
@@ -29,6 +32,7 @@ class Sizing:
     devices: dict
     resistor: dict
     trim: dict
+    vout: float | None = None
 
 
 # ------------------------------------------------------------------------------
@@ -42,6 +46,24 @@ def _positive(where, value, integer=False):
         raise SizingError(f"{where} must be a whole number, not {value!r}")
     if not math.isfinite(value) or value <= 0:
         raise SizingError(f"{where} must be above zero, not {value!r}")
+    return value
+
+
+def _count(where, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizingError(f"{where} must be a whole number, not {value!r}")
+    if value < 0:
+        raise SizingError(f"{where} must not be below zero, not {value!r}")
+    return value
+
+
+def _unit_width(where, kit, model, value):
+    fixed = FIXED_WIDTHS.get(model)
+    if value is None:
+        return fixed if fixed is not None else kits.KITS[kit].device(kits.KITS[kit].drawn[model]).width
+    value = _positive(f"{where} unit_w", value)
+    if fixed is not None and not math.isclose(value, fixed):
+        raise SizingError(f"{where} unit_w must be {fixed:g} for {model}, whose width is fixed, not {value!r}")
     return value
 
 
@@ -69,6 +91,9 @@ def load(path):
     if kit not in MODELS:
         raise SizingError(f"{path}: unknown kit {kit!r}, known kits are {', '.join(sorted(MODELS))}")
     vdd = _positive(f"{path}: [block] vdd", block.get("vdd"))
+    vout = block.get("vout")
+    if vout is not None:
+        vout = _positive(f"{path}: [block] vout", vout)
 
     devices = {}
     for name, device in _table(data, "device", path).items():
@@ -87,13 +112,17 @@ def load(path):
             entry[key] = _positive(f"{where} {key}", device.get(key, 1), integer=True)
         devices[name] = entry
 
-    resistor = _table(data, "resistor", path)
-    if resistor.get("model") not in MODELS[kit]:
-        raise SizingError(f"{path}: [resistor] model {resistor.get('model')!r} is not a {kit} device")
+    table = _table(data, "resistor", path)
+    model = table.get("model")
+    if model not in MODELS[kit]:
+        raise SizingError(f"{path}: [resistor] model {model!r} is not a {kit} device")
+    where = f"{path}: [resistor]"
     resistor = {
-        "model": resistor["model"],
-        "unit_l": _positive(f"{path}: [resistor] unit_l", resistor.get("unit_l")),
-        "r0_units": _positive(f"{path}: [resistor] r0_units", resistor.get("r0_units"), integer=True),
+        "model":              model,
+        "unit_l":             _positive(f"{where} unit_l", table.get("unit_l")),
+        "unit_w":             _unit_width(where, kit, model, table.get("unit_w")),
+        "r0_units":           _positive(f"{where} r0_units", table.get("r0_units"), integer=True),
+        "degeneration_units": _count(f"{where} degeneration_units", table.get("degeneration_units", 0)),
     }
 
     trim = _table(data, "trim", path)
@@ -103,7 +132,7 @@ def load(path):
     trim = {"nominal_code": nominal,
             "target_ua": _positive(f"{path}: [trim] target_ua", trim.get("target_ua"))}
 
-    return Sizing(path, block["name"], kit, vdd, devices, resistor, trim)
+    return Sizing(path, block["name"], kit, vdd, devices, resistor, trim, vout)
 
 
 # ------------------------------------------------------------------------------
@@ -111,13 +140,16 @@ def load(path):
 # ------------------------------------------------------------------------------
 
 def _tcl_value(value):
+    # floats as the typed netlist writes them, so 20.0 reaches xschem as 20
     if isinstance(value, float):
-        return repr(value)
+        return f"{value:.12g}"
     return str(value)
 
 
 def tcl(sizing):
     pairs = [("block.name", sizing.name), ("block.kit", sizing.kit), ("block.vdd", sizing.vdd)]
+    if sizing.vout is not None:
+        pairs.append(("block.vout", sizing.vout))
     for name, device in sorted(sizing.devices.items()):
         pairs += [(f"{name}.{key}", value) for key, value in device.items()]
     pairs += [(f"resistor.{key}", value) for key, value in sizing.resistor.items()]

@@ -5,6 +5,7 @@
 import argparse
 import hashlib
 import json
+import os
 import shutil
 import sys
 import time
@@ -219,16 +220,22 @@ def build(kit, output, grid=None, workers=None, progress=None, root=None, runs=N
     kit = kits.get(kit)
     grid = grid or default_grid(kit)
     output = Path(output)
-    runs = Path(runs) if runs else CACHE / "runs" / f"{kit.name}-{output.stem}"
+    # a build of its own folder, since two processes may build the same table at once
+    runs = Path(runs) if runs else CACHE / "runs" / f"{kit.name}-{output.stem}-{os.getpid()}"
     model_hash = kits.model_hash(kit, root)
 
+    # One run for each VSB value. With 270 instances in one deck, ngspice
+    # returned the gm of other instances for most of them, while 180 were right.
     jobs = []
     vectors = {}
+    single = {index: Grid(grid.corners, grid.temps, grid.lengths, grid.vds, (vsb,), grid.vgs)
+              for index, vsb in enumerate(grid.vsb)}
     for corner in grid.corners:
         for device in kit.mos:
-            deck, names = mos_deck(kit, device, corner, grid, root)
-            jobs.append(spice.Job(f"{corner}-{device}", deck, data=("sweep.txt",)))
-            vectors[jobs[-1].name] = names
+            for index, part in single.items():
+                deck, names = mos_deck(kit, device, corner, part, root)
+                jobs.append(spice.Job(f"{corner}-{device}-{index}", deck, data=("sweep.txt",)))
+                vectors[jobs[-1].name] = names
         deck, names = resistor_deck(kit, corner, grid, root)
         jobs.append(spice.Job(f"{corner}-resistors", deck, data=("sweep.txt",)))
         vectors[jobs[-1].name] = names
@@ -253,8 +260,10 @@ def build(kit, output, grid=None, workers=None, progress=None, root=None, runs=N
                                                 vectors[result.name], where).items():
                 arrays[f"res/{name}"][position] = table
         else:
-            arrays[f"mos/{part}"][position] = reduce_mos(kit, part, grid, result.data["sweep.txt"],
-                                                         vectors[result.name], where)
+            device, _, index = part.rpartition("-")
+            table = reduce_mos(kit, device, single[int(index)], result.data["sweep.txt"],
+                               vectors[result.name], where)
+            arrays[f"mos/{device}"][position, :, :, :, int(index)] = table[:, :, :, 0]
         (result.folder / "sweep.txt").unlink()
 
     meta = {

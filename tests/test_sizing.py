@@ -2,6 +2,7 @@
 # test_sizing.py    sizing file reading and its Tcl view
 # ------------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from meerkat_bias import sizing
 from meerkat_bias.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = ROOT / "designs" / "sky130" / "iref" / "sizing.toml"
+REFERENCE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
 
 GOOD = """
 [block]
@@ -122,6 +123,65 @@ def test_binary_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Optional keys
+# ------------------------------------------------------------------------------
+
+SG13G2 = ROOT / "tests" / "cases" / "sizing_sg13g2_small.toml"
+
+
+def test_optional_keys_default(tmp_path):
+    result = sizing.load(write(tmp_path, GOOD))
+    assert result.vout is None
+    assert result.resistor["degeneration_units"] == 0
+    assert result.resistor["unit_w"] == 0.35
+
+
+def test_optional_keys_read(tmp_path):
+    text = GOOD.replace("vdd  = 1.8", "vdd  = 1.8\nvout = 0.7")
+    text = text.replace("r0_units = 48", "r0_units = 48\ndegeneration_units = 4\nunit_w = 0.35")
+    result = sizing.load(write(tmp_path, text))
+    assert result.vout == 0.7
+    assert result.resistor["degeneration_units"] == 4
+    assert result.resistor["unit_w"] == 0.35
+
+
+def test_no_degeneration_is_allowed(tmp_path):
+    text = GOOD.replace("r0_units = 48", "r0_units = 48\ndegeneration_units = 0")
+    assert sizing.load(write(tmp_path, text)).resistor["degeneration_units"] == 0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd  = 1.8", 'vdd  = 1.8\nvout = "0.7"', "vout must be a number"),
+    ("vdd  = 1.8", "vdd  = 1.8\nvout = 0", "vout must be above zero"),
+    ("r0_units = 48", "r0_units = 48\ndegeneration_units = -1", "degeneration_units must not be below zero"),
+    ("r0_units = 48", "r0_units = 48\ndegeneration_units = 1.5", "degeneration_units must be a whole number"),
+    ("r0_units = 48", 'r0_units = 48\ndegeneration_units = "4"', "degeneration_units must be a whole number"),
+    ("r0_units = 48", "r0_units = 48\ndegeneration_units = true", "degeneration_units must be a whole number"),
+    ("r0_units = 48", "r0_units = 48\nunit_w = 0", "unit_w must be above zero"),
+    ("r0_units = 48", 'r0_units = 48\nunit_w = "wide"', "unit_w must be a number"),
+    ("r0_units = 48", "r0_units = 48\nunit_w = 0.5", "unit_w must be 0.35 for res_high_po_0p35"),
+])
+def test_bad_optional_values_fail(tmp_path, old, new, message):
+    assert old in GOOD
+    with pytest.raises(SizingError, match=message):
+        sizing.load(write(tmp_path, GOOD.replace(old, new, 1)))
+
+
+def test_sg13g2_unit_width(tmp_path):
+    result = sizing.load(SG13G2)
+    assert result.kit == "sg13g2"
+    assert result.vout == 0.4
+    assert result.resistor["unit_w"] == 1
+    assert result.resistor["degeneration_units"] == 4
+
+    text = SG13G2.read_text().replace("unit_w             = 1\n", "")
+    assert "unit_w" not in text
+    assert sizing.load(write(tmp_path, text)).resistor["unit_w"] == 1.0
+    text = text.replace("r0_units", "unit_w = 2.5\nr0_units")
+    assert sizing.load(write(tmp_path, text)).resistor["unit_w"] == 2.5
+
+
+# ------------------------------------------------------------------------------
 # Tcl view
 # ------------------------------------------------------------------------------
 
@@ -132,6 +192,16 @@ def test_tcl_view_reads_back(tmp_path):
     script = f"source {out}; puts \"$::sz(m1.w) $::sz(m2.series) $::sz(resistor.unit_l) $::sz(block.kit)\""
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
     assert result.stdout.split() == ["2", "3", "10.9", "sky130"]
+
+
+def test_tcl_view_holds_the_optional_keys(tmp_path):
+    text = GOOD.replace("vdd  = 1.8", "vdd  = 1.8\nvout = 0.7")
+    text = text.replace("r0_units = 48", "r0_units = 48\ndegeneration_units = 4")
+    view = sizing.tcl(sizing.load(write(tmp_path, text)))
+    assert re.search(r"^    block\.vout +0\.7$", view, re.MULTILINE)
+    assert re.search(r"^    resistor\.degeneration_units +4$", view, re.MULTILINE)
+    assert re.search(r"^    resistor\.unit_w +0\.35$", view, re.MULTILINE)
+    assert "block.vout" not in sizing.tcl(sizing.load(write(tmp_path, GOOD)))
 
 
 def test_command_line_fails_on_bad_file(tmp_path):

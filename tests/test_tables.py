@@ -17,6 +17,8 @@ EXTRACT = {name: CASES / f"tables_{name}.npz" for name in kits.KITS}
 
 # gate voltages a little above threshold at L = 2 um, 50 C
 GATES = {"nfet_01v8": 0.6, "pfet_01v8": 1.1, "sg13_lv_nmos": 0.45, "sg13_lv_pmos": 0.45}
+GATES.update({name: GATES[mos.cell.removeprefix("sky130_fd_pr__")]
+              for kit in kits.KITS.values() for name, mos in kit.mos.items() if name not in GATES})
 DRAINS = {"sky130": 0.9, "sg13g2": 0.6}
 LOW_DRAIN  = 0.1
 GATE_STEP  = 0.005

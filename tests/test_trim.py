@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from meerkat_bias.cli import calibrate_command
-from meerkat_bias.trim import Calibration, TrimError, calibrate, load_law, trim_figures
+from meerkat_bias.trim import (CODES, Calibration, TrimError, calibrate, choose_nominal, load_law, trim_figures,
+                               trim_margins)
 
 CASES   = Path(__file__).parent / "cases"
 LAW_085 = CASES / "trim_law_p085.toml"
@@ -442,3 +443,45 @@ def test_calibrate_command_bad_input(capsys, argv):
 def test_calibrate_command_usage_error(capsys, argv):
     assert calibrate_command(argv) == 2
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Nominal code from every corner's law
+# ------------------------------------------------------------------------------
+
+def power_law(units, exponent=1.0):
+    return [(units + code) ** -exponent for code in range(CODES)]
+
+
+def test_choose_nominal_by_hand():
+    # 54 units: code 12 gives -22.35% and +22.22%, code 11 only +20.37% up
+    code, margin, worst, _ = choose_nominal({"tt": power_law(54)}, range(10, 15), step_pct=5.0)
+    assert code == 12
+    assert worst == "reach_high@tt"
+    assert margin == pytest.approx((66 / 54 - 1) * 100 - 20, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff"), ("ff", "tt")])
+def test_choose_nominal_takes_the_worse_corner(order):
+    # the weaker exponent at ff closes its reach first, whichever order the corners come in
+    laws = {"tt": power_law(54), "ff": power_law(54, 0.9)}
+    code, margin, worst, margins = choose_nominal({name: laws[name] for name in order}, range(10, 15),
+                                                  step_pct=5.0)
+    assert worst.endswith("@ff")
+    assert margin == min(margins.values())
+
+
+def test_margin_just_past_the_reach():
+    # 60 units: code 12 reaches 20.0% up exactly, code 11 18.3%
+    outputs = power_law(60)
+    assert trim_margins(outputs, 12)["reach_high"] == pytest.approx(0.0, abs=1e-9)
+    assert trim_margins(outputs, 11)["reach_high"] < 0
+
+
+def test_choose_nominal_needs_corners_and_codes():
+    with pytest.raises(TrimError, match="no corner"):
+        choose_nominal({}, range(10, 15))
+    with pytest.raises(TrimError, match="no candidate"):
+        choose_nominal({"tt": power_law(54)}, [])
+    with pytest.raises(TrimError, match="0 to 31"):
+        choose_nominal({"tt": power_law(54)}, [40])

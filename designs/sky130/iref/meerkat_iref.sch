@@ -51,7 +51,7 @@ C {lab_pin.sym} 520 -130 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 480 -100 0 0 {name=l10 lab=i1d}
 C {lab_pin.sym} 520 -70 0 1 {name=l11 lab=su}
 C {lab_pin.sym} 520 -100 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MI1[12:0]
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MI1[11:0]
 W="tcleval($::sz(mi1.w))"
 L="tcleval($::sz(mi1.l))"
 nf=1
@@ -59,9 +59,9 @@ mult="tcleval($::sz(mi1.fingers))"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 70 0 1 {name=l13 lab=i1d,i1s[1:12]}
+C {lab_pin.sym} 120 70 0 1 {name=l13 lab=i1d,i1s[1:11]}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 120 130 0 1 {name=l15 lab=i1s[1:12],vss}
+C {lab_pin.sym} 120 130 0 1 {name=l15 lab=i1s[1:11],vss}
 C {lab_pin.sym} 120 100 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPB1
 W="tcleval($::sz(mpb1.w))"
@@ -291,13 +291,13 @@ C {lab_pin.sym} 2720 70 0 1 {name=l89 lab=bma}
 C {lab_pin.sym} 2680 100 0 0 {name=l90 lab=su}
 C {lab_pin.sym} 2720 130 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2720 100 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 700 0 0 {name=XR0[47:0]
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 700 0 0 {name=XR0[45:0]
 L="tcleval($::sz(resistor.unit_l))"
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 670 0 0 {name=l93 lab=bms,r0n[1:47]}
-C {lab_pin.sym} 800 730 0 0 {name=l94 lab=r0n[1:47],t5}
+C {lab_pin.sym} 800 670 0 0 {name=l93 lab=bms,r0n[1:45]}
+C {lab_pin.sym} 800 730 0 0 {name=l94 lab=r0n[1:45],t5}
 C {lab_pin.sym} 780 700 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 700 0 0 {name=XRS4[15:0]
 L="tcleval($::sz(resistor.unit_l))"

@@ -1,0 +1,368 @@
+# ------------------------------------------------------------------------------
+# optimise.py    least worst-corner drift sizing on the tables
+# ------------------------------------------------------------------------------
+
+import copy
+import math
+import multiprocessing
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from meerkat_bias import reference, trim
+from meerkat_bias.reference import CODES, TRIM_TEMP
+
+SEED        = 1
+PENALTY     = 100.0
+FIT_STEPS   = 4
+SPAN_LOW    = 0.0
+SPAN_HIGH   = 100.0
+
+CORNERS = {
+    "sky130": ("tt", "ss", "ff", "res_low", "res_high"),
+    "sg13g2": ("tt", "ss", "ff", "res_bcs", "res_wcs"),
+}
+LOW_R = {"sky130": "res_low", "sg13g2": "res_bcs"}
+
+
+class OptimiseError(Exception):
+    pass
+
+
+# a shortfall of one scale unit costs as much as PENALTY ppm/C of drift
+# The rows of the specification weigh heavily; the exponent, inversion and
+# product-law guides weigh as about 100 ppm/C for a miss of 0.05, 0.1 and 5%.
+SCALES = {
+    "supply": 0.1, "reach_low": 0.1, "reach_high": 0.1, "step": 0.01,
+    "headroom": 0.01, "saturation": 0.01, "quad_area": 100.0,
+    "exponent": 0.05, "inversion": 0.1, "law_spread": 5.0,
+}
+
+
+@dataclass(frozen=True)
+class Variable:
+    name:    str
+    path:    tuple
+    low:     float
+    high:    float
+    integer: bool = True
+    also:    tuple = ()
+    choices: tuple = ()
+
+    def paths(self):
+        return (self.path,) + self.also
+
+    def value(self, raw):
+        if self.choices:
+            return self.choices[int(round(raw))]
+        return int(round(raw)) if self.integer else float(raw)
+
+
+@dataclass(frozen=True)
+class Limits:
+    tc_ppm:         float = 400.0
+    supply_ua:      float = 5.0
+    exponent:       float = 0.9
+    reach_pct:      float = 20.0
+    step_pct:       float = 2.0
+    inversion:      float = 0.3
+    law_spread_pct: float = 0.5
+    margin_v:       float = 0.0
+    quad_area_um2:  float = 10000.0
+    reach_guard:    float = 0.3
+    step_guard:     float = 0.1
+
+
+# The SKY130 I1 gate stays on vdd, so its TC knob is the stack's length and
+# with it the drain voltage that the pMOS diode leaves; SG13G2 lowers the
+# overdrive by source degeneration. The I1 finger length takes table lengths
+# only, because the SKY130 models are binned by length and a length between
+# 15 um and 20 um interpolates 2.5% off.
+VARIABLES = {
+    "sky130": (
+        Variable("mi1_series",   ("device", "mi1", "series"), 8, 20),
+        Variable("mi1_length",   ("device", "mi1", "l"), 0, 2, choices=(8.0, 15.0, 20.0)),
+        Variable("beta_length",  ("device", "m13", "l"), 0, 1, choices=(15.0, 20.0),
+                 also=(("device", "m15", "l"),)),
+        Variable("r0_units",     ("resistor", "r0_units"), 40, 60),
+        Variable("nominal_code", ("trim", "nominal_code"), 11, 13),
+    ),
+    "sg13g2": (
+        Variable("loop_length",        ("device", "m6", "l"), 2.0, 20.0, integer=False,
+                 also=(("device", "m17", "l"), ("device", "m10", "l"), ("device", "m18", "l"),
+                       ("device", "mdum", "l"))),
+        Variable("mi1_series",         ("device", "mi1", "series"), 2, 20),
+        Variable("degeneration_units", ("resistor", "degeneration_units"), 0, 40),
+        Variable("r0_units",           ("resistor", "r0_units"), 16, 60),
+        Variable("nominal_code",       ("trim", "nominal_code"), 11, 13),
+    ),
+}
+
+
+@dataclass
+class Evaluation:
+    sizing:      dict
+    corners:     dict = field(default_factory=dict)
+    constraints: dict = field(default_factory=dict)
+    worst_tc:    float = math.inf
+    worst_tc_at: str = ""
+
+    @property
+    def feasible(self):
+        return all(margin >= 0 for margin in self.constraints.values())
+
+    def cost(self):
+        shortfall = sum(max(0.0, -margin) / SCALES[name.partition("@")[0]]
+                        for name, margin in self.constraints.items())
+        return self.worst_tc + PENALTY * shortfall
+
+
+# ------------------------------------------------------------------------------
+# Sizing edits
+# ------------------------------------------------------------------------------
+
+def set_value(sizing, path, value):
+    table = sizing
+    for key in path[:-1]:
+        if key not in table:
+            raise OptimiseError(f"sizing has no [{'.'.join(path[:-1])}] for {'.'.join(path)}")
+        table = table[key]
+    table[path[-1]] = value
+
+
+def apply(sizing, variables, values):
+    result = copy.deepcopy(sizing)
+    for variable, raw in zip(variables, values):
+        value = variable.value(raw)
+        for path in variable.paths():
+            set_value(result, path, value)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def worst(values):
+    # the largest value and its key, the first key on a tie
+    if not values:
+        raise OptimiseError("no values to pick the worst from")
+    key = max(values, key=lambda name: (values[name], -list(values).index(name)))
+    return key, values[key]
+
+
+def box_tc(temps, outputs, reference_output):
+    outputs = np.asarray(outputs)
+    return (outputs.max() - outputs.min()) / (reference_output * (temps[-1] - temps[0])) * 1e6
+
+
+def local_exponents(outputs, resistance):
+    # p of Io ~ R^-p between adjacent codes
+    outputs = np.asarray(outputs)
+    resistance = np.asarray(resistance)
+    return -np.diff(np.log(outputs)) / np.diff(np.log(resistance))
+
+
+def _at_trim_temp(model, corner, codes):
+    rows = model.rows([20.0, 30.0])
+    grid_rows, grid_codes = np.meshgrid(rows, codes, indexing="ij")
+    figures = model.solve(corner, grid_rows.ravel(), grid_codes.ravel())
+    weight = (TRIM_TEMP - 20.0) / 10.0
+    result = {}
+    for name, value in figures.items():
+        value = value.reshape(grid_rows.shape)
+        result[name] = (1 - weight) * value[0] + weight * value[1]
+    return result
+
+
+def fit_unit(model, target_a):
+    # unit length for the target output at the nominal code, tt and 27 C
+    sizing = model.sizing
+    nominal = sizing["trim"]["nominal_code"]
+    for _ in range(FIT_STEPS):
+        output = _at_trim_temp(model, "tt", [nominal])["iout"][0]
+        sizing["resistor"]["unit_l"] = float(np.clip(sizing["resistor"]["unit_l"] * output / target_a,
+                                                     0.5, 200.0))
+    return sizing["resistor"]["unit_l"]
+
+
+def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, corrections=None):
+    kit = sizing["block"]["kit"]
+    corners = corners or CORNERS[kit]
+    sizing = copy.deepcopy(sizing)
+    model = reference.Reference(tables, sizing)
+    target = sizing["trim"]["target_ua"] * 1e-6
+    if fit:
+        fit_unit(model, target)
+    nominal = sizing["trim"]["nominal_code"]
+    evaluation = Evaluation(sizing)
+
+    codes = np.arange(CODES)
+    for corner in corners:
+        at27 = _at_trim_temp(model, corner, codes)
+        evaluation.corners[corner] = {"law": at27["iout"], "resistance": at27["resistance"], "at27": at27}
+
+    law = evaluation.corners["tt"]["law"] / evaluation.corners["tt"]["law"][nominal]
+    rows = np.arange(model.temps.size)
+    for corner in corners:
+        entry = evaluation.corners[corner]
+        calibration = trim.calibrate(entry["law"][nominal] * 1e6, sizing["trim"]["target_ua"], law)
+        grid_rows, grid_codes = np.meshgrid(rows, [calibration.code, 0, CODES - 1], indexing="ij")
+        figures = model.solve(corner, grid_rows.ravel(), grid_codes.ravel())
+        figures = {name: value.reshape(grid_rows.shape) for name, value in figures.items()}
+        trimmed = figures["iout"][:, 0]
+        output_27 = np.interp(TRIM_TEMP, model.temps, trimmed)
+        in_span = (model.temps >= SPAN_LOW) & (model.temps <= SPAN_HIGH)
+        entry.update(
+            code=calibration.code, clamped=calibration.clamped, temps=model.temps, trimmed=trimmed,
+            tc=box_tc(model.temps[in_span], trimmed[in_span], output_27),
+            supply=float(np.max(figures["supply"][[0, -1]])),
+            exponent=float(np.min(local_exponents(entry["law"], entry["resistance"]))),
+            trim=trim.trim_figures(list(entry["law"]), nominal),
+            inversion=float(np.max(entry["at27"]["inversion"])),
+            law_spread=float(100 * (np.max(figures["law_error"]) - np.min(figures["law_error"]))),
+            vgs_sum=float(np.max(figures["vgs_sum"])),
+            margin=float(np.min(figures["margin"])),
+            figures=figures,
+        )
+
+    # offsets of ngspice against the tables, measured on an earlier sizing
+    for corner, offsets in (corrections or {}).items():
+        entry = evaluation.corners[corner]
+        entry["tc"] += offsets.get("tc", 0.0)
+        entry["supply"] += offsets.get("supply", 0.0)
+        entry["trim"] = {name: value + offsets.get(name, 0.0) if isinstance(value, float) else value
+                         for name, value in entry["trim"].items()}
+
+    evaluation.constraints = constraints(evaluation.corners, sizing, limits, kit)
+    evaluation.worst_tc_at, evaluation.worst_tc = worst({corner: entry["tc"] for corner, entry in
+                                                         evaluation.corners.items()})
+    return evaluation
+
+
+# ------------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------------
+# Each margin is positive when the constraint holds, in the unit of its limit.
+
+def quad_area(sizing):
+    return sum(sizing["device"][name]["w"] * sizing["device"][name]["l"] * sizing["device"][name]["fingers"]
+               for name in reference.LOOP)
+
+
+def constraints(corners, sizing, limits, kit):
+    vdd = sizing["block"]["vdd"]
+    margins = {}
+    for corner, entry in corners.items():
+        margins[f"supply@{corner}"] = limits.supply_ua - entry["supply"] * 1e6
+        margins[f"exponent@{corner}"] = entry["exponent"] - limits.exponent
+        margins[f"reach_low@{corner}"] = -limits.reach_pct - limits.reach_guard - entry["trim"]["reach_low_pct"]
+        margins[f"reach_high@{corner}"] = entry["trim"]["reach_high_pct"] - limits.reach_pct - limits.reach_guard
+        margins[f"step@{corner}"] = limits.step_pct - limits.step_guard - entry["trim"]["step_max_pct"]
+        margins[f"law_spread@{corner}"] = limits.law_spread_pct - entry["law_spread"]
+        margins[f"headroom@{corner}"] = vdd - entry["vgs_sum"]
+        margins[f"saturation@{corner}"] = entry["margin"] - limits.margin_v
+    if "tt" in corners:
+        margins["inversion@tt"] = limits.inversion - corners["tt"]["inversion"]
+    margins["quad_area"] = limits.quad_area_um2 - quad_area(sizing)
+    return margins
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+_SEARCH = {}
+
+
+def _cost(key):
+    tables, sizing, variables, limits, corrections = _SEARCH["state"]
+    try:
+        return evaluate(tables, apply(sizing, variables, key), limits, corrections=corrections).cost()
+    except (reference.ReferenceError, trim.TrimError):
+        return math.inf
+
+
+def _walk(corner, size):
+    tables, sizing = _SEARCH["state"][0], _SEARCH["state"][1]
+    model = reference.Reference(tables, sizing)
+    table_device = model.table_device(size["model"], size["w"])
+    return reference.stack_walk(tables, corner, table_device, size, model.vdd)
+
+
+def prewarm(pool, tables, sizing, variables, corners):
+    # I1 stack walks of every length the search can take, built once and
+    # inherited by the workers
+    lengths = [sizing["device"]["mi1"]["l"]]
+    for variable in variables:
+        if ("device", "mi1", "l") in variable.paths():
+            lengths = list(variable.choices) if variable.choices else lengths
+    tasks = [(corner, dict(sizing["device"]["mi1"], l=length, series=reference.WALK_DEPTH))
+             for corner in corners for length in lengths]
+    for (corner, size), walk in zip(tasks, pool.starmap(_walk, tasks)):
+        model = reference.Reference(tables, sizing)
+        key = reference.walk_key(tables, corner, model.table_device(size["model"], size["w"]), size, model.vdd)
+        reference.WALKS[key] = walk
+
+
+def key_of(variables, values):
+    # the rounding that makes two members of a population the same sizing
+    return tuple(int(round(v)) if var.integer else round(float(v), 3) for var, v in zip(variables, values))
+
+
+def search(variables, costs_of, generations, population):
+    # Differential evolution over the variables. costs_of takes the sizings of
+    # a generation not seen before, as keys, and returns their costs.
+    bounds = [(variable.low, variable.high) for variable in variables]
+    integrality = [variable.integer for variable in variables]
+    cache = {}
+
+    def evaluate_all(function, population_values):
+        keys = [key_of(variables, values) for values in population_values]
+        fresh = [key for key in dict.fromkeys(keys) if key not in cache]
+        cache.update(zip(fresh, costs_of(fresh)))
+        return [cache[key] for key in keys]
+
+    result = differential_evolution(lambda values: evaluate_all(None, [values])[0], bounds,
+                                    integrality=integrality, seed=SEED, maxiter=generations, popsize=population,
+                                    polish=False, tol=0, updating="deferred", workers=evaluate_all)
+    return key_of(variables, result.x), len(cache)
+
+
+def optimise(tables, sizing, variables=None, limits=Limits(), generations=8, population=5, workers=1,
+             progress=None, corrections=None):
+    kit = sizing["block"]["kit"]
+    variables = variables or VARIABLES[kit]
+    _SEARCH["state"] = (tables, sizing, variables, limits, corrections)
+    seen = []
+
+    # each generation's new sizings are evaluated at once, on forked workers
+    # that share the loaded tables
+    context = multiprocessing.get_context("fork")
+    with context.Pool(workers) as pool:
+        prewarm(pool, tables, sizing, variables, CORNERS[kit])
+    with context.Pool(workers) as pool:
+        def costs_of(keys):
+            costs = pool.map(_cost, keys)
+            for key, cost in zip(keys, costs):
+                seen.append(key)
+                if progress is not None:
+                    progress(len(seen), key, cost)
+            return costs
+
+        best, count = search(variables, costs_of, generations, population)
+    return evaluate(tables, apply(sizing, variables, best), limits, corrections=corrections), count
+
+
+def corrections_from(evaluation, simulated):
+    # ngspice minus tables, corner by corner, for the figures the rows judge
+    offsets = {}
+    for corner, entry in evaluation.corners.items():
+        if corner not in simulated:
+            raise OptimiseError(f"no simulated figures at corner {corner}")
+        sim = simulated[corner]
+        offsets[corner] = {"tc": sim["tc"] - entry["tc"], "supply": sim["supply"] - entry["supply"]}
+        for name in ("reach_low_pct", "reach_high_pct", "step_max_pct"):
+            offsets[corner][name] = sim["trim"][name] - entry["trim"][name]
+    return offsets

@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# test_benchmark.py    optimiser benchmark ratio, TC table and margins
+# ------------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meerkat_bias import benchmark, optimise
+from meerkat_bias.benchmark import BenchmarkError
+from meerkat_bias.reference import CODES
+
+ROOT     = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
+LIMITS   = optimise.Limits()
+KEPT     = {"supply", "exponent", "reach_low", "reach_high", "step"}
+
+
+def sizing():
+    return tomllib.loads(TEMPLATE.read_text())
+
+
+def power_law(exponent, r0_units=48):
+    return list((1 + np.arange(CODES) / r0_units) ** -exponent)
+
+
+def spice_corner(**changes):
+    entry = {"supply": 4.9e-6, "exponent": 0.95,
+             "trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.8}}
+    entry.update(changes)
+    return entry
+
+
+# ------------------------------------------------------------------------------
+# Seconds per sizing and their ratio
+# ------------------------------------------------------------------------------
+
+def test_ratio_of_seconds_per_sizing():
+    assert benchmark.cost_ratio(300.0, 30, 2.0, 40) == pytest.approx(200.0)
+    assert benchmark.cost_ratio(2.0, 40, 300.0, 30) == pytest.approx(1 / 200.0)
+
+
+@pytest.mark.parametrize("seconds, count, message", [
+    (10.0, 0,     "at least one"),
+    (10.0, True,  "at least one"),
+    (10.0, 2.0,   "at least one"),
+    (0.0,  5,     "not a positive time"),
+    (-1.0, 5,     "not a positive time"),
+    (math.nan, 5, "not a positive time"),
+    ("ten", 5,    "not a positive time"),
+])
+def test_ratio_rejects_bad_runs(seconds, count, message):
+    with pytest.raises(BenchmarkError, match=message):
+        benchmark.cost_ratio(seconds, count, 1.0, 10)
+    with pytest.raises(BenchmarkError, match=message):
+        benchmark.cost_ratio(1.0, 10, seconds, count)
+
+
+# ------------------------------------------------------------------------------
+# Predicted against simulated TC
+# ------------------------------------------------------------------------------
+
+def test_rows_keep_corner_order_and_sign():
+    rows, _ = benchmark.tc_differences({"tt": 100.0, "ss": 150.0}, {"ss": 140.0, "tt": 120.0})
+    assert rows == [("tt", 100.0, 120.0, 20.0), ("ss", 150.0, 140.0, -10.0)]
+
+
+@pytest.mark.parametrize("predicted, simulated, largest", [
+    ({"tt": 100.0, "ss": 100.0}, {"tt": 130.0, "ss": 80.0}, ("tt", 30.0)),
+    ({"tt": 100.0, "ss": 100.0}, {"tt": 80.0, "ss": 130.0}, ("ss", 30.0)),
+    ({"tt": 100.0, "ss": 100.0}, {"tt": 120.0, "ss": 70.0}, ("ss", -30.0)),
+    ({"tt": 100.0, "ss": 100.0}, {"tt": 70.0, "ss": 120.0}, ("tt", -30.0)),
+    ({"tt": 100.0, "ss": 100.0}, {"tt": 90.0, "ss": 110.0}, ("tt", -10.0)),
+])
+def test_largest_difference(predicted, simulated, largest):
+    assert benchmark.tc_differences(predicted, simulated)[1] == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("predicted, simulated, message", [
+    ({"tt": 1.0, "ss": 2.0}, {"tt": 1.0},           "ss has a TC from the tables and none from ngspice"),
+    ({"tt": 1.0},            {"tt": 1.0, "ff": 2.0}, "ff has a TC from ngspice and none from the tables"),
+    ({},                     {},                     "no corners"),
+    ({"tt": "high"},         {"tt": 1.0},            "tables TC at tt is not a number"),
+    ({"tt": 1.0},            {"tt": None},           "ngspice TC at tt is not a number"),
+    ({"tt": 1.0},            {"tt": math.inf},       "ngspice TC at tt is not finite"),
+    ({"tt": True},           {"tt": 1.0},            "tables TC at tt is not a number"),
+])
+def test_bad_corners_fail(predicted, simulated, message):
+    with pytest.raises(BenchmarkError, match=message):
+        benchmark.tc_differences(predicted, simulated)
+
+
+# ------------------------------------------------------------------------------
+# Exponent from the simulated law
+# ------------------------------------------------------------------------------
+
+def test_exponent_of_a_power_law():
+    assert benchmark.law_exponent(power_law(0.9), 48) == pytest.approx(0.9)
+
+
+def test_least_exponent_either_end():
+    low_start = power_law(0.9)
+    low_start[1] = low_start[0] * (49 / 48) ** -0.8
+    low_end = power_law(0.9)
+    low_end[-1] = low_end[-2] * (79 / 78) ** -0.8
+    for law in (low_start, low_end):
+        assert benchmark.law_exponent(law, 48) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("law, message", [
+    (power_law(0.9)[:-1],               "31 values"),
+    (power_law(0.9)[:-1] + [0.0],       "not a positive current"),
+    (power_law(0.9)[:-1] + [math.nan],  "not a positive current"),
+])
+def test_bad_law_fails(law, message):
+    with pytest.raises(BenchmarkError, match=message):
+        benchmark.law_exponent(law, 48)
+
+
+# ------------------------------------------------------------------------------
+# ngspice margins
+# ------------------------------------------------------------------------------
+
+def test_only_simulated_margins_are_kept():
+    margins = benchmark.spice_constraints({"tt": spice_corner(), "ss": spice_corner()}, sizing(), LIMITS)
+    names = {name.partition("@")[0] for name in margins}
+    assert names == KEPT | {"quad_area"}
+    assert all(math.isfinite(margin) for margin in margins.values())
+
+
+def test_margins_match_the_optimiser():
+    entry = spice_corner(law_spread=0.4, vgs_sum=1.0, margin=0.05, inversion=0.2)
+    full = optimise.constraints({"tt": entry}, sizing(), LIMITS, "sky130")
+    for name, margin in benchmark.spice_constraints({"tt": spice_corner()}, sizing(), LIMITS).items():
+        assert margin == full[name]
+
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("supply@tt",     {"supply": 4.99e-6},   {"supply": 5.01e-6}),
+    ("exponent@tt",   {"exponent": 0.901},   {"exponent": 0.899}),
+    ("reach_low@tt",  {"trim": {"reach_low_pct": -20.31, "reach_high_pct": 21.0, "step_max_pct": 1.8}},
+                      {"trim": {"reach_low_pct": -20.29, "reach_high_pct": 21.0, "step_max_pct": 1.8}}),
+    ("step@tt",       {"trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.89}},
+                      {"trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.91}}),
+])
+def test_margin_edges(name, inside, past):
+    assert benchmark.spice_constraints({"tt": spice_corner(**inside)}, sizing(), LIMITS)[name] > 0
+    assert benchmark.spice_constraints({"tt": spice_corner(**past)}, sizing(), LIMITS)[name] < 0
+
+
+@pytest.mark.parametrize("figure", ["supply", "exponent", "trim"])
+def test_corner_without_a_figure_fails(figure):
+    entry = spice_corner()
+    del entry[figure]
+    with pytest.raises(BenchmarkError, match=f"corner ss has no simulated {figure}"):
+        benchmark.spice_constraints({"tt": spice_corner(), "ss": entry}, sizing(), LIMITS)

@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# test_optimise.py    optimiser constraints, worst picking and figures
+# ------------------------------------------------------------------------------
+
+import copy
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meerkat_bias import optimise
+from meerkat_bias.optimise import Limits, OptimiseError
+
+ROOT     = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
+LIMITS   = Limits()
+
+
+def sizing():
+    return tomllib.loads(TEMPLATE.read_text())
+
+
+def corner(**changes):
+    # every figure inside its limit by a small margin
+    entry = {
+        "supply": 4.9e-6, "exponent": 0.95,
+        "trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.8},
+        "law_spread": 0.4, "vgs_sum": 1.0, "margin": 0.05, "inversion": 0.2,
+    }
+    trim = changes.pop("trim", {})
+    entry.update(changes)
+    entry["trim"].update(trim)
+    return entry
+
+
+def margins(**changes):
+    return optimise.constraints({"tt": corner(**changes)}, sizing(), LIMITS, "sky130")
+
+
+# ------------------------------------------------------------------------------
+# Constraints just inside and just past each limit
+# ------------------------------------------------------------------------------
+
+def test_all_met_inside():
+    assert all(value > 0 for value in margins().values())
+
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("supply@tt",     {"supply": 4.99e-6},                   {"supply": 5.01e-6}),
+    ("exponent@tt",   {"exponent": 0.901},                   {"exponent": 0.899}),
+    ("reach_low@tt",  {"trim": {"reach_low_pct": -20.31}},   {"trim": {"reach_low_pct": -20.29}}),
+    ("reach_high@tt", {"trim": {"reach_high_pct": 20.31}},   {"trim": {"reach_high_pct": 20.29}}),
+    ("step@tt",       {"trim": {"step_max_pct": 1.89}},      {"trim": {"step_max_pct": 1.91}}),
+    ("law_spread@tt", {"law_spread": 0.49},                  {"law_spread": 0.51}),
+    ("headroom@tt",   {"vgs_sum": 1.79},                     {"vgs_sum": 1.81}),
+    ("saturation@tt", {"margin": 0.001},                     {"margin": -0.001}),
+    ("inversion@tt",  {"inversion": 0.29},                   {"inversion": 0.31}),
+])
+def test_limit_edges(name, inside, past):
+    assert margins(**copy.deepcopy(inside))[name] > 0
+    assert margins(**copy.deepcopy(past))[name] < 0
+
+
+def test_quad_area_edge():
+    data = sizing()
+    area = optimise.quad_area(data)
+    assert optimise.constraints({"tt": corner()}, data, Limits(quad_area_um2=area + 1), "sky130")["quad_area"] > 0
+    assert optimise.constraints({"tt": corner()}, data, Limits(quad_area_um2=area - 1), "sky130")["quad_area"] < 0
+
+
+def test_miss_makes_evaluation_infeasible():
+    evaluation = optimise.Evaluation({}, constraints={"supply@tt": 0.1, "step@ss": -0.01}, worst_tc=100.0)
+    assert not evaluation.feasible
+    assert evaluation.cost() == pytest.approx(100.0 + optimise.PENALTY * 0.01 / optimise.SCALES["step"])
+    assert optimise.Evaluation({}, constraints={"supply@tt": 0.1}, worst_tc=100.0).cost() == 100.0
+
+
+# ------------------------------------------------------------------------------
+# Worst picking
+# ------------------------------------------------------------------------------
+
+def test_worst_either_order():
+    assert optimise.worst({"tt": 120.0, "ss": 310.0}) == ("ss", 310.0)
+    assert optimise.worst({"ss": 310.0, "tt": 120.0}) == ("ss", 310.0)
+
+
+def test_worst_tie_takes_first():
+    assert optimise.worst({"ff": 5.0, "tt": 5.0}) == ("ff", 5.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(OptimiseError):
+        optimise.worst({})
+
+
+# ------------------------------------------------------------------------------
+# Figures against hand calculation
+# ------------------------------------------------------------------------------
+
+def test_box_tc_by_hand():
+    # (1.01 - 0.995) / (1.0 * 100 K) = 150 ppm/K
+    assert optimise.box_tc(np.array([0.0, 50.0, 100.0]), [1.0, 1.01, 0.995], 1.0) == pytest.approx(150.0)
+
+
+def test_exponent_of_power_law():
+    resistance = 48.0 + np.arange(32)
+    outputs = resistance ** -0.9
+    assert np.allclose(optimise.local_exponents(outputs, resistance), 0.9)
+
+
+def test_apply_rounds_integers():
+    variables = optimise.VARIABLES["sky130"]
+    result = optimise.apply(sizing(), variables, [12.6, 1.4, 0.6, 47.4, 12.2])
+    assert result["device"]["mi1"]["series"] == 13
+    assert result["device"]["mi1"]["l"] == 15.0
+    assert result["device"]["m13"]["l"] == result["device"]["m15"]["l"] == 20.0
+    assert result["resistor"]["r0_units"] == 47
+    assert result["trim"]["nominal_code"] == 12
+
+
+def test_apply_missing_table_fails():
+    data = sizing()
+    del data["resistor"]
+    with pytest.raises(OptimiseError, match="resistor"):
+        optimise.apply(data, optimise.VARIABLES["sky130"], [13, 2, 0, 48, 12])
+
+
+# ------------------------------------------------------------------------------
+# Offsets of ngspice against the tables
+# ------------------------------------------------------------------------------
+
+def test_corrections_by_hand():
+    evaluation = optimise.Evaluation({}, corners={"tt": {
+        "tc": 250.0, "supply": 3.5e-6,
+        "trim": {"reach_low_pct": -21.5, "reach_high_pct": 22.0, "step_max_pct": 1.9}}})
+    simulated = {"tt": {"tc": 90.0, "supply": 3.6e-6,
+                        "trim": {"reach_low_pct": -20.2, "reach_high_pct": 21.4, "step_max_pct": 1.85}}}
+    offsets = optimise.corrections_from(evaluation, simulated)["tt"]
+    assert offsets["tc"] == pytest.approx(-160.0)
+    assert offsets["supply"] == pytest.approx(0.1e-6)
+    assert offsets["reach_low_pct"] == pytest.approx(1.3)
+    assert offsets["reach_high_pct"] == pytest.approx(-0.6)
+    assert offsets["step_max_pct"] == pytest.approx(-0.05)
+
+
+def test_corrections_need_every_corner():
+    entry = {"tc": 1.0, "supply": 0.0,
+             "trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.9}}
+    evaluation = optimise.Evaluation({}, corners={"tt": entry, "ss": entry})
+    with pytest.raises(OptimiseError, match="corner ss"):
+        optimise.corrections_from(evaluation, {"tt": entry})

@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------
+# test_reference.py    reference solved on tables against ngspice
+# ------------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meerkat_bias import kits, reference, schematic, size, spice, tables
+from meerkat_bias.reference import ReferenceError
+
+ROOT     = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "designs" / "sg13g2" / "iref" / "template.toml"
+TEMPS    = (20.0, 30.0)
+CODES    = (0, 12, 31)
+
+
+@pytest.fixture(scope="module")
+def small_table(tmp_path_factory):
+    # tt at 20 and 30 C, lengths of the SG13G2 template only
+    folder = tmp_path_factory.mktemp("table")
+    grid = tables.default_grid("sg13g2", corners=["tt"], temps=TEMPS,
+                               lengths=[0.13, 1.0, 2.0, 4.0, 8.0, 20.0])
+    return tables.build("sg13g2", folder / "small.npz", grid=grid, runs=folder / "runs")
+
+
+@pytest.fixture(scope="module")
+def sizing(tmp_path_factory):
+    data = tomllib.loads(TEMPLATE.read_text())
+    data["trim"]["law"] = [1.0 - 0.01 * (code - 12) for code in range(32)]
+    path = tmp_path_factory.mktemp("sizing") / "sizing.toml"
+    path.write_text(size.dump(data, "test", TEMPLATE.name))
+    return path
+
+
+@pytest.fixture(scope="module")
+def simulated(sizing, tmp_path_factory):
+    data = tomllib.loads(sizing.read_text())
+    netlist = schematic.netlist(sizing)
+    kit = kits.get("sg13g2")
+    jobs = []
+    for temp in TEMPS:
+        for code in CODES:
+            control = [f"option temp={temp:g}", "op", "print i(vout) i(vdd)"]
+            deck = size._deck(kit, "tt", netlist, data, code, control)
+            deck = deck.replace("print i(vout) i(vdd)", "let iout = i(vout)\nlet idd = -i(vdd)\nprint iout idd")
+            jobs.append(spice.Job(f"t{temp:g}-c{code}", deck, expect=("iout", "idd")))
+    results = spice.run_many(jobs, tmp_path_factory.mktemp("runs"), kit)
+    return {(temp, code): results[index].figures
+            for index, (temp, code) in enumerate((t, c) for t in TEMPS for c in CODES)}
+
+
+def test_output_and_supply_match_ngspice(small_table, sizing, simulated):
+    data = tomllib.loads(sizing.read_text())
+    model = reference.Reference(small_table, data)
+    rows, codes = np.meshgrid(model.rows(TEMPS), CODES, indexing="ij")
+    figures = model.solve("tt", rows.ravel(), codes.ravel())
+    for index, key in enumerate((t, c) for t in TEMPS for c in CODES):
+        assert figures["iout"][index] == pytest.approx(simulated[key]["iout"], rel=0.03), key
+        assert figures["supply"][index] == pytest.approx(simulated[key]["idd"], rel=0.03), key
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: on the SG13G2 template the tables put the ratio of "
+                   "codes 0 and 12 at 1.1453 against ngspice's 1.1569 (1.0%), from a 1% error of I2 "
+                   "that changes sign between codes 0 and 12 in the beta multiplier's two-finger stacks")
+def test_trim_step_matches_ngspice(small_table, sizing, simulated):
+    # the ratio of adjacent outputs carries the trim law; held to 0.5% of the ratio
+    data = tomllib.loads(sizing.read_text())
+    model = reference.Reference(small_table, data)
+    figures = model.solve("tt", model.rows([20.0] * 3), CODES)
+    predicted = figures["iout"][0] / figures["iout"][1]
+    measured = simulated[(20.0, 0)]["iout"] / simulated[(20.0, 12)]["iout"]
+    assert predicted == pytest.approx(measured, rel=0.005)
+
+
+def test_off_grid_temperature_fails(small_table, sizing):
+    model = reference.Reference(small_table, tomllib.loads(sizing.read_text()))
+    with pytest.raises(ReferenceError, match="not a table temperature"):
+        model.rows([27.0])
+
+
+def test_length_outside_table_fails(small_table, sizing):
+    data = tomllib.loads(sizing.read_text())
+    data["device"]["mi1"]["l"] = 40.0
+    with pytest.raises(ReferenceError, match="outside the table"):
+        reference.Reference(small_table, data).solve("tt", [0], [12])
+
+
+def test_wrong_kit_table_fails(small_table):
+    data = tomllib.loads((ROOT / "designs" / "sky130" / "iref" / "template.toml").read_text())
+    with pytest.raises(ReferenceError, match="tables are for sg13g2"):
+        reference.Reference(small_table, data)

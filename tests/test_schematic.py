@@ -1,0 +1,337 @@
+# ------------------------------------------------------------------------------
+# test_schematic.py    schematic bus widths and the typed netlist
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from meerkat_bias import cli, kits, schematic, sizing, spice
+from meerkat_bias.schematic import Change, SchematicError
+
+ROOT      = Path(__file__).resolve().parents[1]
+DESIGN    = ROOT / "designs" / "sky130" / "iref"
+SIZING    = DESIGN / "sizing.toml"
+SCHEMATIC = DESIGN / "meerkat_iref.sch"
+SERIES    = sizing.load(SIZING).devices["mi1"]["series"]
+UNITS     = sizing.load(SIZING).resistor["r0_units"]
+S         = SERIES - 1
+U         = UNITS - 1
+TRIM      = ROOT / "benches" / "sky130" / "iref" / "trim.sp"
+SG13G2    = ROOT / "tests" / "cases" / "sizing_sg13g2_small.toml"
+
+PARAMETER = re.compile(r"(\w+)=('[^']*'|\S+)")
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def sizing_copy(tmp_path, series=None, units=None, extra=""):
+    series = SERIES if series is None else series
+    units = UNITS if units is None else units
+    text = SIZING.read_text()
+    text = text.replace(f"series  = {SERIES}\n", f"series  = {series}\n", 1)
+    text = text.replace(f"r0_units = {UNITS}", f"r0_units = {units}{extra}", 1)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
+def schematic_copy(tmp_path):
+    path = tmp_path / "meerkat_iref.sch"
+    shutil.copyfile(SCHEMATIC, path)
+    return path
+
+
+def xschem_netlist(schematic_path, sizing_path, folder):
+    # the Makefile's netlist command, with a HOME of the test's own
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".xschem").mkdir(exist_ok=True)
+    tcl = folder / "sizing.tcl"
+    tcl.write_text(sizing.tcl(sizing.load(sizing_path)))
+    rcfile = kits.pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    environment = dict(os.environ, HOME=str(folder))
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+               "--tcl", f"set undo_type memory; source {tcl}; set top_is_subckt 1",
+               "-o", str(folder), "--netlist_filename", "meerkat_iref.spice", str(schematic_path)]
+    result = subprocess.run(command, env=environment, cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    netlist = folder / "meerkat_iref.spice"
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert netlist.is_file() and netlist.stat().st_size > 0, result.stdout + result.stderr
+    return netlist
+
+
+def parse(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices = {}
+    for line in lines:
+        if not line.startswith("X"):
+            continue
+        head = PARAMETER.split(line, maxsplit=1)[0].split()
+        name, nodes, model = head[0], tuple(head[1:-1]), head[-1]
+        assert name not in devices, f"{name} appears twice"
+        devices[name] = (nodes, model, dict(PARAMETER.findall(line)))
+    return devices
+
+
+def operating_point(netlist, folder):
+    nodeset = [line for line in TRIM.read_text().splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1, f"{TRIM} has {len(nodeset)} .nodeset lines"
+    lines = ["* meerkat_iref at code 12", *kits.model_lines("sky130", "tt"), f".include {netlist}",
+             "X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref",
+             "Vdd  vdd  0 1.8", "Vss  vss  0 0", "Vout iout 0 0.7",
+             "Vt4  t4   0 0", "Vt3  t3   0 1.8", "Vt2  t2   0 1.8", "Vt1  t1   0 0", "Vt0  t0   0 0",
+             nodeset[0], ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+             ".control", "set numdgt=12", "op", "let iout_ua = i(vout) * 1e6", "print iout_ua",
+             ".endc", ".end", ""]
+    job = spice.Job(folder.name, "\n".join(lines), expect=("iout_ua",))
+    return spice.run(job, folder, kit="sky130").figures["iout_ua"]
+
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xschem")
+    netlist = xschem_netlist(SCHEMATIC, SIZING, folder)
+    typed = folder / "typed.spice"
+    typed.write_text(schematic.netlist(sizing.load(SIZING)))
+    return netlist, typed
+
+
+# ------------------------------------------------------------------------------
+# Bus widths
+# ------------------------------------------------------------------------------
+
+def test_apply_rewrites_counts_and_xschem_follows(tmp_path):
+    sizing_path = sizing_copy(tmp_path, series=5, units=30)
+    copy = schematic_copy(tmp_path)
+    changes = schematic.apply(sizing_path, copy)
+    assert changes == [Change("MI1", SERIES, 5), Change("XR0", UNITS, 30)]
+
+    text = copy.read_text()
+    for attribute in ("name=MI1[4:0]", "lab=i1d,i1s[1:4]", "lab=i1s[1:4],vss",
+                      "name=XR0[29:0]", "lab=bms,r0n[1:29]", "lab=r0n[1:29],t5"):
+        assert text.count(attribute) == 1, attribute
+
+    # nothing but the six attributes changed
+    before = SCHEMATIC.read_text().splitlines()
+    after = text.splitlines()
+    assert len(before) == len(after)
+    assert sum(old != new for old, new in zip(before, after)) == 6
+
+    netlist = xschem_netlist(copy, sizing_path, tmp_path / "xschem")
+    devices = parse(netlist.read_text())
+    assert sum(name.startswith("XMI1[") for name in devices) == 5
+    assert sum(name.startswith("XXR0[") for name in devices) == 30
+    assert devices["XMI1[0]"][0] == ("i1s[4]", "vdd", "vss", "vss")
+    assert devices["XXR0[0]"][0] == ("t5", "r0n[29]", "vss")
+    assert devices == parse(schematic.netlist(sizing.load(sizing_path)))
+
+
+def test_apply_at_two_units(tmp_path):
+    sizing_path = sizing_copy(tmp_path, series=2, units=2)
+    copy = schematic_copy(tmp_path)
+    schematic.apply(sizing_path, copy)
+    text = copy.read_text()
+    assert "name=MI1[1:0]" in text and "lab=i1d,i1s[1:1]" in text and "lab=i1s[1:1],vss" in text
+    assert "name=XR0[1:0]" in text and "lab=bms,r0n[1:1]" in text and "lab=r0n[1:1],t5" in text
+
+
+@pytest.mark.parametrize("series, units, message", [
+    (1, UNITS, r"\[device.mi1\] series is 1, the bus MI1 needs at least 2"),
+    (SERIES, 1, r"\[resistor\] r0_units is 1, the bus XR0 needs at least 2"),
+])
+def test_apply_below_two_fails(tmp_path, series, units, message):
+    copy = schematic_copy(tmp_path)
+    with pytest.raises(SchematicError, match=message):
+        schematic.apply(sizing_copy(tmp_path, series, units), copy)
+    assert copy.read_bytes() == SCHEMATIC.read_bytes()
+
+
+def test_apply_on_matching_counts_leaves_the_file(tmp_path):
+    copy = schematic_copy(tmp_path)
+    stamp = copy.stat().st_mtime_ns
+    assert schematic.apply(SIZING, copy) == []
+    assert copy.read_bytes() == SCHEMATIC.read_bytes()
+    assert copy.stat().st_mtime_ns == stamp
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (f"name=MI1[{S}:0]", f"name=MI2[{S}:0]", r"no instance MI1\[N:0\]"),
+    (f"name=XR0[{U}:0]", "name=XR0", r"no instance XR0\[N:0\]"),
+    (f"lab=i1d,i1s[1:{S}]", f"lab=i1d,i1t[1:{S}]", r"no label i1d,i1s\[1:N\]"),
+    (f"lab=r0n[1:{U}],t5", f"lab=r0n[1:{U}],t6", r"no label r0n\[1:N\],t5"),
+    (f"{{name=l13 lab=i1d,i1s[1:{S}]}}", f"{{name=l13 lab=i1d,i1s[1:{S}]}}\nC {{lab_pin.sym}} 0 0 0 1 {{name=l200 lab=i1d,i1s[1:{S}]}}",
+     r"label i1d,i1s\[1:N\] appears 2 times"),
+    (f"{{name=l93 lab=bms,r0n[1:{U}]}}", f"{{name=l93 lab=bms,r0n[1:{U}]}}\nC {{lab_pin.sym}} 0 0 0 1 {{name=XR0 lab=x}}",
+     "instance XR0 appears 2 times"),
+])
+def test_apply_on_a_broken_schematic_fails(tmp_path, old, new, message):
+    copy = schematic_copy(tmp_path)
+    text = copy.read_text()
+    assert text.count(old) == 1
+    copy.write_text(text.replace(old, new))
+    broken = copy.read_bytes()
+    with pytest.raises(SchematicError, match=message):
+        schematic.apply(sizing_copy(tmp_path, series=5), copy)
+    assert copy.read_bytes() == broken
+
+
+def test_apply_without_schematic_fails(tmp_path):
+    with pytest.raises(SchematicError, match="no such schematic"):
+        schematic.apply(SIZING, tmp_path / "absent.sch")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_defaults_to_the_schematic_beside_the_sizing(tmp_path, capsys):
+    sizing_path = sizing_copy(tmp_path, series=7)
+    copy = schematic_copy(tmp_path)
+    assert cli.main(["apply", str(sizing_path)]) == 0
+    assert f"MI1 {SERIES} -> 7" in capsys.readouterr().out
+    assert "name=MI1[6:0]" in copy.read_text()
+
+    assert cli.main(["apply", str(sizing_path), "--schematic", str(copy)]) == 0
+    assert "already match" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_bad_sizing(tmp_path, capsys):
+    copy = schematic_copy(tmp_path)
+    bad = sizing_copy(tmp_path, units=0)
+    assert cli.main(["apply", str(bad), "--schematic", str(copy)]) == 1
+    assert "r0_units must be above zero" in capsys.readouterr().err
+    assert copy.read_bytes() == SCHEMATIC.read_bytes()
+
+
+@pytest.mark.parametrize("argv", [["apply"], ["apply", "a.toml", "--sch"], ["apply", "a.toml", "b.toml"]])
+def test_command_usage_errors(argv):
+    assert cli.main(argv) == 2
+
+
+# ------------------------------------------------------------------------------
+# Typed netlist, SKY130
+# ------------------------------------------------------------------------------
+
+def test_typed_netlist_matches_xschem(committed):
+    netlist, typed = committed
+    drawn = parse(netlist.read_text())
+    written = parse(typed.read_text())
+    assert len(drawn) == 148 + (SERIES - 13) + (UNITS - 48)
+    assert set(written) == set(drawn)
+    for name, (nodes, model, parameters) in drawn.items():
+        assert written[name][0] == nodes, name
+        assert written[name][1] == model, name
+        for key in ("W", "L", "mult", "m"):
+            if key in parameters:
+                assert float(written[name][2][key]) == float(parameters[key]), f"{name} {key}"
+        assert written[name][2] == parameters, name
+
+
+def test_typed_netlist_operating_point_matches_xschem(committed, tmp_path):
+    netlist, typed = committed
+    drawn = operating_point(netlist, tmp_path / "xschem")
+    written = operating_point(typed, tmp_path / "typed")
+    assert 0.5 < abs(drawn) < 2.0
+    assert written == pytest.approx(drawn, rel=1e-6)
+
+
+def test_degeneration_units(tmp_path):
+    typed = schematic.netlist(sizing.load(sizing_copy(tmp_path, extra="\ndegeneration_units = 3")))
+    devices = parse(typed)
+    assert devices["XMI1[0]"][0] == (f"i1s[{S}]", "vdd", "i1deg", "vss")
+    assert all(nodes[3] == "vss" for name, (nodes, _, _) in devices.items() if name.startswith("XMI1["))
+    assert devices["XXRDEG[2]"][0] == ("rdegn[1]", "i1deg", "vss")
+    assert devices["XXRDEG[1]"][0] == ("rdegn[2]", "rdegn[1]", "vss")
+    assert devices["XXRDEG[0]"][0] == ("vss", "rdegn[2]", "vss")
+    assert float(devices["XXRDEG[0]"][2]["L"]) == pytest.approx(sizing.load(SIZING).resistor["unit_l"])
+    assert sum(name.startswith("XXRDEG") for name in devices) == 3
+
+    plain = schematic.netlist(sizing.load(sizing_copy(tmp_path, extra="\ndegeneration_units = 0")))
+    assert "i1deg" not in plain and "RDEG" not in plain
+
+
+def test_one_degeneration_unit(tmp_path):
+    devices = parse(schematic.netlist(sizing.load(sizing_copy(tmp_path, extra="\ndegeneration_units = 1"))))
+    assert devices["XXRDEG"][0] == ("vss", "i1deg", "vss")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[device.msu]", "[device.mspare]", r"no \[device.msu\], which the schematic draws"),
+    ("[device.mdum]\nmodel   = \"nfet_01v8\"\nw       = 2\nl       = 2\nfingers = 1\n",
+     "[device.mdum]\nmodel   = \"nfet_01v8\"\nw       = 2\nl       = 2\nfingers = 1\n\n"
+     "[device.mextra]\nmodel   = \"nfet_01v8\"\nw       = 2\nl       = 2\n",
+     r"\[device.mextra\] is not drawn in meerkat_iref"),
+    ("[device.mp1]\nmodel   = \"pfet_01v8\"", "[device.mp1]\nmodel   = \"nfet_01v8\"",
+     r"\[device.mp1\] model nfet_01v8 is not a p-channel sky130 transistor"),
+    ("[device.m6]\nmodel   = \"nfet_01v8\"", "[device.m6]\nmodel   = \"res_high_po_0p35\"",
+     r"\[device.m6\] model res_high_po_0p35 is not a n-channel sky130 transistor"),
+    ("stacks  = 4\n", "stacks  = 3\n",
+     r"\[device.m13\] series 2 and stacks 3, the schematic draws series 2 and stacks 4"),
+    ("series  = 2\n\n[device.m13]", "series  = 3\n\n[device.m13]",
+     r"\[device.m15\] series 3 and stacks 1, the schematic draws series 2 and stacks 1"),
+    ("fingers = 4\n\n[device.mn2s]", "fingers = 4\nseries  = 2\n\n[device.mn2s]",
+     r"\[device.mn2d\] series 2 and stacks 1, the schematic draws series 1 and stacks 1"),
+    ('model    = "res_high_po_0p35"', 'model    = "nfet_01v8"',
+     r"\[resistor\] model nfet_01v8 is not a sky130 resistor"),
+    (f"series  = {SERIES}\n", "series  = 1\n", r"\[device.mi1\] series is 1, the bus MI1 needs at least 2"),
+])
+def test_typed_netlist_of_a_bad_sizing_fails(tmp_path, old, new, message):
+    text = SIZING.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SchematicError, match=message):
+        schematic.netlist(sizing.load(path))
+
+
+def test_typed_netlist_at_two_units(tmp_path):
+    devices = parse(schematic.netlist(sizing.load(sizing_copy(tmp_path, series=2, units=2))))
+    assert devices["XMI1[1]"][0] == ("i1d", "vdd", "i1s[1]", "vss")
+    assert devices["XMI1[0]"][0] == ("i1s[1]", "vdd", "vss", "vss")
+    assert sum(name.startswith("XXR0[") for name in devices) == 2
+
+
+# ------------------------------------------------------------------------------
+# Typed netlist, SG13G2
+# ------------------------------------------------------------------------------
+
+def test_sg13g2_instance_syntax():
+    devices = parse(schematic.netlist(sizing.load(SG13G2)))
+    assert devices["XMI1[0]"] == (("i1s[3]", "vdd", "i1deg", "vss"), "sg13_lv_nmos",
+                                  {"w": "0.5u", "l": "20u", "ng": "1", "m": "1"})
+    assert devices["XMP1"] == (("i1d", "i1d", "vdd", "vdd"), "sg13_lv_pmos",
+                               {"w": "2u", "l": "2u", "ng": "1", "m": "2"})
+    # rppd.sym lists P before M, unlike the SKY130 resistor symbol
+    assert devices["XXR0[47]"] == (("bms", "r0n[1]", "vss"), "rppd",
+                                   {"w": "1u", "l": "10u", "m": "1", "b": "0"})
+    assert devices["XXRDEG[0]"][0] == ("rdegn[3]", "vss", "vss")
+    assert sum(name.startswith("XXRDEG[") for name in devices) == 4
+
+
+def test_sg13g2_operating_point(tmp_path):
+    case = sizing.load(SG13G2)
+    netlist = tmp_path / "meerkat_iref.spice"
+    netlist.write_text(schematic.netlist(case))
+    code = case.trim["nominal_code"]
+    lines = ["* sg13g2 meerkat_iref", *kits.model_lines("sg13g2", "tt"), f".include {netlist}",
+             "X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref",
+             f"Vdd  vdd  0 {case.vdd}", "Vss  vss  0 0", f"Vout iout 0 {case.vout}"]
+    lines += [f"Vt{bit} t{bit} 0 {case.vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    lines += [".control", "op", "let iout_ua = i(vout) * 1e6", "print iout_ua", ".endc", ".end", ""]
+    result = spice.run(spice.Job("sg13g2_op", "\n".join(lines), expect=("iout_ua",)),
+                       tmp_path / "run", kit="sg13g2")
+    assert math.isfinite(result.figures["iout_ua"])

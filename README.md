@@ -9,17 +9,20 @@ sizing on real blocks. Its first block is `meerkat_iref`, a 1 uA translinear
 reference whose output is the geometric mean of a current that rises with
 mobility and one that falls with it. A 5-bit resistor trim, set from one
 measurement at 27 C, brings it to 1 uA. The SKY130 block (1.8 V) has an
-xschem schematic, a Magic layout drawn from source and two benches; its
-datasheet is `doc/iref_sky130.rst` and the review of its plan is
-`doc/design_review.rst`.
+xschem schematic, a Magic layout drawn from source and benches for the
+trim, supply, temperature coefficient and mismatch rows; its datasheet is
+`doc/iref_sky130.rst` and the review of its plan is `doc/design_review.rst`.
 
 The tool encodes the reference's equations in sympy and proves that
 mobility cancels in its output (`meerkat-bias prove`, report in
 `doc/mobility_proof.rst`). It sizes on gm/ID and resistor tables swept in
 ngspice from the kits' own models (`meerkat-bias tables KIT`, described in
-`doc/tables.rst`). The SG13G2 block, the mirror bank and the optimiser are
-not built yet; `signoff/pending` lists every row and item that is still
-open.
+`doc/tables.rst`). It solves the reference on those tables and picks the
+I1 stack, the resistor units and the nominal trim code for the least
+worst-corner drift (`meerkat-bias size KIT`, reports in
+`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). The SG13G2 block is
+sized but not drawn, and the mirror bank is not built yet; `signoff/pending`
+lists every row and item that is still open.
 
 ## 1 Sign-off
 
@@ -57,8 +60,19 @@ remakes after a kit update.
 
     make tables
 
-`make bench` times the table build and the lookups; its report is written
-to `build/bench/tables.txt`.
+`make bench` times the table build and the lookups, and the optimiser on
+the tables against the same search run in ngspice; its reports are written
+to `build/bench/tables.txt` and `build/bench/optimiser.txt`.
+
+A block is sized from the fixed sizes in `designs/KIT/iref/template.toml`
+with the command below, which needs the tables and takes a few minutes. It
+writes `designs/KIT/iref/sizing.toml` and the sizing report, and simulates
+the chosen sizing at every corner. `meerkat-bias apply` then sets the bus
+widths of the schematic that follow the sizing's device and unit counts;
+the layout generator reads the sizing file directly.
+
+    meerkat-bias size sky130
+    meerkat-bias apply designs/sky130/iref/sizing.toml
 
 The package depends on NumPy, SciPy, sympy and the klayout module, all from
 PyPI.
@@ -69,10 +83,12 @@ The folders are listed in the table below.
 
 | Folder | Holds |
 |---|---|
-| `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, sizing files, trim calibration, bench post-processing, layout checks |
-| `designs/sky130/iref/` | `sizing.toml` and the xschem schematic |
+| `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, the reference on tables, the optimiser, sizing files and the schematic, trim calibration, bench post-processing, layout checks |
+| `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml` and the xschem schematic |
+| `designs/sg13g2/iref/` | `template.toml` and the generated `sizing.toml` |
 | `layout/sky130/` | the Magic Tcl layout generator |
 | `benches/sky130/iref/` | ngspice benches that `signoff` runs |
+| `benches/common/` | the calibration lines that the benches include |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `study/` | runs made outside CI, named in the documents |
 | `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted patches |
