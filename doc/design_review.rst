@@ -56,12 +56,14 @@ The findings are listed below, most severe first within each severity.
      - I1 overdrive lowered on SG13G2 by source degeneration (rppd units
        under the I1 stack), an optimiser variable. The budget is not closed.
        The best sizing found (``doc/sizing_sg13g2.rst``) simulates at 340 to
-       2270 ppm/C, because the sg13_lv_nmos loop cannot be both in weak
-       inversion and above VGS = 0 at 100 C with the sparse M17 and M10:
-       the optimiser chose long loop fingers, which leave the loop near
-       IC 1 with a product-law error of 10% to 50% that changes with
-       temperature, and the beta multiplier's fingers run I2 near moderate
-       inversion, with a trim exponent of about 0.55.
+       2270 ppm/C. The low threshold of sg13_lv_nmos leaves the sparse loop
+       devices M17 and M10 at a VGS of only 150 mV at 0 C, falling to 35 mV
+       at 100 C at ff, even with the 15.9 um fingers that the optimiser
+       chose. The loop is then near IC 1 and its product-law error grows
+       from 24% to 50% over temperature at ff, which sets the TC. The beta
+       multiplier's fingers also leave I2 near moderate inversion, with a
+       trim exponent of about 0.55. The SG13G2 loop needs devices of higher
+       threshold or a smaller sparse ratio before layout.
      - The sizing report's temperature budget (section 7) and its
        predicted and simulated TC per corner. The block itself is not
        built yet (``iref_sg13g2:*``).

@@ -7,20 +7,18 @@ from dataclasses import dataclass
 import numpy as np
 
 from meerkat_bias import kits
-from meerkat_bias.tables import QUANTITIES, TableError
 
-CODES        = 32
-BITS         = 5
-TRIM_TEMP    = 27.0
-THERMAL_VOLT = 8.617333e-5
-SWITCH_VDS   = 0.05
-BISECTIONS   = 26
-NEWTON_STEPS = 8
-SETTLE_STEPS = 3
-CURRENT_LOW  = 1e-10
-CURRENT_HIGH = 1e-4
+CODES             = 32
+BITS              = 5
+TRIM_TEMP         = 27.0
+SWITCH_VDS        = 0.05
+BISECTIONS        = 26
+NEWTON_STEPS      = 8
+SETTLE_STEPS      = 3
+CURRENT_LOW       = 1e-10
+CURRENT_HIGH      = 1e-4
 SURFACE_POTENTIAL = 0.8
-WALK_DEPTH   = 20
+WALK_DEPTH        = 20
 
 VOUT = {"sky130": 0.7, "sg13g2": 0.4}
 
@@ -37,12 +35,6 @@ class Solution:
     temps:   np.ndarray
     codes:   np.ndarray
     figures: dict
-
-    def at(self, name, temp=TRIM_TEMP):
-        values = self.figures[name]
-        if temp in self.temps:
-            return values[list(self.temps).index(temp)]
-        return np.array([np.interp(temp, self.temps, column) for column in values.T])
 
 
 # ------------------------------------------------------------------------------

@@ -11,16 +11,16 @@ from pathlib import Path
 import numpy as np
 
 from meerkat_bias import bench, kits, optimise, reference, schematic, spice, tables, trim
-from meerkat_bias.reference import CODES, TRIM_TEMP
+from meerkat_bias.reference import TRIM_TEMP
 
-TOLERANCES = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
+TOLERANCES    = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
+RULE          = "# " + "-" * 78
+PASSES        = 2
+NOMINAL_CODES = range(8, 17)
 NODESETS = {
     "sky130": ".nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51",
     "sg13g2": ".nodeset v(x1.bma)=0.55 v(x1.bmb)=0.6 v(x1.la)=0.35 v(x1.lb)=0.08 v(x1.lc)=0.33",
 }
-RULE = "# " + "-" * 78
-PASSES = 2
-NOMINAL_CODES = range(8, 17)
 
 
 class SizeError(Exception):
