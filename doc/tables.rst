@@ -116,19 +116,9 @@ the grid is refused. Inverse lookups give the gate voltage for a current
 density, and any quantity at that current (gm/ID at a given ID/W).
 
 Interpolation is accurate except between the short lengths. Against direct
-operating points at random points of the grid (gate voltage from 0.2 V
-below threshold to the supply), the errors were as follows. These figures
-were measured by ``make bench`` on the earlier grid, before the VDS points
-below 50 mV, the VSB point of 0.4 V and the finger widths other than 2 um
-were added, and have not been measured again.
-
-The reference model of the sizing tool (``meerkat_bias.reference``) reads
-the tables its own way. It interpolates the current itself, not its log,
-along VDS, because the log of a linear-region current bends over and read
-2.5% low between VDS points 0.3 V apart. It takes VSB on a quadratic
-through the three VSB points in the square root of 0.8 V plus VSB, which
-read a loop device at VSB = 0.12 V within 0.2% where a straight line was
-1.4% low. Series stacks are solved finger by finger.
+operating points at 12 random points of the grid per device (gate voltage
+from 0.2 V below threshold to the supply), the errors of ``make bench`` on
+2026-12-25 (8 workers, seed 7, ``build/bench/tables.txt``) were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -139,30 +129,73 @@ read a loop device at VSB = 0.12 V within 0.2% where a straight line was
      - gm/ID, median (%)
      - gm/ID, largest (%)
    * - nfet_01v8
-     - 1.54
-     - 7.07
-     - 0.49
-     - 2.75
-   * - pfet_01v8
-     - 0.14
-     - 1.68
-     - 0.35
-     - 1.93
-   * - sg13_lv_nmos
-     - 1.09
-     - 5.18
-     - 0.34
-     - 4.49
-   * - sg13_lv_pmos
-     - 0.63
-     - 5.32
+     - 0.94
+     - 7.28
+     - 0.45
+     - 3.32
+   * - nfet_01v8_w0p5
+     - 1.23
+     - 6.79
      - 0.21
-     - 2.06
+     - 0.67
+   * - nfet_01v8_w1
+     - 1.13
+     - 10.08
+     - 0.64
+     - 2.50
+   * - pfet_01v8
+     - 0.43
+     - 1.27
+     - 0.27
+     - 4.14
+   * - pfet_01v8_w8
+     - 1.06
+     - 14.48
+     - 0.66
+     - 5.17
+   * - sg13_lv_nmos
+     - 2.82
+     - 9.22
+     - 0.57
+     - 2.82
+   * - sg13_lv_nmos_w0p5
+     - 2.33
+     - 13.41
+     - 0.94
+     - 3.74
+   * - sg13_lv_nmos_w1
+     - 2.15
+     - 8.21
+     - 0.23
+     - 3.17
+   * - sg13_lv_pmos
+     - 0.36
+     - 1.83
+     - 0.20
+     - 1.89
+   * - sg13_lv_pmos_w0p5
+     - 0.67
+     - 9.63
+     - 0.42
+     - 2.62
+   * - sg13_lv_pmos_w1
+     - 0.77
+     - 3.19
+     - 0.24
+     - 0.96
 
 The largest errors lie between the grid lengths below 0.5 um, where the
-current bends away from 1/L; there a length off the grid can be up to 15%
-off, and above 0.5 um it stays within 3.5%. Short devices should therefore
-be sized at a grid length.
+current bends away from 1/L, and in the linear region, where the log of the
+current bends over between VDS points. Short devices should therefore be
+sized at a grid length.
+
+The reference model of the sizing tool (``meerkat_bias.reference``) reads
+the tables its own way. It interpolates the current itself, not its log,
+along VDS, because the log of a linear-region current bends over and read
+2.5% low between VDS points 0.3 V apart. It takes VSB on a quadratic
+through the three VSB points in the square root of 0.8 V plus VSB, which
+read a loop device at VSB = 0.12 V within 0.2% where a straight line was
+1.4% low. Series stacks are solved finger by finger.
 
 4 Resistors
 ===========
@@ -247,7 +280,8 @@ committed files stay the product of this code and the installed kits.
 =====================
 
 ``make bench`` builds both kits' tables afresh and measures them. On
-2026-12-25, with 8 workers, the SKY130 tables took 52.5 s (67.0 MB) and the
-SG13G2 tables 28.7 s (39.7 MB). Single lookups ran at 9,300 to 10,600 a
-second, and arrays of points at 0.8 to 1.0 million points a second. The
-figures of sections 3 and 4 come from the same run.
+2026-12-25, with 8 workers, the SKY130 tables took 265 s (299 MB) and the
+SG13G2 tables 163 s (219 MB), since every finger width and every VSB value
+is a run of its own. Single lookups ran at 5,200 to 8,800 a second, and
+arrays of points at 0.44 to 0.67 million points a second. The figures of
+sections 3 and 4 come from the same run.

@@ -316,7 +316,7 @@ def _progress(count, key, evaluation):
 def optimiser_benchmark(output, workers, generations, population):
     kit = kits.get(OPTIMISER_KIT)
     try:
-        _, start = size.load_template(kit, DESIGNS)
+        template, start = size.load_template(kit, DESIGNS)
     except size.SizeError as error:
         raise BenchmarkError(str(error)) from None
 

@@ -157,3 +157,34 @@ def test_corner_without_a_figure_fails(figure):
     del entry[figure]
     with pytest.raises(BenchmarkError, match=f"corner ss has no simulated {figure}"):
         benchmark.spice_constraints({"tt": spice_corner(), "ss": entry}, sizing(), LIMITS)
+
+
+# ------------------------------------------------------------------------------
+# The optimiser section's glue, with the searches and ngspice replaced
+# ------------------------------------------------------------------------------
+
+def test_optimiser_section_writes_its_report(tmp_path, monkeypatch):
+    from meerkat_bias import size, tables
+
+    template = tomllib.loads((ROOT / "designs" / "sky130" / "iref" / "template.toml").read_text())
+    template["trim"]["law"] = [1.0] * CODES
+    corners = optimise.CORNERS["sky130"]
+
+    def evaluation(tc):
+        entry = optimise.Evaluation(template, corners={corner: {"tc": tc} for corner in corners},
+                                    constraints={"supply@tt": 1.0}, worst_tc=tc, worst_tc_at="tt")
+        return entry
+
+    class Table:
+        path = Path("sky130-test.npz")
+
+    monkeypatch.setattr(tables, "load_or_build", lambda kit, workers=None: Table())
+    monkeypatch.setattr(optimise, "optimise", lambda *args, **kwargs: (evaluation(100.0), 4))
+    monkeypatch.setattr(benchmark, "spice_search", lambda *args, **kwargs: (evaluation(120.0), 4, []))
+    monkeypatch.setattr(size, "check", lambda path, corners, workers, folder: (
+        {corner: {"tc": 130.0} for corner in corners}, None))
+
+    lines = benchmark.optimiser_benchmark(tmp_path, 1, 1, 1)
+    text = (tmp_path / "optimiser.txt").read_text()
+    assert text.splitlines() == lines
+    assert "largest absolute difference 30.0 ppm/C" in text

@@ -54,7 +54,7 @@ The tests run with:
 hold sky130A and ihp-sg13g2.
 
 The device tables of both kits are built into `build/tables` with the
-command below (about 1.5 minutes on 8 cores). The tests need no full table,
+command below (about 7 minutes on 8 cores). The tests need no full table,
 since they read the small extracts in `tests/cases`, which `make extracts`
 remakes after a kit update.
 
