@@ -285,3 +285,35 @@ SG13G2 tables 163 s (219 MB), since every finger width and every VSB value
 is a run of its own. Single lookups ran at 5,200 to 8,800 a second, and
 arrays of points at 0.44 to 0.67 million points a second. The figures of
 sections 3 and 4 come from the same run.
+
+7 Optimiser on the tables
+=========================
+
+``make bench`` also runs the SKY130 optimiser twice with the same budget
+(2 generations, population 3, seed 1, 8 workers), once on the tables and
+once with every sizing simulated in ngspice at the five corners. The run of
+2026-12-25 (``python -m meerkat_bias.benchmark --optimiser-only``, machine
+idle at the start, ``build/bench/optimiser.txt``) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Sizings
+     - Seconds
+     - Seconds per sizing
+   * - tables
+     - 44
+     - 101.6
+     - 2.31
+   * - ngspice
+     - 45
+     - 807.5
+     - 17.94
+
+A sizing costs 7.8 times as much in ngspice as on the tables, and most of an
+ngspice run is spent loading the SKY130 library. The ngspice cost leaves out
+the inversion, product-law, headroom and saturation constraints, which it
+cannot read from the benches. For the tables' best sizing, ngspice gave a
+TC within 64 ppm/C of the tables' prediction at every corner (ff was the
+largest difference, 280 ppm/C predicted against 216 ppm/C simulated).
