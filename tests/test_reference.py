@@ -43,9 +43,8 @@ def simulated(sizing, tmp_path_factory):
     jobs = []
     for temp in TEMPS:
         for code in CODES:
-            control = [f"option temp={temp:g}", "op", "print i(vout) i(vdd)"]
+            control = [f"option temp={temp:g}", "op", "let iout = i(vout)", "let idd = -i(vdd)", "print iout idd"]
             deck = size._deck(kit, "tt", netlist, data, code, control)
-            deck = deck.replace("print i(vout) i(vdd)", "let iout = i(vout)\nlet idd = -i(vdd)\nprint iout idd")
             jobs.append(spice.Job(f"t{temp:g}-c{code}", deck, expect=("iout", "idd")))
     results = spice.run_many(jobs, tmp_path_factory.mktemp("runs"), kit)
     return {(temp, code): results[index].figures
