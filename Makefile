@@ -7,8 +7,10 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 BIN      := $(abspath $(VENV))/bin
 
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the kit's PCells need a Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 IREF_SKY := build/sky130/iref
 GDS      := build/gds
@@ -32,28 +34,47 @@ $(VENV)/installed: pyproject.toml
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl
+IREF_SG    := build/sg13g2/iref
+PDK_sky130 := sky130A
+PDK_sg13g2 := ihp-sg13g2
+DECKS      := $(foreach name,trim supply loop tc mc,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
 
-$(IREF_SKY)/sizing.tcl: designs/sky130/iref/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
+netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl \
+          $(IREF_SG)/sizing.tcl $(IREF_SG)/meerkat_iref.spice $(IREF_SG)/trim_law.ctl $(DECKS)
+
+build/%/iref/sizing.tcl: designs/%/iref/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
 
-# xschem exits without a netlist when HOME has no .xschem folder
-$(IREF_SKY)/meerkat_iref.spice: designs/sky130/iref/meerkat_iref.sch $(IREF_SKY)/sizing.tcl
-	mkdir -p $(HOME)/.xschem $(IREF_SKY)
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl "set undo_type memory; source $(IREF_SKY)/sizing.tcl; set top_is_subckt 1" \
-	    -o $(IREF_SKY) --netlist_filename meerkat_iref.spice $<
+# xschem exits without a netlist when HOME has no .xschem folder. The IHP
+# xschemrc sources files of the kit that PDK names, so PDK is set to the kit.
+build/%/iref/meerkat_iref.spice: designs/%/iref/meerkat_iref.sch build/%/iref/sizing.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	PDK=$(PDK_$*) xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK_$*)/libs.tech/xschem/xschemrc \
+	    --tcl "set undo_type memory; source $(@D)/sizing.tcl; set top_is_subckt 1" \
+	    -o $(@D) --netlist_filename meerkat_iref.spice $<
 	test -s $@
 
 # the benches read the trim law from here, through calibrate.ctl
-$(IREF_SKY)/trim_law.ctl: designs/sky130/iref/sizing.toml meerkat_bias/trim.py $(VENV)/installed
+build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.trim include $< -o $@
+
+# ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+# Each kit's decks are the templates of benches/iref with the kit's law path
+# and its nodeset line from benches/KIT/iref/nodeset.sp.
+
+build/sky130/iref/benches/%.sp: benches/iref/%.sp benches/sky130/iref/nodeset.sp meerkat_bias/bench.py $(VENV)/installed
+	$(PYTHON) -m meerkat_bias.bench deck sky130 $* -o $@
+
+build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp meerkat_bias/bench.py $(VENV)/installed
+	$(PYTHON) -m meerkat_bias.bench deck sg13g2 $* -o $@
 
 # ------------------------------------------------------------------------------
 # Layouts
 # ------------------------------------------------------------------------------
 
-layouts: $(GDS)/meerkat_iref.gds
+layouts: $(GDS)/meerkat_iref.gds $(GDS)/sg13g2/meerkat_iref.gds
 
 $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(IREF_SKY)/sizing.tcl
 	mkdir -p $(GDS)
@@ -62,14 +83,32 @@ $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(I
 	    || (tail -40 $(GDS)/meerkat_iref.log; exit 1)
 	test -s $@
 
+$(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing.toml meerkat_bias/schematic.py
+	mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) $< designs/sg13g2/iref/sizing.toml -o $@
+	test -s $@
+
 # ------------------------------------------------------------------------------
 # Own checks
 # ------------------------------------------------------------------------------
 
-checks: $(IREF_SKY)/guard_ring.txt
+checks: $(IREF_SKY)/guard_ring.txt $(IREF_SG)/guard_ring.txt $(IREF_SG)/sg13g2_rules.txt
 
 $(IREF_SKY)/guard_ring.txt: $(GDS)/meerkat_iref.gds meerkat_bias/checks/guard_ring.py
-	$(PYTHON) -m meerkat_bias.checks.guard_ring $< > $@.new || (cat $@.new; rm -f $@.new; exit 1)
+	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sky130 > $@.new || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	tail -1 $@
+
+$(IREF_SG)/guard_ring.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/guard_ring.py
+	mkdir -p $(@D)
+	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sg13g2 > $@.new || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	tail -1 $@
+
+# LU.b and the wide-metal spacings, measured apart from the kit's deck
+$(IREF_SG)/sg13g2_rules.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/sg13g2_rules.py
+	mkdir -p $(@D)
+	$(PYTHON) -m meerkat_bias.checks.sg13g2_rules $< --top meerkat_iref > $@.new || (cat $@.new; rm -f $@.new; exit 1)
 	mv $@.new $@
 	tail -1 $@
 
@@ -100,6 +139,7 @@ bench: $(VENV)/installed
 
 signoff: all
 	PATH=$(BIN):$$PATH signoff run signoff/iref_sky130.toml
+	PATH=$(BIN):$$PATH signoff run signoff/iref_sg13g2.toml
 
 # the bench deck tests simulate the schematic netlist with the built trim law
 test: $(VENV)/installed netlists

@@ -25,8 +25,8 @@ class SchematicError(Exception):
 # ------------------------------------------------------------------------------
 # A series string of N devices is drawn as one instance NAME[N-1:0] between a
 # label "top,net[1:N-1]" on its upper pins and "net[1:N-1],bottom" on its
-# lower pins. Only these two strings follow the sizing, the other counts are
-# fixed in the drawing.
+# lower pins. Only the I1 stack, R0 and the source degeneration follow the
+# sizing, the other counts are fixed in the drawing.
 
 @dataclass(frozen=True)
 class Bus:
@@ -49,14 +49,27 @@ BUSES = (
     Bus("XR0", "bms", "r0n", "t5",  "[resistor] r0_units"),
 )
 
+# with source degeneration (SG13G2) the I1 stack ends on i1deg, above XRDEG
+DEGENERATED_BUSES = (
+    Bus("MI1",   "i1d",   "i1s",   "i1deg", "[device.mi1] series"),
+    Bus("XR0",   "bms",   "r0n",   "t5",    "[resistor] r0_units"),
+    Bus("XRDEG", "i1deg", "rdegn", "vss",   "[resistor] degeneration_units"),
+)
+
 # an attribute inside the braces of an xschem element, between blanks or braces
 ATTRIBUTE = r"(?<=[{{\s]){}(?=[\s}}])"
+
+
+def buses(sizing):
+    return DEGENERATED_BUSES if sizing.resistor["degeneration_units"] else BUSES
 
 
 def bus_counts(sizing):
     if "mi1" not in sizing.devices:
         raise SchematicError(f"{sizing.path}: no [device.mi1], which the schematic draws as MI1")
-    return {"MI1": sizing.devices["mi1"]["series"], "XR0": sizing.resistor["r0_units"]}
+    return {"MI1":   sizing.devices["mi1"]["series"],
+            "XR0":   sizing.resistor["r0_units"],
+            "XRDEG": sizing.resistor["degeneration_units"]}
 
 
 def _read(path):
@@ -106,7 +119,7 @@ def apply(sizing_path, schematic_path):
     edits = []
     changes = []
     counts = bus_counts(sizing)
-    for bus in BUSES:
+    for bus in buses(sizing):
         count = counts[bus.instance]
         if count < MIN_COUNT:
             raise SchematicError(f"{sizing.path}: {bus.key} is {count}, "
@@ -267,6 +280,7 @@ def check(sizing):
 
     if kit.drawn.get(sizing.resistor["model"]) not in kit.resistors:
         raise SchematicError(f"{where}: [resistor] model {sizing.resistor['model']} is not a {kit.name} resistor")
+    # one degeneration unit is a plain instance, which only apply refuses
     counts = bus_counts(sizing)
     for bus in BUSES:
         if counts[bus.instance] < MIN_COUNT:

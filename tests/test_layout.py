@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_layout.py    guard-ring check on the generated SKY130 layout
+# test_layout.py    guard-ring check on the generated layouts
 # ------------------------------------------------------------------------------
 
 import os
@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).resolve().parent / "faults"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
 def build_copy(tmp_path, patch=None):
@@ -47,14 +48,15 @@ def built(tmp_path_factory):
 
 
 def test_built_layout_has_a_closed_guard_ring(built):
-    result = check_guard_ring(built)
+    result = check_guard_ring(built, kit="sky130")
     assert result.ok, result.lines()
     assert result.figures["licon_on_ring"] > 0
     assert result.figures["ring_width_um"] >= 0.4
 
 
 def test_check_command_passes_on_built_layout(built):
-    result = subprocess.run([sys.executable, "-m", "meerkat_bias.checks.guard_ring", str(built)],
+    result = subprocess.run([sys.executable, "-m", "meerkat_bias.checks.guard_ring", str(built),
+                             "--kit", "sky130"],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1].startswith("guard_ring: PASS")
@@ -63,7 +65,42 @@ def test_check_command_passes_on_built_layout(built):
 def test_open_ring_fault_fails(tmp_path):
     patch = FAULTS / "guard_ring_open.patch"
     assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")
-    result = check_guard_ring(build_copy(tmp_path, patch))
+    result = check_guard_ring(build_copy(tmp_path, patch), kit="sky130")
+    assert not result.ok
+    assert result.judged
+    assert result.exit_code == 1
+    assert "guard ring not closed" in result.reasons
+
+
+# ------------------------------------------------------------------------------
+# SG13G2
+# ------------------------------------------------------------------------------
+
+def build_sg13g2_copy(tmp_path, patch=None):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    if patch is not None:
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    gds = copy / "build" / "meerkat_iref.gds"
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(
+        [PYTHON_EXE, "layout/sg13g2/iref.py", str(ROOT / "designs/sg13g2/iref/sizing.toml"), "-o", str(gds)],
+        cwd=copy, env=environment, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert gds.is_file()
+    return gds
+
+
+def test_sg13g2_layout_has_a_closed_guard_ring(tmp_path):
+    result = check_guard_ring(build_sg13g2_copy(tmp_path), kit="sg13g2")
+    assert result.ok, result.lines()
+    assert result.figures["licon_on_ring"] > 0
+
+
+def test_sg13g2_open_ring_fault_fails(tmp_path):
+    patch = FAULTS / "guard_ring_open_sg13g2.patch"
+    assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")
+    result = check_guard_ring(build_sg13g2_copy(tmp_path, patch), kit="sg13g2")
     assert not result.ok
     assert result.judged
     assert result.exit_code == 1

@@ -2,6 +2,7 @@
 # test_schematic.py    schematic bus widths and the typed netlist
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import math
 import os
 import re
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from meerkat_bias import cli, kits, schematic, sizing, spice
+from meerkat_bias import bench, cli, kits, schematic, sizing, spice
 from meerkat_bias.schematic import Change, SchematicError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -22,10 +23,25 @@ SERIES    = sizing.load(SIZING).devices["mi1"]["series"]
 UNITS     = sizing.load(SIZING).resistor["r0_units"]
 S         = SERIES - 1
 U         = UNITS - 1
-TRIM      = ROOT / "benches" / "sky130" / "iref" / "trim.sp"
 SG13G2    = ROOT / "tests" / "cases" / "sizing_sg13g2_small.toml"
 
+SG_DESIGN    = ROOT / "designs" / "sg13g2" / "iref"
+SG_SIZING    = SG_DESIGN / "sizing.toml"
+SG_SCHEMATIC = SG_DESIGN / "meerkat_iref.sch"
+DESIGNS      = {"sky130": DESIGN, "sg13g2": SG_DESIGN}
+PDKS         = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}
+
 PARAMETER = re.compile(r"(\w+)=('[^']*'|\S+)")
+
+
+def load_draw():
+    spec = importlib.util.spec_from_file_location("draw", SG_DESIGN / "draw.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+draw = load_draw()
 
 
 # ------------------------------------------------------------------------------
@@ -49,14 +65,26 @@ def schematic_copy(tmp_path):
     return path
 
 
-def xschem_netlist(schematic_path, sizing_path, folder):
+def sg13g2_copy(tmp_path, series, units, degeneration):
+    text = SG_SIZING.read_text()
+    for pattern, value in ((r"(\[device\.mi1\][^\[]*?\nseries\s*=\s*)\d+", series),
+                           (r"(\nr0_units\s*=\s*)\d+", units),
+                           (r"(\ndegeneration_units\s*=\s*)\d+", degeneration)):
+        text, count = re.subn(pattern, rf"\g<1>{value}", text)
+        assert count == 1, pattern
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
+def xschem_netlist(schematic_path, sizing_path, folder, kit="sky130"):
     # the Makefile's netlist command, with a HOME of the test's own
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".xschem").mkdir(exist_ok=True)
     tcl = folder / "sizing.tcl"
     tcl.write_text(sizing.tcl(sizing.load(sizing_path)))
-    rcfile = kits.pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    environment = dict(os.environ, HOME=str(folder))
+    rcfile = kits.pdk_root() / PDKS[kit] / "libs.tech" / "xschem" / "xschemrc"
+    environment = dict(os.environ, HOME=str(folder), PDK=PDKS[kit])
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "--tcl", f"set undo_type memory; source {tcl}; set top_is_subckt 1",
                "-o", str(folder), "--netlist_filename", "meerkat_iref.spice", str(schematic_path)]
@@ -87,27 +115,29 @@ def parse(text):
     return devices
 
 
-def operating_point(netlist, folder):
-    nodeset = [line for line in TRIM.read_text().splitlines() if line.startswith(".nodeset")]
-    assert len(nodeset) == 1, f"{TRIM} has {len(nodeset)} .nodeset lines"
-    lines = ["* meerkat_iref at code 12", *kits.model_lines("sky130", "tt"), f".include {netlist}",
+def operating_point(netlist, folder, kit="sky130"):
+    case = sizing.load(DESIGNS[kit] / "sizing.toml")
+    code = case.trim["nominal_code"]
+    lines = [f"* meerkat_iref at code {code}", *kits.model_lines(kit, "tt"), f".include {netlist}",
              "X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref",
-             "Vdd  vdd  0 1.8", "Vss  vss  0 0", "Vout iout 0 0.7",
-             "Vt4  t4   0 0", "Vt3  t3   0 1.8", "Vt2  t2   0 1.8", "Vt1  t1   0 0", "Vt0  t0   0 0",
-             nodeset[0], ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
-             ".control", "set numdgt=12", "op", "let iout_ua = i(vout) * 1e6", "print iout_ua",
-             ".endc", ".end", ""]
+             f"Vdd  vdd  0 {case.vdd}", "Vss  vss  0 0", f"Vout iout 0 {case.vout}"]
+    lines += [f"Vt{bit}  t{bit}   0 {case.vdd * ((code >> bit) & 1)}" for bit in reversed(range(5))]
+    lines += [bench.nodeset(kit, ROOT), ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+              ".control", "set numdgt=12", "op", "let iout_ua = i(vout) * 1e6", "print iout_ua",
+              ".endc", ".end", ""]
     job = spice.Job(folder.name, "\n".join(lines), expect=("iout_ua",))
-    return spice.run(job, folder, kit="sky130").figures["iout_ua"]
+    return spice.run(job, folder, kit=kit).figures["iout_ua"]
 
 
-@pytest.fixture(scope="module")
-def committed(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("xschem")
-    netlist = xschem_netlist(SCHEMATIC, SIZING, folder)
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def committed(request, tmp_path_factory):
+    kit = request.param
+    folder = tmp_path_factory.mktemp(f"xschem_{kit}")
+    sizing_path = DESIGNS[kit] / "sizing.toml"
+    netlist = xschem_netlist(DESIGNS[kit] / "meerkat_iref.sch", sizing_path, folder, kit)
     typed = folder / "typed.spice"
-    typed.write_text(schematic.netlist(sizing.load(SIZING)))
-    return netlist, typed
+    typed.write_text(schematic.netlist(sizing.load(sizing_path)))
+    return kit, netlist, typed
 
 
 # ------------------------------------------------------------------------------
@@ -223,31 +253,37 @@ def test_command_usage_errors(argv):
 
 
 # ------------------------------------------------------------------------------
-# Typed netlist, SKY130
+# Typed netlist against xschem, both kits
 # ------------------------------------------------------------------------------
 
 def test_typed_netlist_matches_xschem(committed):
-    netlist, typed = committed
+    kit, netlist, typed = committed
+    case = sizing.load(DESIGNS[kit] / "sizing.toml")
     drawn = parse(netlist.read_text())
     written = parse(typed.read_text())
-    assert len(drawn) == 148 + (SERIES - 13) + (UNITS - 48)
+
+    # 148 devices at 13 in the I1 stack and 48 R0 units, without degeneration
+    series = case.devices["mi1"]["series"]
+    resistor = case.resistor
+    assert len(drawn) == 148 + (series - 13) + (resistor["r0_units"] - 48) + resistor["degeneration_units"]
     assert set(written) == set(drawn)
     for name, (nodes, model, parameters) in drawn.items():
         assert written[name][0] == nodes, name
         assert written[name][1] == model, name
-        for key in ("W", "L", "mult", "m"):
-            if key in parameters:
-                assert float(written[name][2][key]) == float(parameters[key]), f"{name} {key}"
         assert written[name][2] == parameters, name
 
 
 def test_typed_netlist_operating_point_matches_xschem(committed, tmp_path):
-    netlist, typed = committed
-    drawn = operating_point(netlist, tmp_path / "xschem")
-    written = operating_point(typed, tmp_path / "typed")
+    kit, netlist, typed = committed
+    drawn = operating_point(netlist, tmp_path / "xschem", kit)
+    written = operating_point(typed, tmp_path / "typed", kit)
     assert 0.5 < abs(drawn) < 2.0
     assert written == pytest.approx(drawn, rel=1e-6)
 
+
+# ------------------------------------------------------------------------------
+# Typed netlist, SKY130
+# ------------------------------------------------------------------------------
 
 def test_degeneration_units(tmp_path):
     typed = schematic.netlist(sizing.load(sizing_copy(tmp_path, extra="\ndegeneration_units = 3")))
@@ -335,3 +371,95 @@ def test_sg13g2_operating_point(tmp_path):
     result = spice.run(spice.Job("sg13g2_op", "\n".join(lines), expect=("iout_ua",)),
                        tmp_path / "run", kit="sg13g2")
     assert math.isfinite(result.figures["iout_ua"])
+
+
+# ------------------------------------------------------------------------------
+# SG13G2 drawing
+# ------------------------------------------------------------------------------
+
+def symbol_pins(path):
+    return re.findall(r"^B 5 [-\d. ]+\{name=(\S+) dir=\w+\}$", path.read_text(), flags=re.MULTILINE)
+
+
+def test_sg13g2_schematic_is_drawn_from_its_sizing():
+    assert draw.draw(sizing.load(SG_SIZING)) == SG_SCHEMATIC.read_text()
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_symbol_and_schematic_ports(kit):
+    assert symbol_pins(DESIGNS[kit] / "meerkat_iref.sym") == ["vdd", "vss", "iout", "trim[4:0]"]
+    text = (DESIGNS[kit] / "meerkat_iref.sch").read_text()
+    pins = re.findall(r"^C \{i(?:o)?pin\.sym\} .*\{name=p\d+ lab=(\S+)\}$", text, flags=re.MULTILINE)
+    assert pins == ["vdd", "vss", "iout", "trim[4:0]"]
+
+
+def test_sg13g2_sizes_reach_the_netlist_in_micrometres(tmp_path):
+    netlist = xschem_netlist(SG_SCHEMATIC, SG_SIZING, tmp_path, "sg13g2")
+    case = sizing.load(SG_SIZING)
+    devices = parse(netlist.read_text())
+    for name, key in (("XM6", "m6"), ("XMPOUT", "mpout"), ("XMI1[0]", "mi1")):
+        device = case.devices[key]
+        assert devices[name][2] == {"w": f"{device['w']:.12g}u", "l": f"{device['l']:.12g}u",
+                                    "ng": "1", "m": str(device["fingers"])}, name
+    resistor = devices["XXRDEG[0]"]
+    assert resistor[0] == (f"rdegn[{case.resistor['degeneration_units'] - 1}]", "vss", "vss")
+    assert resistor[2]["l"] == f"{case.resistor['unit_l']:.12g}u"
+
+
+@pytest.mark.parametrize("series, units, degeneration", [(5, 12, 3), (2, 2, 2)])
+def test_sg13g2_apply_gives_the_drawing_of_the_new_sizing(tmp_path, series, units, degeneration):
+    before = sizing.load(SG_SIZING)
+    sizing_path = sg13g2_copy(tmp_path, series, units, degeneration)
+    copy = tmp_path / "meerkat_iref.sch"
+    shutil.copyfile(SG_SCHEMATIC, copy)
+
+    changes = schematic.apply(sizing_path, copy)
+    assert changes == [Change("MI1", before.devices["mi1"]["series"], series),
+                       Change("XR0", before.resistor["r0_units"], units),
+                       Change("XRDEG", before.resistor["degeneration_units"], degeneration)]
+    assert copy.read_text() == draw.draw(sizing.load(sizing_path))
+
+    netlist = xschem_netlist(copy, sizing_path, tmp_path / "xschem", "sg13g2")
+    devices = parse(netlist.read_text())
+    assert devices == parse(schematic.netlist(sizing.load(sizing_path)))
+    assert devices["XMI1[0]"][0] == (f"i1s[{series - 1}]", "vdd", "i1deg", "vss")
+    assert sum(name.startswith("XXRDEG[") for name in devices) == degeneration
+
+
+@pytest.mark.parametrize("degeneration, message", [
+    (1, r"\[resistor\] degeneration_units is 1, the bus XRDEG needs at least 2"),
+    (0, r"no label i1s\[1:N\],vss"),
+])
+def test_sg13g2_apply_to_another_degeneration_fails(tmp_path, degeneration, message):
+    case = sizing.load(SG_SIZING)
+    sizing_path = sg13g2_copy(tmp_path, case.devices["mi1"]["series"], case.resistor["r0_units"], degeneration)
+    copy = tmp_path / "meerkat_iref.sch"
+    shutil.copyfile(SG_SCHEMATIC, copy)
+    with pytest.raises(SchematicError, match=message):
+        schematic.apply(sizing_path, copy)
+    assert copy.read_bytes() == SG_SCHEMATIC.read_bytes()
+
+
+def test_sky130_apply_with_degeneration_fails(tmp_path):
+    copy = schematic_copy(tmp_path)
+    with pytest.raises(SchematicError, match=r"no label i1s\[1:N\],i1deg"):
+        schematic.apply(sizing_copy(tmp_path, extra="\ndegeneration_units = 3"), copy)
+    assert copy.read_bytes() == SCHEMATIC.read_bytes()
+
+
+def test_draw_command_writes_the_schematic(tmp_path):
+    output = tmp_path / "meerkat_iref.sch"
+    assert draw.main([str(SG_SIZING), "-o", str(output)]) == 0
+    assert output.read_text() == SG_SCHEMATIC.read_text()
+
+
+@pytest.mark.parametrize("sizing_name, message", [
+    ("sky130", "kit 'sky130', draw.py draws sg13g2 only"),
+    ("absent", "no such sizing file"),
+])
+def test_draw_command_fails_and_writes_nothing(tmp_path, capsys, sizing_name, message):
+    path = SIZING if sizing_name == "sky130" else tmp_path / "absent.toml"
+    output = tmp_path / "meerkat_iref.sch"
+    assert draw.main([str(path), "-o", str(output)]) == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()

@@ -5,22 +5,27 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-DIFF, TAP, POLY, LICON, LI1 = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20)
-PSDM, NSDM, NWELL = (94, 20), (93, 44), (64, 20)
+# SG13G2 has no tap layer: the ring is drawn on Activ and made p tap by pSD
+LAYERS = {
+    "sky130": {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+               "li1": (67, 20), "psdm": (94, 20), "nsdm": (93, 44), "nwell": (64, 20)},
+    "sg13g2": {"diff": (1, 0), "tap": (1, 0), "poly": (5, 0), "licon": (6, 0),
+               "li1": (8, 0), "psdm": (14, 0), "nsdm": (7, 0), "nwell": (31, 0)},
+}
 TOP, QUAD = "meerkat_iref", "meerkat_iref_quad"
 DEVICES = kdb.DBox(0, -0.13, 4.5, 2.08)  # extent of the device array in the quad
 SIDES = ("left", "right", "bottom", "top")
 CUT, PITCH = 0.17, 0.34
 
 
-def _nfet(layout: kdb.Layout) -> kdb.Cell:
+def _nfet(layout: kdb.Layout, layer) -> kdb.Cell:
     cell = layout.create_cell("meerkat_nfet")
-    put = lambda lay, *box: cell.shapes(layout.layer(*lay)).insert(kdb.DBox(*box))
-    put(DIFF, 0, 0, 0.9, 0.65)
-    put(POLY, 0.375, -0.13, 0.525, 0.78)
+    put = lambda name, *box: cell.shapes(layer(name)).insert(kdb.DBox(*box))
+    put("diff", 0, 0, 0.9, 0.65)
+    put("poly", 0.375, -0.13, 0.525, 0.78)
     for x in (0.1, 0.63):  # source and drain contacts
-        put(LICON, x, 0.24, x + CUT, 0.41)
-        put(LI1, x - 0.05, 0.2, x + CUT + 0.05, 0.45)
+        put("licon", x, 0.24, x + CUT, 0.41)
+        put("li1", x - 0.05, 0.2, x + CUT + 0.05, 0.45)
     return cell
 
 
@@ -33,26 +38,31 @@ def _split(box: kdb.DBox, gap: float) -> list[kdb.DBox]:
             kdb.DBox(mid + gap / 2, box.bottom, box.right, box.top)]
 
 
-def build(path, *, width=None, margin=None, drop=None, gap=0.0, li_gap=0.0,
-          implant=PSDM, nwell=False, no_licon=None, stray=None, ring=True,
-          devices=True, place=True, top_tap=True, top=TOP, quad=QUAD) -> dict:
-    """Write one case to `path` and return what was drawn ({"licon_on_ring": n}).
+def build(path, kit, *, width=None, margin=None, drop=None, gap=0.0, li_gap=0.0,
+          implant=("psdm",), implant_gap=0.0, nwell=False, no_licon=None, stray=None,
+          ring=True, devices=True, place=True, top_tap=True, pfet=True, top=TOP,
+          quad=QUAD) -> dict:
+    """Write one case in the layers of `kit` to `path`; return {"licon_on_ring": n}.
 
     width, margin: {side: um} over 0.3 / 0.5; drop: side left out of the ring;
-    gap, li_gap: cut across the top bar of the tap / li1; implant: layer over
-    the ring; nwell: nwell over the ring; no_licon: side without cuts; stray:
-    extra device "touch", "overlap", "near" (1 nm off) or "outside" the ring.
+    gap, li_gap, implant_gap: cut across the top bar of the tap / li1 / the
+    implants; implant: layers over the ring; nwell: nwell over the ring;
+    no_licon: side without cuts; stray: extra device "touch", "overlap",
+    "near" (1 nm off) or "outside" the ring; pfet: the pfet outside the quad.
     """
     w = {s: 0.3 for s in SIDES} | (width or {})
     m = {s: 0.5 for s in SIDES} | (margin or {})
     layout = kdb.Layout()
     layout.dbu = 0.001
-    nfet, cell = _nfet(layout), layout.create_cell(quad)
-    put = lambda lay, box: cell.shapes(layout.layer(*lay)).insert(box)
+    layer = lambda name: layout.layer(*LAYERS[kit][name])
+    # an nfet cell left unplaced would still bring its layers into the file
+    nfet = _nfet(layout, layer) if devices or stray == "outside" else None
+    cell = layout.create_cell(quad)
+    put = lambda name, box: cell.shapes(layer(name)).insert(box)
     if devices:
         cell.insert(kdb.DCellInstArray(nfet.cell_index(), kdb.DTrans(), kdb.DVector(1.2, 0),
                                        kdb.DVector(0, 1.3), 4, 2))
-        put(NSDM, DEVICES.enlarged(0.125, 0.125))
+        put("nsdm", DEVICES.enlarged(0.125, 0.125))
     d = DEVICES
     inner = kdb.DBox(d.left - m["left"], d.bottom - m["bottom"], d.right + m["right"], d.top + m["top"])
     outer = kdb.DBox(inner.left - w["left"], inner.bottom - w["bottom"],
@@ -67,12 +77,14 @@ def build(path, *, width=None, margin=None, drop=None, gap=0.0, li_gap=0.0,
             continue
         for piece in _split(bar, gap if side == "top" else 0):
             if ring:
-                put(TAP, piece)
-            put(implant, piece.enlarged(0.125, 0.125))
+                put("tap", piece)
+        for piece in _split(bar, implant_gap if side == "top" else 0):
+            for name in implant:
+                put(name, piece.enlarged(0.125, 0.125))
             if nwell:
-                put(NWELL, piece.enlarged(0.18, 0.18))
+                put("nwell", piece.enlarged(0.18, 0.18))
         for piece in _split(bar, li_gap if side == "top" else 0):
-            put(LI1, piece)
+            put("li1", piece)
         if side == no_licon or not ring:
             continue
         c = bar.center()
@@ -80,22 +92,23 @@ def build(path, *, width=None, margin=None, drop=None, gap=0.0, li_gap=0.0,
         at = along[0] + 0.1
         while at + CUT <= along[1] - 0.1:
             x, y = (c.x - CUT / 2, at) if side in ("left", "right") else (at, c.y - CUT / 2)
-            put(LICON, kdb.DBox(x, y, x + CUT, y + CUT))
+            put("licon", kdb.DBox(x, y, x + CUT, y + CUT))
             cuts, at = cuts + 1, at + PITCH
     if stray == "outside":  # a whole device, 0.5 um beyond the right of the ring
         cell.insert(kdb.DCellInstArray(nfet.cell_index(), kdb.DTrans(outer.right + 0.5, 0)))
     elif stray:
         x = {"touch": inner.left, "overlap": inner.left - 0.1, "near": inner.left + 0.001}[stray]
-        put(DIFF, kdb.DBox(x, 0.1, inner.left + 0.3, 0.5))
+        put("diff", kdb.DBox(x, 0.1, inner.left + 0.3, 0.5))
 
     chip = layout.create_cell(top)
     if place:
         chip.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(kdb.DTrans.R90, 30.0, 5.0)))
-    pfet = kdb.DBox(40, 0, 41, 0.65)  # a pfet in nwell and an n tap, outside the quad
-    for lay, box in ((NWELL, pfet.enlarged(1, 1)), (DIFF, pfet), (PSDM, pfet.enlarged(0.125, 0.125)),
-                     (POLY, kdb.DBox(40.4, -0.13, 40.55, 0.78))):
-        chip.shapes(layout.layer(*lay)).insert(box)
+    pmos = kdb.DBox(40, 0, 41, 0.65)  # a pfet in nwell and an n tap, outside the quad
+    if pfet:
+        for name, box in (("nwell", pmos.enlarged(1, 1)), ("diff", pmos),
+                          ("psdm", pmos.enlarged(0.125, 0.125)), ("poly", kdb.DBox(40.4, -0.13, 40.55, 0.78))):
+            chip.shapes(layer(name)).insert(box)
     if top_tap:
-        chip.shapes(layout.layer(*TAP)).insert(kdb.DBox(40, 1.2, 41, 1.5))
+        chip.shapes(layer("tap")).insert(kdb.DBox(40, 1.2, 41, 1.5))
     layout.write(str(path))
     return {"licon_on_ring": cuts}

@@ -14,14 +14,14 @@ Vt2  t2   0  0
 Vt1  t1   0  0
 Vt0  t0   0  0
 
-.nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51
+{{nodeset}}
 * Tolerances as in trim.sp, so the measurement at the nominal code matches
 * the trim law.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
 set num_threads=1
-.include $ROOT/build/sky130/iref/trim_law.ctl
+.include $ROOT/build/{{kit}}/iref/trim_law.ctl
 let supply           = @vdd[dc]
 let trim_measured_ua = 0
 let iout_27_ua       = 0

@@ -13,7 +13,7 @@ Vt2  t2   0  0
 Vt1  t1   0  0
 Vt0  t0   0  0
 
-.nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51
+{{nodeset}}
 * Adjacent trim codes differ by 1% to 2%, and the default reltol of 1e-3
 * moved single codes by 0.15%, so the tolerances are tightened.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9

@@ -1,0 +1,657 @@
+# ------------------------------------------------------------------------------
+# iref.py    meerkat_iref layout generator, SG13G2
+# ------------------------------------------------------------------------------
+# Places the kit's SG13_dev PCells in rows and wires them with klayout.db.
+# Every finger is an ng=1 PCell; the devices and nets come from
+# meerkat_bias.schematic.instances, so the layout and the schematic share
+# one topology.
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from meerkat_bias.schematic import instances  # noqa: E402
+from meerkat_bias.sizing import load          # noqa: E402
+
+KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+TOP  = "meerkat_iref"
+QUAD = "meerkat_iref_quad"
+
+# ------------------------------------------------------------------------------
+# Layers and rule values, um
+# ------------------------------------------------------------------------------
+
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+METAL2  = (10, 0)
+PSD     = (14, 0)
+VIA1    = (19, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+M3_PIN  = (30, 2)
+M3_TEXT = (30, 25)
+NWELL   = (31, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+
+CUT        = 0.16     # Cont
+VIA        = 0.19     # Via1, Via2
+M1_WIDTH   = 0.16
+TRACK      = 0.22     # Metal2 tracks
+RISER      = 0.22     # Metal3 risers
+POWER      = 2.0      # vdd and vss risers
+TRACK_STEP = 0.50
+RISER_STEP = 0.50
+SLOT_GAP   = 0.40     # Activ to Activ inside a row
+SD_CLEAR   = 0.75     # Activ edge to the first track on the source/drain side
+HEAD       = 0.60     # gate head, Activ edge to the far poly edge
+STRIP_FROM = 0.90     # tap strip, Activ edge to the strip
+STRIP      = 0.40
+GATE_CLEAR = 1.75     # Activ edge to the first track on a gate side with a strip
+ROW_GAP    = 0.60
+RING       = 0.50     # quad guard ring width
+RING_CLEAR = 1.00     # quad rows to the ring
+RES_PITCH  = 1.40     # rppd units side by side; their SalBlock and implants merge
+RES_CLEAR  = 1.00     # rppd head pad to the first track
+
+POWER_NETS = ("vdd", "vss")
+PORTS      = ("vdd", "vss", "iout", "trim[4]", "trim[3]", "trim[2]", "trim[1]", "trim[0]")
+# core nets that the start-up benches reach by name
+CORE_NETS  = ("i1d", "la", "lb", "lc", "ld", "bma", "bmb", "su", "bms")
+
+
+GRID = 0.005
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Slot:
+    name:  str
+    cell:  str          # nmos, pmos
+    w:     float
+    l:     float
+    left:  str
+    gate:  str
+    right: str
+
+    @property
+    def width(self):
+        return self.l + 0.68
+
+
+@dataclass
+class Row:
+    slots:    list
+    polarity: str       # n or p
+    strip:    bool = True
+    x:        list = field(default_factory=list)
+    y:        float = 0.0   # gate-side Activ edge; source and drain face up
+
+    @property
+    def height(self):
+        return max(slot.w for slot in self.slots)
+
+    @property
+    def span(self):
+        return sum(slot.width for slot in self.slots) + SLOT_GAP * (len(self.slots) - 1)
+
+
+def fingers(instance, sizing, flip=False):
+    device = sizing.devices[instance.device]
+    drain, gate, source, _ = instance.nodes
+    cell = "pmos" if device["model"].endswith("pmos") else "nmos"
+    left, right = (source, drain) if flip else (drain, source)
+    return [Slot(instance.name, cell, device["w"], device["l"], left, gate, right)
+            for _ in range(device["fingers"])]
+
+
+def interleave(groups):
+    """Slots of several devices spread evenly along one line."""
+    total = sum(len(group) for group in groups)
+    placed = [0] * len(groups)
+    order = []
+    for step in range(total):
+        deficits = [(step + 1) * len(group) / total - placed[index] if placed[index] < len(group) else -1
+                    for index, group in enumerate(groups)]
+        pick = max(range(len(groups)), key=lambda index: deficits[index])
+        order.append(groups[pick][placed[pick]])
+        placed[pick] += 1
+    return order
+
+
+def fold(slots, width):
+    """Split a line of slots into rows no wider than width, at least one slot each."""
+    rows, current, span = [], [], 0.0
+    for slot in slots:
+        step = slot.width + (SLOT_GAP if current else 0)
+        if current and span + step > width:
+            rows.append(current)
+            current, span = [], 0.0
+            step = slot.width
+        current.append(slot)
+        span += step
+    if current:
+        rows.append(current)
+    return rows
+
+
+def serpentine(chain, width):
+    """A series chain folded over rows; odd rows run right to left."""
+    rows = fold(chain, width)
+    out = []
+    for index, row in enumerate(rows):
+        if index % 2:
+            row = [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(row)]
+        out.append(row)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+
+def named(rows, prefix):
+    return [row for row in rows if row.name == prefix or row.name.startswith(prefix + "[")]
+
+
+def quad_rows(rows, sizing, count=6):
+    """Point-symmetric quad, dummies at the row ends."""
+    active = {name: fingers(named(rows, name)[0], sizing) for name in ("XM6", "XM17", "XM10", "XM18")}
+    dummies = [s for inst in named(rows, "XMDG") + named(rows, "XMDH") for s in fingers(inst, sizing)]
+    for name, slots in active.items():
+        if len(slots) % 2:
+            raise SystemExit(f"iref.py: {name} has an odd finger count, which a point-symmetric quad cannot hold")
+    if len(dummies) != 2 * count:
+        raise SystemExit(f"iref.py: the quad needs {2 * count} dummies for {count} rows, the schematic has {len(dummies)}")
+
+    # the lower half in order; the upper half is its point image
+    half = interleave([slots[: len(slots) // 2] for slots in active.values()])
+    per_row = [len(half) // (count // 2)] * (count // 2)
+    for index in range(len(half) - sum(per_row)):
+        per_row[count // 2 - 1 - index] += 1
+    lower, start = [], 0
+    for index, size in enumerate(per_row):
+        line = half[start:start + size]
+        start += size
+        if index % 2:
+            line = list(reversed(line))
+        lower.append(line)
+
+    dummy = iter(dummies)
+    out = [None] * count
+    for index, line in enumerate(lower):
+        body = [next(dummy)] + line + [next(dummy)]
+        out[index] = body
+    for index, line in enumerate(lower):
+        image = [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(line)]
+        out[count - 1 - index] = [next(dummy)] + image + [next(dummy)]
+    return out
+
+
+def i2_pmos(rows, sizing):
+    mirror = interleave([fingers(inst, sizing) for name in ("XMPB1", "XMPB2", "XMP10", "XMP2D")
+                         for inst in named(rows, name)])
+    return mirror
+
+
+def pmos_line(rows, sizing):
+    i1 = interleave([fingers(inst, sizing) for name in ("XMP1", "XMP6") for inst in named(rows, name)])
+    output = interleave([fingers(inst, sizing) for name in ("XMPO", "XMPOUT") for inst in named(rows, name)])
+    rest = [s for name in ("XMSP", "XMIP") for inst in named(rows, name) for s in fingers(inst, sizing)]
+    return i1 + i2_pmos(rows, sizing) + output + rest
+
+
+def nmos_line(rows, sizing):
+    mirror = interleave([fingers(inst, sizing) for name in ("XMN2D", "XMN2S") for inst in named(rows, name)])
+    rest = [s for name in ("XMSD", "XMSU", "XMSW0", "XMSW1", "XMSW2", "XMSW3", "XMSW4", "XMIN")
+            for inst in named(rows, name) for s in fingers(inst, sizing)]
+    return mirror + rest
+
+
+def i2_chain(rows, sizing):
+    """M13 stacks around the M15 string, each stack's devices side by side."""
+    stacks = []
+    for index in range(len(named(rows, "XM13A"))):
+        top = named(rows, f"XM13A[{index}]")[0]
+        bottom = named(rows, f"XM13B[{index}]")[0]
+        stack = fingers(top, sizing) + fingers(bottom, sizing)
+        if index % 2:
+            stack = [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(stack)]
+        stacks.append(stack)
+    m15 = [s for inst in named(rows, "XM15") for s in fingers(inst, sizing)]
+    middle = len(stacks) // 2
+    return [s for stack in stacks[:middle] for s in stack] + m15 + [s for stack in stacks[middle:] for s in stack]
+
+
+def i1_chain(rows, sizing):
+    return [s for inst in named(rows, "XMI1") for s in fingers(inst, sizing)]
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(TOP)
+        self.quad = self.layout.create_cell(QUAD)
+        self.top.insert(db.CellInstArray(self.quad.cell_index(), db.Trans()))
+        self.cells = {}
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def rect(self, cell, spec, x1, y1, x2, y2):
+        cell.shapes(self.layer(spec)).insert(box(x1, y1, x2, y2))
+
+    def text(self, cell, spec, name, x, y):
+        cell.shapes(self.layer(spec)).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+            if cell is None:
+                raise SystemExit(f"iref.py: the SG13_dev library has no PCell {name}")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, cell, child, x, y):
+        cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), um(y))))
+
+
+def length(value):
+    return f"{value:g}u"
+
+
+@dataclass
+class Terminal:
+    net:  str
+    x:    float
+    y:    float     # where the stub starts
+    side: int       # +1 up, -1 down
+    cut:  bool = False   # the stub covers a contact at y
+
+
+@dataclass
+class Channel:
+    side:      int
+    edge:      float      # y of the first track
+    terminals: list = field(default_factory=list)
+    tracks:    dict = field(default_factory=dict)
+
+
+class Block:
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.channels = []
+        self.strip_right = None     # strips that run on into a ring
+        self.extent = 0.0
+
+    # --------------------------------------------------------------------------
+    # Transistor rows
+    # --------------------------------------------------------------------------
+
+    def row(self, cell, row, x0, y0):
+        """Row with its gate-side Activ edge at y0; returns its two channels."""
+        c = self.canvas
+        row.y = y0
+        x = x0
+        lower = Channel(-1, 0.0)
+        upper = Channel(+1, 0.0)
+        for index, slot in enumerate(row.slots):
+            c.place(cell, c.pcell(slot.cell, w=length(slot.w), l=length(slot.l), ng=1), x, y0)
+            row.x.append(x)
+
+            # gate head below the Activ, widened to hold a contact
+            centre = snap(x + 0.34 + slot.l / 2)
+            if slot.l >= CUT + 0.14:
+                c.rect(cell, GATPOLY, x + 0.34, y0 - HEAD, x + 0.34 + slot.l, y0 - 0.18)
+            else:
+                c.rect(cell, GATPOLY, centre - 0.15, y0 - HEAD, centre + 0.15, y0 - 0.18)
+            cut_y = y0 - (HEAD + 0.30) / 2
+            c.rect(cell, CONT, centre - CUT / 2, cut_y - CUT / 2, centre + CUT / 2, cut_y + CUT / 2)
+            lower.terminals.append(Terminal(slot.gate, centre, cut_y, -1, cut=True))
+
+            # drain and source strips leave upwards
+            top = y0 + slot.w
+            for net, strip in ((slot.left, x + 0.15), (slot.right, x + slot.width - 0.15)):
+                upper.terminals.append(Terminal(net, strip, top, +1))
+            x += slot.width + SLOT_GAP
+
+        if row.polarity == "p":
+            c.rect(cell, PSD, x0 - 0.18, y0 - 0.30, x - SLOT_GAP + 0.18, y0 + row.height + 0.30)
+        self.jumpers(cell, row, upper)
+        if row.strip:
+            self.strip(cell, row, x0, x - SLOT_GAP, lower)
+        return lower, upper
+
+    def jumpers(self, cell, row, channel):
+        """Adjacent strips of one net that nothing else in the channel uses."""
+        uses = {}
+        for terminal in channel.terminals:
+            uses[terminal.net] = uses.get(terminal.net, 0) + 1
+        kept = []
+        skip = set()
+        for index in range(len(row.slots) - 1):
+            a, b = row.slots[index], row.slots[index + 1]
+            if a.right == b.left and uses[a.right] == 2:
+                right = row.x[index] + a.width - 0.23
+                left = row.x[index + 1] + 0.23
+                top = row.y + max(a.w, b.w)
+                for strip, slot in ((right, a), (left - M1_WIDTH, b)):
+                    self.canvas.rect(cell, METAL1, strip, row.y + slot.w - 0.1, strip + M1_WIDTH, top + 0.30)
+                self.canvas.rect(cell, METAL1, right, top + 0.05, left, top + 0.30)
+                skip.add(a.right)
+        for terminal in channel.terminals:
+            if terminal.net not in skip:
+                kept.append(terminal)
+        channel.terminals = kept
+
+    def strip(self, cell, row, x1, x2, channel):
+        """Tap strip along the gate side, contacted at its left end."""
+        c = self.canvas
+        y1 = row.y - STRIP_FROM - STRIP
+        y2 = row.y - STRIP_FROM
+        left = x1 - 1.0
+        c.rect(cell, ACTIV, left, y1, x2, y2)
+        if row.polarity == "n":
+            c.rect(cell, PSD, left - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+        cut_y = snap((y1 + y2) / 2)
+        c.rect(cell, CONT, left + 0.12, cut_y - CUT / 2, left + 0.12 + CUT, cut_y + CUT / 2)
+        net = "vss" if row.polarity == "n" else "vdd"
+        channel.terminals.append(Terminal(net, left + 0.12 + CUT / 2, cut_y, -1, cut=True))
+        self.strip_cuts(cell, row, cut_y, left, max(x2, self.strip_right or x2))
+
+    def strip_cuts(self, cell, row, cut_y, left, right):
+        """Contacts every few microns, clear of the gate stubs that cross the strip."""
+        c = self.canvas
+        stubs = [snap(x + 0.34 + slot.l / 2) for x, slot in zip(row.x, row.slots)]
+        x = left + 5.0
+        while x < right - 0.3:
+            near = [stub for stub in stubs if abs(stub - x) < 0.45]
+            if near:
+                x = snap(max(near) + 0.50)
+                continue
+            c.rect(cell, CONT, x - CUT / 2, cut_y - CUT / 2, x + CUT / 2, cut_y + CUT / 2)
+            c.rect(cell, METAL1, x - 0.16, cut_y - 0.15, x + 0.16, cut_y + 0.15)
+            x = snap(x + 5.0)
+        if right - (x - 5.0) > 4.0:
+            x = snap(right - 0.6)
+            if not any(abs(stub - x) < 0.45 for stub in stubs):
+                c.rect(cell, CONT, x - CUT / 2, cut_y - CUT / 2, x + CUT / 2, cut_y + CUT / 2)
+                c.rect(cell, METAL1, x - 0.16, cut_y - 0.15, x + 0.16, cut_y + 0.15)
+
+    # --------------------------------------------------------------------------
+    # Resistor row
+    # --------------------------------------------------------------------------
+
+    def resistors(self, cell, units, x0, y0, unit_w, unit_l):
+        """Units side by side, each (name, upper net, lower net), joined by shared nets."""
+        c = self.canvas
+        rppd = c.pcell("rppd", w=length(unit_w), l=length(unit_l), b=0)
+        lower, upper = Channel(-1, 0.0), Channel(+1, 0.0)
+        pad = {+1: y0 + unit_l + 0.28, -1: y0 - 0.28}
+        ends = []
+        for index, (name, top_net, bottom_net) in enumerate(units):
+            x = x0 + index * RES_PITCH
+            c.place(cell, rppd, x, y0)
+            ends.append({+1: top_net, -1: bottom_net, "x": x})
+
+        right = x0 + (len(units) - 1) * RES_PITCH + unit_w
+        c.rect(cell, PSD, x0 - 0.18, y0 - 0.61, right + 0.18, y0 + unit_l + 0.61)
+        c.rect(cell, EXTBLOCK, x0 - 0.2, y0 - 0.61, right + 0.2, y0 + unit_l + 0.61)
+        c.rect(cell, SALBLOCK, x0 - 0.2, y0, right + 0.2, y0 + unit_l)
+
+        # a junction is an end net shared with the neighbour at the same side
+        for side, channel in ((+1, upper), (-1, lower)):
+            index = 0
+            while index < len(ends):
+                net = ends[index][side]
+                x = ends[index]["x"]
+                join = index + 1 < len(ends) and ends[index + 1][side] == net and net != "vss"
+                if join:
+                    c.rect(cell, METAL1, x + 0.02, pad[side] - 0.15, x + RES_PITCH + unit_w - 0.02, pad[side] + 0.15)
+                if not self.inner(net):
+                    channel.terminals.append(Terminal(net, x + unit_w / 2, pad[side], side))
+                index += 2 if join else 1
+        return lower, upper
+
+    @staticmethod
+    def inner(net):
+        return any(net.startswith(prefix) for prefix in ("r0n", "r1n", "r2n", "r3n", "r4n", "rdegn"))
+
+    # --------------------------------------------------------------------------
+    # Channels and risers
+    # --------------------------------------------------------------------------
+
+    def tracks(self, cell, channel, edge):
+        """One Metal2 track per net, the first at edge, stepping away from the row."""
+        c = self.canvas
+        channel.edge = edge
+        nets = sorted({t.net for t in channel.terminals})
+        for index, net in enumerate(nets):
+            channel.tracks[net] = edge + channel.side * index * TRACK_STEP
+        for t in channel.terminals:
+            y = channel.tracks[t.net]
+            start = t.y - t.side * (CUT / 2 + 0.05) if t.cut else t.y
+            c.rect(cell, METAL1, t.x - M1_WIDTH / 2, start, t.x + M1_WIDTH / 2, y + t.side * 0.145)
+            c.rect(cell, METAL1, t.x - 0.105, y - 0.145, t.x + 0.105, y + 0.145)
+            c.rect(cell, VIA1, t.x - VIA / 2, y - VIA / 2, t.x + VIA / 2, y + VIA / 2)
+        self.channels.append((cell, channel))
+        return len(nets)
+
+    def depth(self, channel):
+        return max(0, len({t.net for t in channel.terminals}) - 1) * TRACK_STEP
+
+    def risers(self, x0):
+        """Metal3 risers right of every row, one per net that leaves its channel."""
+        c = self.canvas
+        seen = {}
+        for cell, channel in self.channels:
+            for net in channel.tracks:
+                seen[net] = seen.get(net, 0) + 1
+        nets = sorted(n for n, count in seen.items() if count > 1 or n in PORTS or n in CORE_NETS)
+        signals = [n for n in nets if n not in POWER_NETS]
+        column = {}
+        x = x0
+        for net in signals:
+            column[net] = (x, RISER)
+            x += RISER_STEP
+        x += POWER / 2 + 0.6 - RISER_STEP + RISER / 2
+        for net in POWER_NETS:
+            column[net] = (x, POWER)
+            x += POWER + 0.6
+        right = x - 0.6 - POWER / 2
+
+        spans = {}
+        for cell, channel in self.channels:
+            for net, y in channel.tracks.items():
+                xs = [t.x for t in channel.terminals if t.net == net]
+                start = min(xs) - 0.2
+                if net in column:
+                    end = column[net][0] + 0.2
+                    via_x = column[net][0]
+                    c.rect(cell, VIA2, via_x - VIA / 2, y - VIA / 2, via_x + VIA / 2, y + VIA / 2)
+                    low, high = spans.get(net, (y, y))
+                    spans[net] = (min(low, y), max(high, y))
+                else:
+                    end = max(xs) + 0.2
+                c.rect(cell, METAL2, start, y - TRACK / 2, end, y + TRACK / 2)
+        for net, (x, width) in column.items():
+            low, high = spans[net]
+            c.rect(c.top, METAL3, x - width / 2, low - 0.4, x + width / 2, high + 0.4)
+            if net in PORTS:
+                c.rect(c.top, M3_PIN, x - width / 2, high - 0.3, x + width / 2, high + 0.3)
+                c.text(c.top, M3_PIN, net, x, high)
+            elif net in CORE_NETS:
+                c.text(c.top, M3_TEXT, net, x, high)
+        return right
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Bottom to top: the resistor row, the nMOS rows, the quad in its guard ring
+# and the pMOS rows in one n-well. Every channel's tracks run right to the
+# risers.
+
+def sub_channel_height(channel, side_clear):
+    return side_clear + len({t.net for t in channel.terminals}) * TRACK_STEP
+
+
+def build(sizing_path, out):
+    sizing = load(sizing_path)
+    rows = instances(sizing)
+    canvas = Canvas()
+    block = Block(canvas)
+    top = canvas.top
+
+    # lines of slots
+    quad = [Row(line, "n") for line in quad_rows(rows, sizing)]
+    width = max(row.span for row in quad)
+    groups = []
+    groups.append([Row(line, "n") for line in fold(nmos_line(rows, sizing), width)])
+    groups.append([Row(line, "n") for line in serpentine(i2_chain(rows, sizing), width)])
+    groups.append([Row(line, "n") for line in serpentine(i1_chain(rows, sizing), width)])
+    pmos = [Row(line, "p") for line in fold(pmos_line(rows, sizing), width)]
+
+    # resistor row: dummy, R0 and the trim segments, degeneration, dummy
+    resistor = sizing.resistor
+    trim = named(rows, "XXR0") + [u for bit in (4, 3, 2, 1, 0) for u in named(rows, f"XXRS{bit}")]
+    chain = []
+    for string in ([named(rows, "XXRD")[0]], trim, named(rows, "XXRDEG"), [named(rows, "XXRD")[1]]):
+        for index, unit in enumerate(string):
+            upper, lower = unit.nodes[0], unit.nodes[1]
+            chain.append((unit.name, upper, lower) if index % 2 == 0 else (unit.name, lower, upper))
+
+    y = 0.0
+    x0 = 0.0
+    unit_l = round(resistor["unit_l"] / 0.005) * 0.005
+    lower, upper = block.resistors(top, chain, x0, y + 2.0 + 4 * TRACK_STEP, resistor["unit_w"], unit_l)
+    base = y + 2.0 + 4 * TRACK_STEP
+    block.tracks(top, lower, base - 0.43 - RES_CLEAR)
+    y = base + unit_l + 0.43 + RES_CLEAR
+    block.tracks(top, upper, y)
+    y += block.depth(upper) + ROW_GAP
+
+    def place_rows(cell, row_list, y, x_start):
+        for row in row_list:
+            probe_lower, probe_upper = Channel(-1, 0), Channel(+1, 0)
+            # gate side first: its depth sets the row's base line
+            gate_nets = {s.gate for s in row.slots} | ({"vss" if row.polarity == "n" else "vdd"} if row.strip else set())
+            y_gate = y + (len(gate_nets) - 1) * TRACK_STEP
+            y_row = y_gate + GATE_CLEAR
+            lower, upper = block.row(cell, row, x_start, y_row)
+            block.tracks(cell, lower, y_gate)
+            edge = y_row + row.height + SD_CLEAR
+            block.tracks(cell, upper, edge)
+            y = edge + block.depth(upper) + ROW_GAP
+        return y
+
+    for group in groups:
+        y = place_rows(top, group, y, x0)
+
+    # quad in its ring
+    ring_bottom = y + 0.4
+    y = ring_bottom + RING + RING_CLEAR
+    inner_x = x0 + RING + RING_CLEAR + 1.2
+    block.strip_right = inner_x + width + RING_CLEAR - 0.4
+    y_quad_end = place_rows(canvas.quad, quad, y, inner_x)
+    block.strip_right = None
+    ring_top = y_quad_end + RING_CLEAR
+    ring_left = x0
+    ring_right = inner_x + width + RING_CLEAR
+    draw_ring(canvas, ring_left, ring_bottom, ring_right, ring_top + RING, quad)
+    for cell, channel in block.channels:
+        if cell is canvas.quad and "vss" in channel.tracks:
+            y_vss, x_via = channel.tracks["vss"], ring_right - RING / 2
+            canvas.rect(cell, VIA1, x_via - VIA / 2, y_vss - VIA / 2, x_via + VIA / 2, y_vss + VIA / 2)
+    y = ring_top + RING + ROW_GAP + 1.0
+
+    # pMOS rows in one well
+    well_bottom = y
+    y = place_rows(top, pmos, y + 0.8, x0)
+    well_top = y + 0.2
+    canvas.rect(top, NWELL, x0 - 1.5, well_bottom, x0 + width + 1.0, well_top)
+
+    right = max(ring_right, x0 + width) + 2.0
+    extent = block.risers(right)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(out))
+    return canvas, extent
+
+
+def draw_ring(canvas, x1, y1, x2, y2, quad):
+    """Closed p-tap ring; the quad rows' tap strips run into its sides."""
+    c = canvas
+    cell = c.quad
+    for (a, b, d, e) in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                         (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
+        c.rect(cell, ACTIV, a, b, d, e)
+        c.rect(cell, METAL1, a, b, d, e)
+        c.rect(cell, PSD, a - 0.18, b - 0.18, d + 0.18, e + 0.18)
+    # strips reach the ring sides
+    for row in quad:
+        ya = row.y - STRIP_FROM - STRIP
+        yb = row.y - STRIP_FROM
+        c.rect(cell, ACTIV, x1, ya, x2, yb)
+        c.rect(cell, PSD, x1, ya - 0.18, x2, yb + 0.18)
+    # contacts along the ring, two per micron
+    step = 0.5
+    for horizontal in (y1 + RING / 2, y2 - RING / 2):
+        x = x1 + 0.35
+        while x + CUT < x2 - 0.3:
+            c.rect(cell, CONT, x, horizontal - CUT / 2, x + CUT, horizontal + CUT / 2)
+            x += step
+    for vertical in (x1 + RING / 2, x2 - RING / 2):
+        y = y1 + 0.85
+        while y + CUT < y2 - 0.8:
+            c.rect(cell, CONT, vertical - CUT / 2, y, vertical + CUT / 2, y + CUT)
+            y += step
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the SG13G2 meerkat_iref layout.")
+    parser.add_argument("sizing", type=Path)
+    parser.add_argument("-o", "--output", type=Path, required=True)
+    args = parser.parse_args(argv)
+    build(args.sizing, args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,9 +20,9 @@ ngspice from the kits' own models (`meerkat-bias tables KIT`, described in
 `doc/tables.rst`). It solves the reference on those tables and picks the
 I1 stack, the resistor units and the nominal trim code for the least
 worst-corner drift (`meerkat-bias size KIT`, reports in
-`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). The SG13G2 block is
-sized but not drawn, and the mirror bank is not built yet; `signoff/pending`
-lists every row and item that is still open.
+`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). The SG13G2 block has
+a schematic and the same benches but no layout yet, and the mirror bank is
+not built yet; `signoff/pending` lists every row and item that is still open.
 
 ## 1 Sign-off
 
@@ -74,6 +74,14 @@ the layout generator reads the sizing file directly.
     meerkat-bias size sky130
     meerkat-bias apply designs/sky130/iref/sizing.toml
 
+The SG13G2 schematic is written by `designs/sg13g2/iref/draw.py` from the
+topology in `meerkat_bias/schematic.py` and the sizing's counts, with the
+command below. After a new sizing it gives the file that `meerkat-bias
+apply` would, and it also draws a source degeneration that the sizing adds,
+removes or cuts to one unit, which apply refuses.
+
+    build/venv/bin/python designs/sg13g2/iref/draw.py
+
 The package depends on NumPy, SciPy, sympy and the klayout module, all from
 PyPI.
 
@@ -85,9 +93,10 @@ The folders are listed in the table below.
 |---|---|
 | `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, the reference on tables, the optimiser, sizing files and the schematic, trim calibration, bench post-processing, layout checks |
 | `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml` and the xschem schematic |
-| `designs/sg13g2/iref/` | `template.toml` and the generated `sizing.toml` |
+| `designs/sg13g2/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic and `draw.py`, which writes it |
 | `layout/sky130/` | the Magic Tcl layout generator |
-| `benches/sky130/iref/` | ngspice benches that `signoff` runs |
+| `benches/iref/` | templates of the ngspice benches that `signoff` runs, filled in for each kit by `make netlists` into `build/KIT/iref/benches/` |
+| `benches/KIT/iref/` | the on-state `.nodeset` line of each kit, which the benches take |
 | `benches/common/` | the calibration lines that the benches include |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `study/` | runs made outside CI, named in the documents |
