@@ -19,7 +19,9 @@ says so and the item stands on ``signoff/pending``.
 
 Figures of the extracted layout come from ``signoff run
 signoff/iref_sky130.toml`` on the block re-sized by ``meerkat-bias size
-sky130`` (``doc/iref_sky130.rst`` section 4), schematic figures from
+sky130`` (``doc/iref_sky130.rst`` section 4) and from ``signoff run
+signoff/iref_sg13g2.toml`` (``doc/iref_sg13g2.rst`` section 5), schematic
+figures from
 ``signoff sim signoff/iref_sky130.toml BENCH --schematic`` at the corner
 given. The second review's cases were run on the hand-sized first cut. The figures of R7, Q2, Q3 and Q4 come from ``study/sky130/iref/run``,
 which runs its decks with plain ngspice on the schematic netlist.
@@ -53,20 +55,11 @@ The findings are listed below, most severe first within each severity.
      - SG13G2 box TC of 408 ppm/C at tt and 446 ppm/C at ss with the I1
        gate at VDD and rppd.
      - high
-     - I1 overdrive lowered on SG13G2 by source degeneration (rppd units
-       under the I1 stack), an optimiser variable. The budget is not closed.
-       The best sizing found (``doc/sizing_sg13g2.rst``) simulates at 340 to
-       2270 ppm/C. The low threshold of sg13_lv_nmos leaves the sparse loop
-       devices M17 and M10 at a VGS of only 150 mV at 0 C, falling to 35 mV
-       at 100 C at ff, even with the 15.9 um fingers that the optimiser
-       chose. The loop is then near IC 1 and its product-law error grows
-       from 24% to 50% over temperature at ff, which sets the TC. The beta
-       multiplier's fingers also leave I2 near moderate inversion, with a
-       trim exponent of about 0.55. The SG13G2 loop needs devices of higher
-       threshold or a smaller sparse ratio before layout.
-     - The sizing report's temperature budget (section 7) and its
-       predicted and simulated TC per corner. The block itself is not
-       built yet (``iref_sg13g2:*``).
+     - I1 overdrive lowered by source degeneration (rppd units under the I1
+       stack), and the loop re-sized so that its errors cancel over
+       temperature (S1 below). The extracted layout gives 101 to 333 ppm/C
+       after trim (``doc/iref_sg13g2.rst`` section 5).
+     - The tc row at five corners on the extracted SG13G2 layout (tc bench).
    * - R3
      - The trim window closes when the trim exponent p is below 1: at
        p = 0.87 reach_low is -19.8%, and scaling Ru by 1/p breaks the step
@@ -259,3 +252,87 @@ in 162 runs (ramps of 1 us and 10 us and the forced zero state, 0 C and
 100 C, codes 0, 12 and 31) within 13.1 us, and within 16.2 us with 100 fF
 on every internal net; a single operating point at every corner; lb at
 0.083 V at least; the start-up device passing at most 3 pA once on.
+
+5 The SG13G2 block as built
+===========================
+
+The SG13G2 block took the SKY130 topology, and its first sizing
+(``meerkat-bias size sg13g2`` with the loop of the SKY130 block) missed the
+TC and trim rows. The findings of the work that followed are listed below.
+The figures of attempts A1 to A4 come from ngspice runs of the schematic's
+netlist at the five corners (the decks of ``meerkat_bias.size``); the final
+figures from the signoff run named in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - First sizing (sparse M17 and M10 of 48 fingers of 2 um by 15.9 um,
+       dense M6 and M18 of 4): box TC after trim 889 ppm/C at tt and
+       2273 ppm/C at ff. I1 and I2 cancel to within +280 to +520 ppm/K, but
+       the M10 diode's VGS, which is its VDS, falls from 101 mV to 35 mV
+       over 0 to 100 C at ff, and the loop's product-law error grows from
+       +23% to +46%.
+     - high
+     - No sg13_lv_nmos loop is in weak inversion with M10 and M18 saturated
+       at ff and 100 C, so the loop is sized for errors that cancel: M17 and
+       M10 cut to 16 fingers (lb falls to about 50 mV, where the drain terms
+       of M18 and MN2S offset the M10 diode's), MP10 at three times I2 and
+       MN2S sinking five times I2 from lb, the output mirror MPO 3 : MPOUT 8.
+       Attempts: A1 (loop 16/4 at 12 um, sink, R lengthened to 1 uA)
+       865 to 1900 ppm/C; A2 (output scaled by the mirror instead)
+       92 to 260 ppm/C with 5.89 uA supply; A3 (single-finger beta mirror)
+       73 to 377 ppm/C with reach_low -17.6%; A4 (R0 24 units) every row
+       met, 71 to 352 ppm/C. The tables read this loop's ff TC about
+       600 ppm/C high (M18 and MN2S near 2 UT of VDS), so the optimiser
+       holds the I1 stack at the template's 20 devices and searches the
+       loop length, degeneration and R0 near A4.
+     - tc row on the extracted layout: 101 to 333 ppm/C, 67 ppm/C margin
+       at ff (``doc/iref_sg13g2.rst`` section 5).
+   * - S2
+     - First sizing: trim reach +19.57% at ss, +19.61% at ff, +19.82% at
+       res_bcs, -19.95% at ff. The trim exponent was about 0.6, because the
+       loop's gain on I2 was 0.36 rather than 0.5.
+     - high
+     - The MN2S sink raises the loop's gain on I2; R0 cut from 31 to 26
+       units.
+     - trim rows on the extracted layout: reach_high 20.10% at res_bcs
+       (0.10 points of margin), step 1.866% at res_wcs.
+   * - S3
+     - M18 and MN2S work at a VDS of about 50 mV, below the optimiser's
+       saturation guide, on purpose (S1). Their currents then follow lb,
+       so mismatch and start-up at this point are not covered by the
+       sizing's constraints.
+     - medium
+     - Mismatch: 30 samples after calibration within -0.71% to +0.64%.
+       Start-up: not built yet.
+     - mc row; ``iref_sg13g2:spec:startup_ramp`` and ``startup_zero`` on
+       ``signoff/pending``.
+   * - S4
+     - The kit's LU.b deck flags an N+ shape only if no part of it lies
+       within 20 um of a tie, and its grown tie reaches about 21.7 um
+       diagonally, so a partly distant or diagonal N+ island passes.
+     - low
+     - The project's own LU.b measurement holds every point of the N+ area
+       to 20 um (``doc/sg13g2_rules.rst``). The layout's largest distance
+       is 2.90 um.
+     - ``tests/test_sg13g2_rules.py``; ``make checks`` on the layout.
+   * - S5
+     - The kit's M1.e deck gives no error for two 0.4 um Metal1 lines
+       0.215 um apart, and M1.b only flags gaps under 0.18 um.
+     - low
+     - The project's own measurement flags the pair. The layout's least
+       wide-metal margin is 0.36 um (M3.e).
+     - ``tests/test_sg13g2_rules.py``; ``make checks`` on the layout.
+   * - S6
+     - The layout measures 36624 um2 against the 0.02 mm2 stretch row.
+     - low
+     - None in this cut. The 79 rppd units of 1 um by 104 um and the loop's
+       40 fingers of 12.8 um with their routing channels set the size.
+     - Stretch row area; ``brief:area_sg13g2`` on ``signoff/pending``.

@@ -111,7 +111,7 @@ The wide part of a layer is derived as in the kit, by sizing the layer down
 and up by half the rule width, so a line of exactly the rule width is not wide.
 TopMetal2 under IND (27/0) is left out of the wide part, as in the kit.
 
-A Euclidean space check is run on the whole layer out to twice the rule
+A Euclidean space check is run on the whole layer out to four times the rule
 spacing. Every metal shape therefore shields the shapes behind it. An edge pair
 counts for a rule when one of its edges runs along the wide part for more than
 the rule's run, measured as the projection of that wide part onto the other
@@ -131,7 +131,7 @@ text), then one summary line, for example::
 
 The margin reads ``none`` when there is nothing to measure. That is the case
 with no tie at all (every N+ polygon is then a violation) and with no wide pair
-of long enough run within twice the rule spacing.
+of long enough run within four times the rule spacing.
 
 4 Comparison with the kit deck
 ==============================
@@ -240,7 +240,7 @@ deck's count differs from this check's, and the deck is the more lenient:
 =====================
 
 * The disk is a polygon, and the LU.b distance is good to about 1 nm.
-* Margins are searched only out to twice the rule spacing. Farther pairs give
+* Margins are searched only out to four times the rule spacing. Farther pairs give
   no figure.
 * The regions are flattened under the top cell. The deck was run only on the
   four small cases above, and its counts on a deeper hierarchy were not

@@ -49,6 +49,7 @@ class Variable:
     integer: bool = True
     also:    tuple = ()
     choices: tuple = ()
+    grid:    float = 0.0
 
     def paths(self):
         return (self.path,) + self.also
@@ -56,7 +57,11 @@ class Variable:
     def value(self, raw):
         if self.choices:
             return self.choices[int(round(raw))]
-        return int(round(raw)) if self.integer else float(raw)
+        if self.integer:
+            return int(round(raw))
+        if self.grid:
+            return round(round(float(raw) / self.grid) * self.grid, 6)
+        return float(raw)
 
 
 @dataclass(frozen=True)
@@ -79,6 +84,14 @@ class Limits:
 # overdrive by source degeneration. The I1 finger length takes table lengths
 # only, because the SKY130 models are binned by length and a length between
 # 15 um and 20 um interpolates 2.5% off.
+#
+# The SG13G2 tables read the ff TC of the template's loop about 600 ppm/C
+# high, because M18 and MN2S sit at a VDS near 2 UT. The I1 stack, which
+# moves the ff TC most, is therefore held at the template's 20 devices, and
+# the other ranges span the region where ngspice meets the TC row
+# (doc/design_review.rst, S1).
+GRID_UM = 0.005     # drawn lengths, both kits
+
 VARIABLES = {
     "sky130": (
         Variable("mi1_series",   ("device", "mi1", "series"), 8, 20),
@@ -89,12 +102,11 @@ VARIABLES = {
         Variable("nominal_code", ("trim", "nominal_code"), 11, 13),
     ),
     "sg13g2": (
-        Variable("loop_length",        ("device", "m6", "l"), 2.0, 20.0, integer=False,
+        Variable("loop_length",        ("device", "m6", "l"), 12.0, 14.0, integer=False, grid=GRID_UM,
                  also=(("device", "m17", "l"), ("device", "m10", "l"), ("device", "m18", "l"),
                        ("device", "mdum", "l"))),
-        Variable("mi1_series",         ("device", "mi1", "series"), 2, 20),
-        Variable("degeneration_units", ("resistor", "degeneration_units"), 0, 40),
-        Variable("r0_units",           ("resistor", "r0_units"), 16, 60),
+        Variable("degeneration_units", ("resistor", "degeneration_units"), 20, 26),
+        Variable("r0_units",           ("resistor", "r0_units"), 23, 26),
         Variable("nominal_code",       ("trim", "nominal_code"), 11, 13),
     ),
 }
@@ -308,7 +320,8 @@ def prewarm(pool, tables, sizing, variables, corners):
 
 def key_of(variables, values):
     # the rounding that makes two members of a population the same sizing
-    return tuple(int(round(v)) if var.integer else round(float(v), 3) for var, v in zip(variables, values))
+    return tuple(int(round(v)) if var.integer else var.value(v) if var.grid else round(float(v), 3)
+                 for var, v in zip(variables, values))
 
 
 def search(variables, costs_of, generations, population):

@@ -14,6 +14,7 @@ from meerkat_bias.optimise import Limits, OptimiseError
 
 ROOT     = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
+SG13G2   = ROOT / "designs" / "sg13g2" / "iref" / "template.toml"
 LIMITS   = Limits()
 
 
@@ -119,6 +120,29 @@ def test_apply_rounds_integers():
     assert result["trim"]["nominal_code"] == 12
 
 
+def test_apply_sets_every_sg13g2_loop_length():
+    data = tomllib.loads(SG13G2.read_text())
+    result = optimise.apply(data, optimise.VARIABLES["sg13g2"], [12.3012, 22.4, 24.4, 12.2])
+    assert {result["device"][name]["l"] for name in ("m6", "m17", "m10", "m18", "mdum")} == {12.3}
+    assert result["device"]["mi1"]["series"] == data["device"]["mi1"]["series"]
+    assert result["resistor"]["degeneration_units"] == 22
+    assert result["resistor"]["r0_units"] == 24
+    assert result["trim"]["nominal_code"] == 12
+
+
+@pytest.mark.parametrize("kit, template", [("sky130", TEMPLATE), ("sg13g2", SG13G2)])
+def test_template_inside_the_ranges(kit, template):
+    data = tomllib.loads(template.read_text())
+    for variable in optimise.VARIABLES[kit]:
+        value = data
+        for key in variable.path:
+            value = value[key]
+        if variable.choices:
+            assert value in variable.choices, variable.name
+        else:
+            assert variable.low <= value <= variable.high, variable.name
+
+
 def test_apply_missing_table_fails():
     data = sizing()
     del data["resistor"]
@@ -150,3 +174,11 @@ def test_corrections_need_every_corner():
     evaluation = optimise.Evaluation({}, corners={"tt": entry, "ss": entry})
     with pytest.raises(OptimiseError, match="corner ss"):
         optimise.corrections_from(evaluation, {"tt": entry})
+
+
+def test_grid_variable_lands_on_the_grid():
+    variable = optimise.Variable("length", ("device", "m6", "l"), 10.0, 14.0, integer=False, grid=0.005)
+    assert variable.value(12.3733) == 12.375
+    assert variable.value(12.3724) == 12.37
+    assert optimise.key_of((variable,), (12.3733,)) == (12.375,)
+    assert optimise.key_of((variable,), (12.3733,)) == optimise.key_of((variable,), (12.3751,))

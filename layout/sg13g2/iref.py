@@ -65,6 +65,8 @@ RING       = 0.50     # quad guard ring width
 RING_CLEAR = 1.00     # quad rows to the ring
 RES_PITCH  = 1.40     # rppd units side by side; their SalBlock and implants merge
 RES_CLEAR  = 1.00     # rppd head pad to the first track
+BAND_GAP   = 3.00     # rows left of the resistor to its first unit
+MIN_SIDE   = 30.0     # narrowest rows worth placing left of the resistor
 
 POWER_NETS = ("vdd", "vss")
 PORTS      = ("vdd", "vss", "iout", "trim[4]", "trim[3]", "trim[2]", "trim[1]", "trim[0]")
@@ -181,15 +183,16 @@ def named(rows, prefix):
     return [row for row in rows if row.name == prefix or row.name.startswith(prefix + "[")]
 
 
-def quad_rows(rows, sizing, count=6):
-    """Point-symmetric quad, dummies at the row ends."""
+def quad_rows(rows, sizing):
+    """Point-symmetric quad with a dummy at both ends of every row."""
     active = {name: fingers(named(rows, name)[0], sizing) for name in ("XM6", "XM17", "XM10", "XM18")}
     dummies = [s for inst in named(rows, "XMDG") + named(rows, "XMDH") for s in fingers(inst, sizing)]
     for name, slots in active.items():
         if len(slots) % 2:
             raise SystemExit(f"iref.py: {name} has an odd finger count, which a point-symmetric quad cannot hold")
-    if len(dummies) != 2 * count:
-        raise SystemExit(f"iref.py: the quad needs {2 * count} dummies for {count} rows, the schematic has {len(dummies)}")
+    count = len(dummies) // 2
+    if count % 2 or len(dummies) % 2:
+        raise SystemExit(f"iref.py: {len(dummies)} dummies do not fill both ends of an even number of rows")
 
     # the lower half in order; the upper half is its point image
     half = interleave([slots[: len(slots) // 2] for slots in active.values()])
@@ -319,6 +322,7 @@ class Block:
         self.canvas = canvas
         self.channels = []
         self.strip_right = None     # strips that run on into a ring
+        self.usage = {}             # terminals of each net over the block
         self.extent = 0.0
 
     # --------------------------------------------------------------------------
@@ -360,15 +364,12 @@ class Block:
         return lower, upper
 
     def jumpers(self, cell, row, channel):
-        """Adjacent strips of one net that nothing else in the channel uses."""
-        uses = {}
-        for terminal in channel.terminals:
-            uses[terminal.net] = uses.get(terminal.net, 0) + 1
+        """Adjacent strips of a net that no other terminal of the block uses."""
         kept = []
         skip = set()
         for index in range(len(row.slots) - 1):
             a, b = row.slots[index], row.slots[index + 1]
-            if a.right == b.left and uses[a.right] == 2:
+            if a.right == b.left and self.usage[a.right] == 2:
                 right = row.x[index] + a.width - 0.23
                 left = row.x[index + 1] + 0.23
                 top = row.y + max(a.w, b.w)
@@ -525,12 +526,52 @@ class Block:
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Bottom to top: the resistor row, the nMOS rows, the quad in its guard ring
-# and the pMOS rows in one n-well. Every channel's tracks run right to the
-# risers.
+# Bottom to top: the resistor row with the pMOS rows (in one n-well) and the
+# short nMOS rows on its left, the series chains, and the quad in its guard
+# ring. Every channel's tracks run right to the risers.
 
-def sub_channel_height(channel, side_clear):
-    return side_clear + len({t.net for t in channel.terminals}) * TRACK_STEP
+def place_rows(block, cell, rows, y, x_start):
+    """Rows upwards from y, each with its gate tracks below and its drain tracks above."""
+    for row in rows:
+        tie = {"vss" if row.polarity == "n" else "vdd"} if row.strip else set()
+        gate_nets = {slot.gate for slot in row.slots} | tie
+        y_gate = y + (len(gate_nets) - 1) * TRACK_STEP
+        y_row = y_gate + GATE_CLEAR
+        lower, upper = block.row(cell, row, x_start, y_row)
+        block.tracks(cell, lower, y_gate)
+        edge = y_row + row.height + SD_CLEAR
+        block.tracks(cell, upper, edge)
+        y = edge + block.depth(upper) + ROW_GAP
+    return y
+
+
+def well_rows(block, cell, rows, y, x_start, width):
+    """pMOS rows in one n-well, then nMOS rows."""
+    pmos = [row for row in rows if row.polarity == "p"]
+    nmos = [row for row in rows if row.polarity == "n"]
+    well_bottom = y
+    y = place_rows(block, cell, pmos, y + 0.8, x_start)
+    block.canvas.rect(cell, NWELL, x_start - 1.5, well_bottom, x_start + width + 1.0, y + 0.2)
+    return place_rows(block, cell, nmos, y + 1.2, x_start)
+
+
+def usage(rows, sizing):
+    """Terminals of each net: every finger's drain, gate and source, every resistor end."""
+    count = {}
+    for row in rows:
+        if row.device == "resistor":
+            nets, times = row.nodes[:2], 1
+        else:
+            nets, times = row.nodes[:3], sizing.devices[row.device]["fingers"]
+        for net in nets:
+            count[net] = count.get(net, 0) + times
+    return count
+
+
+def band_height(rows, width, counts):
+    scratch = Block(Canvas())
+    scratch.usage = counts
+    return well_rows(scratch, scratch.canvas.top, rows, 0.0, 0.0, width)
 
 
 def build(sizing_path, out):
@@ -538,16 +579,8 @@ def build(sizing_path, out):
     rows = instances(sizing)
     canvas = Canvas()
     block = Block(canvas)
+    block.usage = usage(rows, sizing)
     top = canvas.top
-
-    # lines of slots
-    quad = [Row(line, "n") for line in quad_rows(rows, sizing)]
-    width = max(row.span for row in quad)
-    groups = []
-    groups.append([Row(line, "n") for line in fold(nmos_line(rows, sizing), width)])
-    groups.append([Row(line, "n") for line in serpentine(i2_chain(rows, sizing), width)])
-    groups.append([Row(line, "n") for line in serpentine(i1_chain(rows, sizing), width)])
-    pmos = [Row(line, "p") for line in fold(pmos_line(rows, sizing), width)]
 
     # resistor row: dummy, R0 and the trim segments, degeneration, dummy
     resistor = sizing.resistor
@@ -557,59 +590,54 @@ def build(sizing_path, out):
         for index, unit in enumerate(string):
             upper, lower = unit.nodes[0], unit.nodes[1]
             chain.append((unit.name, upper, lower) if index % 2 == 0 else (unit.name, lower, upper))
+    unit_l = snap(resistor["unit_l"])
+    resistor_width = (len(chain) - 1) * RES_PITCH + resistor["unit_w"]
 
-    y = 0.0
-    x0 = 0.0
-    unit_l = round(resistor["unit_l"] / 0.005) * 0.005
-    lower, upper = block.resistors(top, chain, x0, y + 2.0 + 4 * TRACK_STEP, resistor["unit_w"], unit_l)
-    base = y + 2.0 + 4 * TRACK_STEP
+    # the quad sets the block width; the pMOS and the short nMOS rows fit
+    # left of the resistor when they can, their tracks running over its body
+    quad = [Row(line, "n") for line in quad_rows(rows, sizing)]
+    width = max(row.span for row in quad) + 2 * (RING + RING_CLEAR) + 1.2
+    side = width - resistor_width - BAND_GAP
+
+    def band(limit):
+        return ([Row(line, "p") for line in fold(pmos_line(rows, sizing), limit)]
+                + [Row(line, "n") for line in fold(nmos_line(rows, sizing), limit)])
+
+    fits = side >= MIN_SIDE and band_height(band(side), side, block.usage) <= unit_l - 1.0
+    chains = ([Row(line, "n") for line in serpentine(i2_chain(rows, sizing), width)]
+              + [Row(line, "n") for line in serpentine(i1_chain(rows, sizing), width)])
+
+    # resistor band
+    x_resistor = side + BAND_GAP if fits else 0.0
+    base = 2.0 + 4 * TRACK_STEP
+    lower, upper = block.resistors(top, chain, x_resistor, base, resistor["unit_w"], unit_l)
     block.tracks(top, lower, base - 0.43 - RES_CLEAR)
     y = base + unit_l + 0.43 + RES_CLEAR
     block.tracks(top, upper, y)
+    if fits:
+        well_rows(block, top, band(side), base, 0.0, side)
     y += block.depth(upper) + ROW_GAP
+    if not fits:
+        y = well_rows(block, top, band(width), y, 0.0, width)
 
-    def place_rows(cell, row_list, y, x_start):
-        for row in row_list:
-            probe_lower, probe_upper = Channel(-1, 0), Channel(+1, 0)
-            # gate side first: its depth sets the row's base line
-            gate_nets = {s.gate for s in row.slots} | ({"vss" if row.polarity == "n" else "vdd"} if row.strip else set())
-            y_gate = y + (len(gate_nets) - 1) * TRACK_STEP
-            y_row = y_gate + GATE_CLEAR
-            lower, upper = block.row(cell, row, x_start, y_row)
-            block.tracks(cell, lower, y_gate)
-            edge = y_row + row.height + SD_CLEAR
-            block.tracks(cell, upper, edge)
-            y = edge + block.depth(upper) + ROW_GAP
-        return y
-
-    for group in groups:
-        y = place_rows(top, group, y, x0)
+    y = place_rows(block, top, chains, y, 0.0)
 
     # quad in its ring
     ring_bottom = y + 0.4
     y = ring_bottom + RING + RING_CLEAR
-    inner_x = x0 + RING + RING_CLEAR + 1.2
-    block.strip_right = inner_x + width + RING_CLEAR - 0.4
-    y_quad_end = place_rows(canvas.quad, quad, y, inner_x)
+    inner_x = RING + RING_CLEAR + 0.6
+    ring_right = width
+    block.strip_right = ring_right - RING - 0.4
+    y_quad_end = place_rows(block, canvas.quad, quad, y, inner_x)
     block.strip_right = None
     ring_top = y_quad_end + RING_CLEAR
-    ring_left = x0
-    ring_right = inner_x + width + RING_CLEAR
-    draw_ring(canvas, ring_left, ring_bottom, ring_right, ring_top + RING, quad)
+    draw_ring(canvas, 0.0, ring_bottom, ring_right, ring_top + RING, quad)
     for cell, channel in block.channels:
         if cell is canvas.quad and "vss" in channel.tracks:
             y_vss, x_via = channel.tracks["vss"], ring_right - RING / 2
             canvas.rect(cell, VIA1, x_via - VIA / 2, y_vss - VIA / 2, x_via + VIA / 2, y_vss + VIA / 2)
-    y = ring_top + RING + ROW_GAP + 1.0
 
-    # pMOS rows in one well
-    well_bottom = y
-    y = place_rows(top, pmos, y + 0.8, x0)
-    well_top = y + 0.2
-    canvas.rect(top, NWELL, x0 - 1.5, well_bottom, x0 + width + 1.0, well_top)
-
-    right = max(ring_right, x0 + width) + 2.0
-    extent = block.risers(right)
+    extent = block.risers(width + 2.0)
     out.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(out))
     return canvas, extent

@@ -60,7 +60,7 @@ C {lab_pin.sym} 870 -180 0 1 {name=l13 lab=i1d,i1s[1:19]}
 C {lab_pin.sym} 830 -150 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 870 -120 0 1 {name=l15 lab=i1s[1:19],i1deg}
 C {lab_pin.sym} 870 -150 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=XRDEG[21:0]
+C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=XRDEG[19:0]
 w="tcleval($::sz(resistor.unit_w)u)"
 l="tcleval($::sz(resistor.unit_l)u)"
 model=rppd
@@ -69,8 +69,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1100 -180 0 0 {name=l17 lab=i1deg,rdegn[1:21]}
-C {lab_pin.sym} 1100 -120 0 0 {name=l18 lab=rdegn[1:21],vss}
+C {lab_pin.sym} 1100 -180 0 0 {name=l17 lab=i1deg,rdegn[1:19]}
+C {lab_pin.sym} 1100 -120 0 0 {name=l18 lab=rdegn[1:19],vss}
 T {I2 generator} 0 80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 170 0 0 {name=MPB1
 w="tcleval($::sz(mpb1.w)u)"
@@ -303,7 +303,7 @@ C {lab_pin.sym} 830 1010 0 0 {name=l92 lab=su}
 C {lab_pin.sym} 870 1040 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 870 1010 0 1 {name=l94 lab=vss}
 T {Resistor and trim} 0 1240 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 100 1330 0 0 {name=XR0[30:0]
+C {sg13g2_pr/rppd.sym} 100 1330 0 0 {name=XR0[25:0]
 w="tcleval($::sz(resistor.unit_w)u)"
 l="tcleval($::sz(resistor.unit_l)u)"
 model=rppd
@@ -312,8 +312,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 1300 0 0 {name=l95 lab=bms,r0n[1:30]}
-C {lab_pin.sym} 100 1360 0 0 {name=l96 lab=r0n[1:30],t5}
+C {lab_pin.sym} 100 1300 0 0 {name=l95 lab=bms,r0n[1:25]}
+C {lab_pin.sym} 100 1360 0 0 {name=l96 lab=r0n[1:25],t5}
 C {sg13g2_pr/rppd.sym} 350 1330 0 0 {name=XRS4[15:0]
 w="tcleval($::sz(resistor.unit_w)u)"
 l="tcleval($::sz(resistor.unit_l)u)"

@@ -12,6 +12,9 @@ measurement at 27 C, brings it to 1 uA. The SKY130 block (1.8 V) has an
 xschem schematic, a Magic layout drawn from source and benches for the
 trim, supply, temperature coefficient and mismatch rows; its datasheet is
 `doc/iref_sky130.rst` and the review of its plan is `doc/design_review.rst`.
+The SG13G2 block (1.2 V) has the same schematic topology, a layout placed
+from the kit's SG13_dev PCells by a KLayout Python generator and the same
+benches (`doc/iref_sg13g2.rst`).
 
 The tool encodes the reference's equations in sympy and proves that
 mobility cancels in its output (`meerkat-bias prove`, report in
@@ -20,8 +23,7 @@ ngspice from the kits' own models (`meerkat-bias tables KIT`, described in
 `doc/tables.rst`). It solves the reference on those tables and picks the
 I1 stack, the resistor units and the nominal trim code for the least
 worst-corner drift (`meerkat-bias size KIT`, reports in
-`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). The SG13G2 block has
-a schematic and the same benches but no layout yet, and the mirror bank is
+`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). The mirror bank is
 not built yet; `signoff/pending` lists every row and item that is still open.
 
 ## 1 Sign-off
@@ -38,10 +40,14 @@ and no release is made while that list holds a row.
 
 Both commands install what they need into `build/venv` from a fresh clone.
 The kit tools (xschem, Magic, ngspice, netgen, KLayout) and `signoff` must
-be on the path, with the kits under `PDK_ROOT` (default `/opt/pdk`).
+be on the path, with the kits under `PDK_ROOT` (default `/opt/pdk`). The
+SG13G2 layout generator runs the kit's PCells in the Python that
+`PYTHON_EXE` names (default `/opt/eda/bin/python3`), which must have the
+klayout module.
 
 The main job builds every netlist and layout, runs the project's own layout
-checks and signs off:
+checks (the guard ring of both quads, and on SG13G2 the LU.b and wide-metal
+spacing measurements of `doc/sg13g2_rules.rst`) and signs off:
 
     make signoff
 
@@ -95,6 +101,7 @@ The folders are listed in the table below.
 | `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml` and the xschem schematic |
 | `designs/sg13g2/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic and `draw.py`, which writes it |
 | `layout/sky130/` | the Magic Tcl layout generator |
+| `layout/sg13g2/` | the KLayout Python layout generator, which places SG13_dev PCells |
 | `benches/iref/` | templates of the ngspice benches that `signoff` runs, filled in for each kit by `make netlists` into `build/KIT/iref/benches/` |
 | `benches/KIT/iref/` | the on-state `.nodeset` line of each kit, which the benches take |
 | `benches/common/` | the calibration lines that the benches include |
