@@ -2,6 +2,7 @@
 # test_layout.py    guard-ring check on the generated layouts
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -105,3 +106,22 @@ def test_sg13g2_open_ring_fault_fails(tmp_path):
     assert result.judged
     assert result.exit_code == 1
     assert "guard ring not closed" in result.reasons
+
+
+def test_sg13g2_quad_is_common_centroid(tmp_path):
+    spec = importlib.util.spec_from_file_location("sg13g2_iref", ROOT / "layout/sg13g2/iref.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    rows = generator.build(ROOT / "designs/sg13g2/iref/sizing.toml", tmp_path / "meerkat_iref.gds")
+
+    centres = {}
+    for row in rows:
+        for x, slot in zip(row.x, row.slots):
+            centres.setdefault(slot.name, []).append((x + slot.width / 2, row.y + slot.w / 2))
+    loop = {name: tuple(sum(axis) / len(points) for axis in zip(*points))
+            for name, points in centres.items() if name in ("XM6", "XM17", "XM10", "XM18")}
+    assert len(loop) == 4
+    first = loop["XM17"]
+    for name, centre in loop.items():
+        assert centre == pytest.approx(first, abs=0.003), name
+    assert len(centres["XM6"]) == 4 and len(centres["XM17"]) == 16

@@ -321,7 +321,8 @@ class Block:
     def __init__(self, canvas):
         self.canvas = canvas
         self.channels = []
-        self.strip_right = None     # strips that run on into a ring
+        self.strip_left = None      # strips that run on into a ring
+        self.strip_right = None
         self.usage = {}             # terminals of each net over the block
         self.extent = 0.0
 
@@ -387,7 +388,7 @@ class Block:
         c = self.canvas
         y1 = row.y - STRIP_FROM - STRIP
         y2 = row.y - STRIP_FROM
-        left = x1 - 1.0
+        left = self.strip_left if self.strip_left is not None else x1 - 1.0
         c.rect(cell, ACTIV, left, y1, x2, y2)
         if row.polarity == "n":
             c.rect(cell, PSD, left - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
@@ -530,18 +531,31 @@ class Block:
 # short nMOS rows on its left, the series chains, and the quad in its guard
 # ring. Every channel's tracks run right to the risers.
 
-def place_rows(block, cell, rows, y, x_start):
-    """Rows upwards from y, each with its gate tracks below and its drain tracks above."""
+def gate_nets(row):
+    tie = {"vss" if row.polarity == "n" else "vdd"} if row.strip else set()
+    return {slot.gate for slot in row.slots} | tie
+
+
+def place_rows(block, cell, rows, y, x_start, span=None):
+    """Rows upwards from y, each with its gate tracks below and its drain tracks above.
+
+    With span, every row is centred in it and takes the pitch of the fullest
+    row, so that a point-symmetric array keeps its symmetry when drawn.
+    """
+    if span is not None:
+        gate_count = len(set().union(*(gate_nets(row) for row in rows)))
+        drain_count = len({net for row in rows for slot in row.slots for net in (slot.left, slot.right)})
     for row in rows:
-        tie = {"vss" if row.polarity == "n" else "vdd"} if row.strip else set()
-        gate_nets = {slot.gate for slot in row.slots} | tie
-        y_gate = y + (len(gate_nets) - 1) * TRACK_STEP
+        count = gate_count if span is not None else len(gate_nets(row))
+        y_gate = y + (count - 1) * TRACK_STEP
         y_row = y_gate + GATE_CLEAR
-        lower, upper = block.row(cell, row, x_start, y_row)
+        x = x_start + snap((span - row.span) / 2) if span is not None else x_start
+        lower, upper = block.row(cell, row, x, y_row)
         block.tracks(cell, lower, y_gate)
         edge = y_row + row.height + SD_CLEAR
         block.tracks(cell, upper, edge)
-        y = edge + block.depth(upper) + ROW_GAP
+        depth = (drain_count - 1) * TRACK_STEP if span is not None else block.depth(upper)
+        y = edge + depth + ROW_GAP
     return y
 
 
@@ -627,9 +641,10 @@ def build(sizing_path, out):
     y = ring_bottom + RING + RING_CLEAR
     inner_x = RING + RING_CLEAR + 0.6
     ring_right = width
-    block.strip_right = ring_right - RING - 0.4
-    y_quad_end = place_rows(block, canvas.quad, quad, y, inner_x)
-    block.strip_right = None
+    block.strip_left, block.strip_right = inner_x - 1.0, ring_right - RING - 0.4
+    span = max(row.span for row in quad)
+    y_quad_end = place_rows(block, canvas.quad, quad, y, inner_x, span)
+    block.strip_left = block.strip_right = None
     ring_top = y_quad_end + RING_CLEAR
     draw_ring(canvas, 0.0, ring_bottom, ring_right, ring_top + RING, quad)
     for cell, channel in block.channels:
@@ -637,10 +652,10 @@ def build(sizing_path, out):
             y_vss, x_via = channel.tracks["vss"], ring_right - RING / 2
             canvas.rect(cell, VIA1, x_via - VIA / 2, y_vss - VIA / 2, x_via + VIA / 2, y_vss + VIA / 2)
 
-    extent = block.risers(width + 2.0)
+    block.risers(width + 2.0)
     out.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(out))
-    return canvas, extent
+    return quad
 
 
 def draw_ring(canvas, x1, y1, x2, y2, quad):
