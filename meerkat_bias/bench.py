@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from meerkat_bias.kits import KITS
-from meerkat_bias.trim import CODES, RULE, TrimError, calibrate, load_law, trim_figures
+from meerkat_bias.trim import CODES, RULE, TrimError, calibrate, load_law, trim_figures, write_whole
 
 SWEEP_NAME = "trim_sweep.txt"
 
@@ -170,14 +170,9 @@ def _run_deck(args):
     text = deck(args.kit, args.name)
     output = Path(args.output)
 
-    # write beside the target and rename, so a failed run leaves no half file
-    partial = output.with_name(output.name + ".new")
     try:
-        output.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text)
-        partial.replace(output)
+        write_whole(output, text)
     except OSError as error:
-        partial.unlink(missing_ok=True)
         raise BenchError(f"{output}: cannot write ({error.strerror or error})") from None
     return []
 

@@ -269,6 +269,18 @@ def _parser():
     return parser
 
 
+def write_whole(output, text):
+    # write beside the target and rename, so a failed run leaves no half file
+    partial = output.with_name(output.name + ".new")
+    try:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        partial.replace(output)
+    except OSError:
+        partial.unlink(missing_ok=True)
+        raise
+
+
 def main(argv=None):
     args = _parser().parse_args(argv)
     output = Path(args.output)
@@ -280,14 +292,9 @@ def main(argv=None):
         print(f"trim include: {error}", file=sys.stderr)
         return 1
 
-    # write beside the target and rename, so a failed run leaves no half file
-    partial = output.with_name(output.name + ".new")
     try:
-        output.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text)
-        partial.replace(output)
+        write_whole(output, text)
     except OSError as error:
-        partial.unlink(missing_ok=True)
         print(f"trim include: {output}: cannot write ({error.strerror or error})", file=sys.stderr)
         return 1
     return 0

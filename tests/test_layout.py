@@ -21,11 +21,16 @@ MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
-def build_copy(tmp_path, patch=None):
+def copy_layout(tmp_path, patch):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "layout", copy / "layout")
     if patch is not None:
         subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    return copy
+
+
+def build_copy(tmp_path, patch=None):
+    copy = copy_layout(tmp_path, patch)
 
     sizing_tcl = copy / "build" / "sizing.tcl"
     sizing_tcl.parent.mkdir(parents=True)
@@ -78,10 +83,7 @@ def test_open_ring_fault_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def build_sg13g2_copy(tmp_path, patch=None):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "layout", copy / "layout")
-    if patch is not None:
-        subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    copy = copy_layout(tmp_path, patch)
     gds = copy / "build" / "meerkat_iref.gds"
     environment = dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(

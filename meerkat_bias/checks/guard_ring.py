@@ -11,13 +11,13 @@ from typing import Callable
 
 import klayout.db as kdb
 
+from meerkat_bias.checks.gds import CannotJudge, load
+
 TOP, CELL = "meerkat_iref", "meerkat_iref_quad"
 SIDES = ("left", "right", "top", "bottom")
 EUCLID = kdb.Metrics.Euclidian
 
 
-class CannotJudge(Exception):
-    """The input can't be judged: unknown kit, missing file, unreadable GDS, missing cell or layer."""
 
 
 # ------------------------------------------------------------------------------
@@ -98,18 +98,6 @@ class Result:
         self.findings.append(f"FAIL {text or reason}")
 
 
-def _load(path: Path) -> kdb.Layout:
-    if not path.is_file():
-        raise CannotJudge(f"no such GDS file: {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as exc:  # klayout raises RuntimeError with a multi-line text
-        text = str(exc).splitlines()[0].replace(" in Layout.read", "") if str(exc) else type(exc).__name__
-        raise CannotJudge(f"cannot read GDS {path}: {text}") from None
-    return layout
-
-
 def _rings(region: kdb.Region, devices: kdb.Region) -> list[tuple[int, kdb.Region, kdb.Region]]:
     """Polygons of region that have a hole, as (devices outside, polygon, outline), best first."""
     found = []
@@ -136,7 +124,7 @@ def check_guard_ring(gds_path, top: str = TOP, cell: str = CELL, *, kit: str) ->
 
 
 def _check(path: Path, top: str, cell: str, kit: Kit) -> Result:
-    layout = _load(path)
+    layout = load(path)
     um = layout.dbu
     for name in (top, cell):
         if layout.cell(name) is None:

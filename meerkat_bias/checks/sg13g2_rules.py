@@ -11,6 +11,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from meerkat_bias.checks.gds import CannotJudge, load
+
 LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "nSD.block": (7, 21), "Metal1": (8, 0), "Metal2": (10, 0),
           "pSD": (14, 0), "IND": (27, 0), "Metal3": (30, 0), "NWell": (31, 0), "PWell.block": (46, 21),
           "Metal4": (50, 0), "DigiSub": (60, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
@@ -41,8 +43,6 @@ DISK_POINTS = 512   # sides of a 20 um disk within 0.4 nm of the circle
 EUCLID = kdb.Metrics.Euclidian
 
 
-class CannotJudge(Exception):
-    """The input can't be judged: missing file, unreadable GDS, missing cell or layer."""
 
 
 @dataclass
@@ -86,18 +86,6 @@ class Result:
 # ------------------------------------------------------------------------------
 # Input
 # ------------------------------------------------------------------------------
-def _load(path: Path) -> kdb.Layout:
-    if not path.is_file():
-        raise CannotJudge(f"no such GDS file: {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as exc:  # klayout raises RuntimeError with a multi-line text
-        text = str(exc).splitlines()[0].replace(" in Layout.read", "") if str(exc) else type(exc).__name__
-        raise CannotJudge(f"cannot read GDS {path}: {text}") from None
-    return layout
-
-
 def _top_cell(layout: kdb.Layout, name: str | None, path: Path) -> kdb.Cell:
     if name:
         cell = layout.cell(name)
@@ -317,7 +305,7 @@ def check_sg13g2_rules(gds_path, top: str | None = None) -> Result:
 
 
 def _check(path: Path, top_name: str | None) -> Result:
-    layout = _load(path)
+    layout = load(path)
     top = _top_cell(layout, top_name, path)
     reg = _regions(layout, top)
     for name in NEEDED:
