@@ -31,21 +31,22 @@ QUAD = "meerkat_iref_quad"
 # Layers and rule values, um
 # ------------------------------------------------------------------------------
 
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-METAL2  = (10, 0)
-PSD     = (14, 0)
-VIA1    = (19, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-M3_PIN  = (30, 2)
-M3_TEXT = (30, 25)
-NWELL   = (31, 0)
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+METAL2   = (10, 0)
+PSD      = (14, 0)
+VIA1     = (19, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
+M3_PIN   = (30, 2)
+M3_TEXT  = (30, 25)
+NWELL    = (31, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 
+GRID       = 0.005
 CUT        = 0.16     # Cont
 VIA        = 0.19     # Via1, Via2
 M1_WIDTH   = 0.16
@@ -73,8 +74,6 @@ PORTS      = ("vdd", "vss", "iout", "trim[4]", "trim[3]", "trim[2]", "trim[1]", 
 # core nets that the start-up benches reach by name
 CORE_NETS  = ("i1d", "la", "lb", "lc", "ld", "bma", "bmb", "su", "bms")
 
-
-GRID = 0.005
 
 
 def um(value):
@@ -112,7 +111,6 @@ class Slot:
 class Row:
     slots:    list
     polarity: str       # n or p
-    strip:    bool = True
     x:        list = field(default_factory=list)
     y:        float = 0.0   # gate-side Activ edge; source and drain face up
 
@@ -125,12 +123,11 @@ class Row:
         return sum(slot.width for slot in self.slots) + SLOT_GAP * (len(self.slots) - 1)
 
 
-def fingers(instance, sizing, flip=False):
+def fingers(instance, sizing):
     device = sizing.devices[instance.device]
     drain, gate, source, _ = instance.nodes
     cell = "pmos" if device["model"].endswith("pmos") else "nmos"
-    left, right = (source, drain) if flip else (drain, source)
-    return [Slot(instance.name, cell, device["w"], device["l"], left, gate, right)
+    return [Slot(instance.name, cell, device["w"], device["l"], drain, gate, source)
             for _ in range(device["fingers"])]
 
 
@@ -218,17 +215,13 @@ def quad_rows(rows, sizing):
     return out
 
 
-def i2_pmos(rows, sizing):
-    mirror = interleave([fingers(inst, sizing) for name in ("XMPB1", "XMPB2", "XMP10", "XMP2D")
-                         for inst in named(rows, name)])
-    return mirror
-
-
 def pmos_line(rows, sizing):
     i1 = interleave([fingers(inst, sizing) for name in ("XMP1", "XMP6") for inst in named(rows, name)])
     output = interleave([fingers(inst, sizing) for name in ("XMPO", "XMPOUT") for inst in named(rows, name)])
     rest = [s for name in ("XMSP", "XMIP") for inst in named(rows, name) for s in fingers(inst, sizing)]
-    return i1 + i2_pmos(rows, sizing) + output + rest
+    i2 = interleave([fingers(inst, sizing) for name in ("XMPB1", "XMPB2", "XMP10", "XMP2D")
+                     for inst in named(rows, name)])
+    return i1 + i2 + output + rest
 
 
 def nmos_line(rows, sizing):
@@ -324,7 +317,6 @@ class Block:
         self.strip_left = None      # strips that run on into a ring
         self.strip_right = None
         self.usage = {}             # terminals of each net over the block
-        self.extent = 0.0
 
     # --------------------------------------------------------------------------
     # Transistor rows
@@ -360,8 +352,7 @@ class Block:
         if row.polarity == "p":
             c.rect(cell, PSD, x0 - 0.18, y0 - 0.30, x - SLOT_GAP + 0.18, y0 + row.height + 0.30)
         self.jumpers(cell, row, upper)
-        if row.strip:
-            self.strip(cell, row, x0, x - SLOT_GAP, lower)
+        self.strip(cell, row, x0, x - SLOT_GAP, lower)
         return lower, upper
 
     def jumpers(self, cell, row, channel):
@@ -532,8 +523,7 @@ class Block:
 # ring. Every channel's tracks run right to the risers.
 
 def gate_nets(row):
-    tie = {"vss" if row.polarity == "n" else "vdd"} if row.strip else set()
-    return {slot.gate for slot in row.slots} | tie
+    return {slot.gate for slot in row.slots} | {"vss" if row.polarity == "n" else "vdd"}
 
 
 def place_rows(block, cell, rows, y, x_start, span=None):
