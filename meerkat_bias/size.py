@@ -17,10 +17,7 @@ TOLERANCES    = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
 RULE          = "# " + "-" * 78
 PASSES        = 2
 NOMINAL_CODES = range(8, 17)
-NODESETS = {
-    "sky130": ".nodeset v(x1.bma)=0.7 v(x1.bmb)=0.82 v(x1.la)=0.54 v(x1.lb)=0.1 v(x1.lc)=0.51",
-    "sg13g2": ".nodeset v(x1.bma)=0.55 v(x1.bmb)=0.6 v(x1.la)=0.35 v(x1.lb)=0.08 v(x1.lc)=0.33",
-}
+PROJECT       = Path(__file__).resolve().parents[1]
 
 
 class SizeError(Exception):
@@ -84,7 +81,7 @@ def _deck(kit, corner, netlist, sizing, code, control, root=None):
     lines = [f"* sizing check {kit.name} {corner}", *kits.model_lines(kit, corner, root), netlist,
              "X1 vdd vss iout t4 t3 t2 t1 t0 meerkat_iref",
              f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vout iout 0 {sizing['block']['vout']:g}",
-             *_bits(vdd, code), NODESETS[kit.name], TOLERANCES,
+             *_bits(vdd, code), bench.nodeset(kit.name, PROJECT), TOLERANCES,
              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
