@@ -43,8 +43,6 @@ DISK_POINTS = 512   # sides of a 20 um disk within 0.4 nm of the circle
 EUCLID = kdb.Metrics.Euclidian
 
 
-
-
 @dataclass
 class Result:
     ok: bool = True
