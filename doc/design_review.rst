@@ -331,7 +331,7 @@ figures from the signoff run named in section 1.
        wide-metal margin is 0.36 um (M3.e).
      - ``tests/test_sg13g2_rules.py``; ``make checks`` on the layout.
    * - S6
-     - The layout measures 36776 um2 against the 0.02 mm2 stretch row.
+     - The layout measures 32855 um2 against the 0.02 mm2 stretch row.
      - low
      - None in this cut. The 79 rppd units of 1 um by 104 um and the loop's
        40 fingers of 12.8 um with their routing channels set the size.

@@ -470,8 +470,13 @@ class Block:
     def depth(self, channel):
         return max(0, len({t.net for t in channel.terminals}) - 1) * TRACK_STEP
 
-    def risers(self, x0):
-        """Metal3 risers right of every row, one per net that leaves its channel."""
+    def risers(self, edge):
+        """Metal3 risers, one per net that leaves its channel.
+
+        The signal risers run over the right end of the rows, which hold no
+        Metal3; vdd and vss run right of edge, where every vss track of the
+        quad has crossed the ring and dropped a via onto it.
+        """
         c = self.canvas
         seen = {}
         for cell, channel in self.channels:
@@ -480,30 +485,26 @@ class Block:
         nets = sorted(n for n, count in seen.items() if count > 1 or n in PORTS or n in CORE_NETS)
         signals = [n for n in nets if n not in POWER_NETS]
         column = {}
-        x = x0
+        x = edge - RISER_STEP * len(signals)
         for net in signals:
             column[net] = (x, RISER)
             x += RISER_STEP
-        x += POWER / 2 + 0.6 - RISER_STEP + RISER / 2
+        x = edge + 1.0 + POWER / 2
         for net in POWER_NETS:
             column[net] = (x, POWER)
             x += POWER + 0.6
-        right = x - 0.6 - POWER / 2
 
         spans = {}
         for cell, channel in self.channels:
             for net, y in channel.tracks.items():
                 xs = [t.x for t in channel.terminals if t.net == net]
-                start = min(xs) - 0.2
                 if net in column:
-                    end = column[net][0] + 0.2
                     via_x = column[net][0]
+                    xs.append(via_x)
                     c.rect(cell, VIA2, via_x - VIA / 2, y - VIA / 2, via_x + VIA / 2, y + VIA / 2)
                     low, high = spans.get(net, (y, y))
                     spans[net] = (min(low, y), max(high, y))
-                else:
-                    end = max(xs) + 0.2
-                c.rect(cell, METAL2, start, y - TRACK / 2, end, y + TRACK / 2)
+                c.rect(cell, METAL2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
         for net, (x, width) in column.items():
             low, high = spans[net]
             c.rect(c.top, METAL3, x - width / 2, low - 0.4, x + width / 2, high + 0.4)
@@ -512,7 +513,6 @@ class Block:
                 c.text(c.top, M3_PIN, net, x, high)
             elif net in CORE_NETS:
                 c.text(c.top, M3_TEXT, net, x, high)
-        return right
 
 
 # ------------------------------------------------------------------------------
@@ -520,7 +520,7 @@ class Block:
 # ------------------------------------------------------------------------------
 # Bottom to top: the resistor row with the pMOS rows (in one n-well) and the
 # short nMOS rows on its left, the series chains, and the quad in its guard
-# ring. Every channel's tracks run right to the risers.
+# ring. Every channel's tracks run right to the risers at the right edge.
 
 def gate_nets(row):
     return {slot.gate for slot in row.slots} | {"vss" if row.polarity == "n" else "vdd"}
@@ -642,7 +642,7 @@ def build(sizing_path, out):
             y_vss, x_via = channel.tracks["vss"], ring_right - RING / 2
             canvas.rect(cell, VIA1, x_via - VIA / 2, y_vss - VIA / 2, x_via + VIA / 2, y_vss + VIA / 2)
 
-    block.risers(width + 2.0)
+    block.risers(width)
     out.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(out))
     return quad
