@@ -57,7 +57,7 @@ The findings are listed below, most severe first within each severity.
      - high
      - I1 overdrive lowered by source degeneration (rppd units under the I1
        stack), and the loop re-sized so that its errors cancel over
-       temperature (S1 below). The extracted layout gives 101 to 333 ppm/C
+       temperature (S1 below). The extracted layout gives 167 to 328 ppm/C
        after trim (``doc/iref_sg13g2.rst`` section 5).
      - The tc row at five corners on the extracted SG13G2 layout (tc bench).
    * - R3
@@ -292,8 +292,10 @@ figures from the signoff run named in section 1.
        met, 71 to 352 ppm/C. The tables read this loop's ff TC about
        600 ppm/C high (M18 and MN2S near 2 UT of VDS), so the optimiser
        holds the I1 stack at the template's 20 devices and searches the
-       loop length, degeneration and R0 near A4.
-     - tc row on the extracted layout: 101 to 333 ppm/C, 67 ppm/C margin
+       loop length, degeneration and R0 near A4. The start-up pull-down
+       MSU was lengthened to 0.5 um by 4 um after F5 (section 6), and the
+       block was sized again with it.
+     - tc row on the extracted layout: 167 to 328 ppm/C, 72 ppm/C margin
        at ff (``doc/iref_sg13g2.rst`` section 5).
    * - S2
      - First sizing: trim reach +19.57% at ss, +19.61% at ff, +19.82% at
@@ -303,15 +305,21 @@ figures from the signoff run named in section 1.
      - The MN2S sink raises the loop's gain on I2; R0 cut from 31 to 26
        units.
      - trim rows on the extracted layout: reach_high 20.10% at res_bcs
-       (0.10 points of margin), step 1.866% at res_wcs.
+       (0.20 points of margin), step 1.873% at res_wcs.
    * - S3
      - M18 and MN2S work at a VDS of about 50 mV, below the optimiser's
        saturation guide, on purpose (S1). Their currents then follow lb,
        so mismatch and start-up at this point are not covered by the
        sizing's constraints.
      - medium
-     - Mismatch: 30 samples after calibration within -0.77% to +0.56%.
-       Start-up: not built yet.
+     - Mismatch: 30 samples after calibration within -0.71% to +0.75%.
+       The review of section 6 measured mismatch of the TC (F1).
+       Start-up: not built as a signoff bench. The reviewer's start-up
+       decks (section 6), run again on the block after F5 with plain
+       ngspice at tt, ss and ff with both resistor extremes, 0 C and 100 C,
+       1.08 V and 1.2 V, from ramps of 1 us and 10 us and from the zero
+       state (72 runs), reached 90% of the on-state output in every run,
+       within 31.4 us (tt, res_wcs, 1.08 V, 100 C, 10 us ramp).
      - mc row; ``iref_sg13g2:spec:startup_ramp`` and ``startup_zero`` on
        ``signoff/pending``.
    * - S4
@@ -331,8 +339,97 @@ figures from the signoff run named in section 1.
        wide-metal margin is 0.36 um (M3.e).
      - ``tests/test_sg13g2_rules.py``; ``make checks`` on the layout.
    * - S6
-     - The layout measures 32855 um2 against the 0.02 mm2 stretch row.
+     - The layout measures 31426 um2 against the 0.02 mm2 stretch row.
      - low
      - None in this cut. The 79 rppd units of 1 um by 104 um and the loop's
-       40 fingers of 12.8 um with their routing channels set the size.
+       40 fingers of 12.07 um with their routing channels set the size.
      - Stretch row area; ``brief:area_sg13g2`` on ``signoff/pending``.
+
+6 Review of the SG13G2 block
+============================
+
+The SG13G2 block as first built (MSU 1 um by 1 um, loop length 12.8 um) was
+given to a reviewer who had no part in it, with the requirements, the
+specification, sections 1 to 4 of ``doc/iref_sg13g2.rst`` and the schematic
+netlist. The reviewer ran plain ngspice on that netlist with iout at 0.4 V:
+the trim sweep and the box TC after one-point trim at the five MOS corners
+(tt, ss, ff, sf, fs) crossed with the three resistor corners at 1.08 V,
+1.2 V and 1.32 V, start-up at every corner, and 30 to 40 mismatch samples.
+At 1.2 V and 27 C every binding row passed on the five corners of the
+specification. The findings are listed below; only F5 was mended, and the
+others stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Cause
+     - Status
+   * - F1
+     - 30 mismatch samples at ff, 1.2 V, each calibrated on its own: 10
+       exceed 400 ppm/C, the worst 636 ppm/C at code 21 (ss: 297 ppm/C at
+       most, tt: 167 ppm/C). At tt the TC is 806, 72 and 622 ppm/C at codes
+       0, 12 and 31.
+     - high
+     - The TC depends on the code, because MN2S and M18 work at lb (41 mV to
+       60 mV) and the loop's gain on I2 follows lb (F6). An untrimmed spread
+       of 3.7% moves the code by about 2.5.
+     - open, listed (``review:sg13g2_tc_spread``). The reviewer's decks,
+       run again on the block after F5 with its new law, gave 4 of 30 ff
+       samples above 400 ppm/C, the worst 473 ppm/C at code 9. The
+       specification's TC rows are held at the five corners without
+       mismatch, where they are met.
+   * - F2
+     - vdd 1.08 V, trimmed at that supply: TC 704 ppm/C at tt (code 1),
+       938 ppm/C at ss with res_bcs (code 0); 1.32 V: 727 ppm/C at ff. At ss
+       and 1.08 V the output stops at code 0 at 0.900 uA.
+     - high
+     - MI1 has its gates on vdd, so the output follows the supply at about
+       123%/V and the calibration runs to the ends of the code range (F1).
+     - open, listed with the SKY130 case (``brief:supply_range``); the fix
+       is a supply-independent gate bias for MI1.
+   * - F3
+     - ss with res_bcs, 27 C, 1.2 V: reach_high 19.24% (limit 20%); sf with
+       res_bcs 19.81%.
+     - medium
+     - The slow corner and the low resistor corner together are past the
+       reach that the nominal code leaves.
+     - open, listed (``brief:crossings``).
+   * - F4
+     - Largest step 2.005% at 1.32 V with res_wcs (27 C), 2.07% at ff with
+       res_wcs at 0 C.
+     - medium
+     - R steps from 26 to 27 units (3.85%) at code 0 while the trim exponent
+       rises above 0.52 cold.
+     - open, listed (``brief:crossings``); the row is judged at 27 C and
+       1.2 V, where the step is 1.873% at most.
+   * - F5
+     - MSU (1 um by 1 um, VGS 0) leaked 16.4 nA into bma at ff and 100 C;
+       without it the ff TC rose from 336 to 462 ppm/C.
+     - medium
+     - The TC at ff leaned on a leakage current of the start-up device,
+       also above the plan's 10 nA for a start-up device that is on.
+     - mended: MSU is 0.5 um by 4 um and leaks 4.5 nA at ff and 100 C
+       (0.35 nA at 27 C); the block was sized again and meets the rows on
+       the extracted layout with 72 ppm/C of TC margin at ff.
+   * - F6
+     - MN2S and M18 work at lb of 41 mV to 60 mV against a saturation
+       voltage of 100 mV to 160 mV; MN2S carries 3.77 times MN2D's current,
+       not the drawn 5.
+     - low
+     - Deliberate (S1): the drain terms offset the M10 diode's over
+       temperature. F1 to F4 show its cost.
+     - kept; listed with F1.
+
+The reviewer found these sound: supply current at most 4.43 uA at 1.2 V and
+4.76 uA at 1.32 V; start-up from ramps of 1 us and 10 us and from the zero
+state at every corner, 0 C and 100 C, 1.2 V and 1.08 V, within 28.7 us, with
+no second state over a slow supply sweep up and down; 2.6 nA to 3.7 nA in
+MSP and MSD once on; the pMOS mirrors at least 0.44 V above their
+saturation voltage; the output within 1% from 0 V to 0.84 V at 1.2 V; and
+40 mismatch samples at tt within -0.67% to +0.69% after calibration. The
+reviewer's mismatch runs set ``rndseed`` and were not repeatable between
+ngspice runs, so that set of samples is not fixed-seed.
