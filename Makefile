@@ -83,7 +83,7 @@ $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(I
 	    || (tail -40 $(GDS)/meerkat_iref.log; exit 1)
 	test -s $@
 
-$(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing.toml meerkat_bias/schematic.py
+$(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing.toml meerkat_bias/schematic.py meerkat_bias/sizing.py
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) $< designs/sg13g2/iref/sizing.toml -o $@
 	test -s $@

@@ -161,15 +161,14 @@ def fold(slots, width):
     return rows
 
 
+def turned(slots):
+    """The line drawn right to left, each finger's drain and source swapped with it."""
+    return [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(slots)]
+
+
 def serpentine(chain, width):
     """A series chain folded over rows; odd rows run right to left."""
-    rows = fold(chain, width)
-    out = []
-    for index, row in enumerate(rows):
-        if index % 2:
-            row = [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(row)]
-        out.append(row)
-    return out
+    return [turned(row) if index % 2 else row for index, row in enumerate(fold(chain, width))]
 
 
 # ------------------------------------------------------------------------------
@@ -180,10 +179,18 @@ def named(rows, prefix):
     return [row for row in rows if row.name == prefix or row.name.startswith(prefix + "[")]
 
 
+def in_order(rows, sizing, prefixes):
+    return [slot for prefix in prefixes for inst in named(rows, prefix) for slot in fingers(inst, sizing)]
+
+
+def mixed(rows, sizing, prefixes):
+    return interleave([fingers(inst, sizing) for prefix in prefixes for inst in named(rows, prefix)])
+
+
 def quad_rows(rows, sizing):
     """Point-symmetric quad with a dummy at both ends of every row."""
     active = {name: fingers(named(rows, name)[0], sizing) for name in ("XM6", "XM17", "XM10", "XM18")}
-    dummies = [s for inst in named(rows, "XMDG") + named(rows, "XMDH") for s in fingers(inst, sizing)]
+    dummies = in_order(rows, sizing, ("XMDG", "XMDH"))
     for name, slots in active.items():
         if len(slots) % 2:
             raise SystemExit(f"iref.py: {name} has an odd finger count, which a point-symmetric quad cannot hold")
@@ -205,30 +212,18 @@ def quad_rows(rows, sizing):
         lower.append(line)
 
     dummy = iter(dummies)
-    out = [None] * count
-    for index, line in enumerate(lower):
-        body = [next(dummy)] + line + [next(dummy)]
-        out[index] = body
-    for index, line in enumerate(lower):
-        image = [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(line)]
-        out[count - 1 - index] = [next(dummy)] + image + [next(dummy)]
-    return out
+    upper = [turned(line) for line in reversed(lower)]
+    return [[next(dummy)] + line + [next(dummy)] for line in lower + upper]
 
 
 def pmos_line(rows, sizing):
-    i1 = interleave([fingers(inst, sizing) for name in ("XMP1", "XMP6") for inst in named(rows, name)])
-    output = interleave([fingers(inst, sizing) for name in ("XMPO", "XMPOUT") for inst in named(rows, name)])
-    rest = [s for name in ("XMSP", "XMIP") for inst in named(rows, name) for s in fingers(inst, sizing)]
-    i2 = interleave([fingers(inst, sizing) for name in ("XMPB1", "XMPB2", "XMP10", "XMP2D")
-                     for inst in named(rows, name)])
-    return i1 + i2 + output + rest
+    return (mixed(rows, sizing, ("XMP1", "XMP6")) + mixed(rows, sizing, ("XMPB1", "XMPB2", "XMP10", "XMP2D"))
+            + mixed(rows, sizing, ("XMPO", "XMPOUT")) + in_order(rows, sizing, ("XMSP", "XMIP")))
 
 
 def nmos_line(rows, sizing):
-    mirror = interleave([fingers(inst, sizing) for name in ("XMN2D", "XMN2S") for inst in named(rows, name)])
-    rest = [s for name in ("XMSD", "XMSU", "XMSW0", "XMSW1", "XMSW2", "XMSW3", "XMSW4", "XMIN")
-            for inst in named(rows, name) for s in fingers(inst, sizing)]
-    return mirror + rest
+    return mixed(rows, sizing, ("XMN2D", "XMN2S")) + in_order(
+        rows, sizing, ("XMSD", "XMSU", "XMSW0", "XMSW1", "XMSW2", "XMSW3", "XMSW4", "XMIN"))
 
 
 def i2_chain(rows, sizing):
@@ -238,16 +233,14 @@ def i2_chain(rows, sizing):
         top = named(rows, f"XM13A[{index}]")[0]
         bottom = named(rows, f"XM13B[{index}]")[0]
         stack = fingers(top, sizing) + fingers(bottom, sizing)
-        if index % 2:
-            stack = [Slot(s.name, s.cell, s.w, s.l, s.right, s.gate, s.left) for s in reversed(stack)]
-        stacks.append(stack)
-    m15 = [s for inst in named(rows, "XM15") for s in fingers(inst, sizing)]
+        stacks.append(turned(stack) if index % 2 else stack)
+    m15 = in_order(rows, sizing, ("XM15",))
     middle = len(stacks) // 2
     return [s for stack in stacks[:middle] for s in stack] + m15 + [s for stack in stacks[middle:] for s in stack]
 
 
 def i1_chain(rows, sizing):
-    return [s for inst in named(rows, "XMI1") for s in fingers(inst, sizing)]
+    return in_order(rows, sizing, ("XMI1",))
 
 
 # ------------------------------------------------------------------------------
@@ -314,8 +307,7 @@ class Block:
     def __init__(self, canvas):
         self.canvas = canvas
         self.channels = []
-        self.strip_left = None      # strips that run on into a ring
-        self.strip_right = None
+        self.ring = None            # inner edges (x) of a ring that the strips run into
         self.usage = {}             # terminals of each net over the block
 
     # --------------------------------------------------------------------------
@@ -375,23 +367,29 @@ class Block:
         channel.terminals = kept
 
     def strip(self, cell, row, x1, x2, channel):
-        """Tap strip along the gate side, contacted at its left end."""
+        """Tap strip along the gate side, tied to its track at its left end."""
         c = self.canvas
         y1 = row.y - STRIP_FROM - STRIP
         y2 = row.y - STRIP_FROM
-        left = self.strip_left if self.strip_left is not None else x1 - 1.0
-        c.rect(cell, ACTIV, left, y1, x2, y2)
+        if self.ring is None:
+            left = x1 - 1.0
+            start, end, last = left, x2, x2
+        else:
+            # the tie starts clear of the ring's wide Metal1, the Activ joins the ring
+            left = self.ring[0] + 0.6
+            start, end = self.ring
+            last = max(x2, end - 0.4)
+        c.rect(cell, ACTIV, start, y1, end, y2)
         if row.polarity == "n":
-            c.rect(cell, PSD, left - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+            c.rect(cell, PSD, start - 0.18, y1 - 0.18, end + 0.18, y2 + 0.18)
         cut_y = snap((y1 + y2) / 2)
         c.rect(cell, CONT, left + 0.12, cut_y - CUT / 2, left + 0.12 + CUT, cut_y + CUT / 2)
         net = "vss" if row.polarity == "n" else "vdd"
         channel.terminals.append(Terminal(net, left + 0.12 + CUT / 2, cut_y, -1, cut=True))
-        self.strip_cuts(cell, row, cut_y, left, max(x2, self.strip_right or x2))
+        self.strip_cuts(cell, row, cut_y, left, last)
 
     def strip_cuts(self, cell, row, cut_y, left, right):
         """Contacts every few microns, clear of the gate stubs that cross the strip."""
-        c = self.canvas
         stubs = [snap(x + 0.34 + slot.l / 2) for x, slot in zip(row.x, row.slots)]
         x = left + 5.0
         while x < right - 0.3:
@@ -399,14 +397,16 @@ class Block:
             if near:
                 x = snap(max(near) + 0.50)
                 continue
-            c.rect(cell, CONT, x - CUT / 2, cut_y - CUT / 2, x + CUT / 2, cut_y + CUT / 2)
-            c.rect(cell, METAL1, x - 0.16, cut_y - 0.15, x + 0.16, cut_y + 0.15)
+            self.tap_cut(cell, x, cut_y)
             x = snap(x + 5.0)
         if right - (x - 5.0) > 4.0:
             x = snap(right - 0.6)
             if not any(abs(stub - x) < 0.45 for stub in stubs):
-                c.rect(cell, CONT, x - CUT / 2, cut_y - CUT / 2, x + CUT / 2, cut_y + CUT / 2)
-                c.rect(cell, METAL1, x - 0.16, cut_y - 0.15, x + 0.16, cut_y + 0.15)
+                self.tap_cut(cell, x, cut_y)
+
+    def tap_cut(self, cell, x, y):
+        self.canvas.rect(cell, CONT, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        self.canvas.rect(cell, METAL1, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
 
     # --------------------------------------------------------------------------
     # Resistor row
@@ -631,12 +631,12 @@ def build(sizing_path, out):
     y = ring_bottom + RING + RING_CLEAR
     inner_x = RING + RING_CLEAR + 0.6
     ring_right = width
-    block.strip_left, block.strip_right = inner_x - 1.0, ring_right - RING - 0.4
+    block.ring = (RING, ring_right - RING)
     span = max(row.span for row in quad)
     y_quad_end = place_rows(block, canvas.quad, quad, y, inner_x, span)
-    block.strip_left = block.strip_right = None
+    block.ring = None
     ring_top = y_quad_end + RING_CLEAR
-    draw_ring(canvas, 0.0, ring_bottom, ring_right, ring_top + RING, quad)
+    draw_ring(canvas, 0.0, ring_bottom, ring_right, ring_top + RING)
     for cell, channel in block.channels:
         if cell is canvas.quad and "vss" in channel.tracks:
             y_vss, x_via = channel.tracks["vss"], ring_right - RING / 2
@@ -648,8 +648,8 @@ def build(sizing_path, out):
     return quad
 
 
-def draw_ring(canvas, x1, y1, x2, y2, quad):
-    """Closed p-tap ring; the quad rows' tap strips run into its sides."""
+def draw_ring(canvas, x1, y1, x2, y2):
+    """Closed p-tap ring, which the quad rows' tap strips join."""
     c = canvas
     cell = c.quad
     for (a, b, d, e) in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
@@ -657,12 +657,6 @@ def draw_ring(canvas, x1, y1, x2, y2, quad):
         c.rect(cell, ACTIV, a, b, d, e)
         c.rect(cell, METAL1, a, b, d, e)
         c.rect(cell, PSD, a - 0.18, b - 0.18, d + 0.18, e + 0.18)
-    # strips reach the ring sides
-    for row in quad:
-        ya = row.y - STRIP_FROM - STRIP
-        yb = row.y - STRIP_FROM
-        c.rect(cell, ACTIV, x1, ya, x2, yb)
-        c.rect(cell, PSD, x1, ya - 0.18, x2, yb + 0.18)
     # contacts along the ring, two per micron
     step = 0.5
     for horizontal in (y1 + RING / 2, y2 - RING / 2):
