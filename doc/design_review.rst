@@ -377,7 +377,7 @@ others stand on ``signoff/pending``.
      - The TC depends on the code, because MN2S and M18 work at lb (41 mV to
        60 mV) and the loop's gain on I2 follows lb (F6). An untrimmed spread
        of 3.7% moves the code by about 2.5.
-     - open, listed (``review:sg13g2_tc_spread``). The reviewer's decks,
+     - open, listed (``brief:tc_spread_sg13g2``). The reviewer's decks,
        run again on the block after F5 with its new law, gave 4 of 30 ff
        samples above 400 ppm/C, the worst 473 ppm/C at code 9. The
        specification's TC rows are held at the five corners without
