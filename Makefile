@@ -64,10 +64,12 @@ build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VEN
 # Each kit's decks are the templates of benches/iref with the kit's law path
 # and its nodeset line from benches/KIT/iref/nodeset.sp.
 
-build/sky130/iref/benches/%.sp: benches/iref/%.sp benches/sky130/iref/nodeset.sp meerkat_bias/bench.py $(VENV)/installed
+DECK_CODE := meerkat_bias/bench.py meerkat_bias/trim.py meerkat_bias/kits.py
+
+build/sky130/iref/benches/%.sp: benches/iref/%.sp benches/sky130/iref/nodeset.sp $(DECK_CODE) $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.bench deck sky130 $* -o $@
 
-build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp meerkat_bias/bench.py $(VENV)/installed
+build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp $(DECK_CODE) $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.bench deck sg13g2 $* -o $@
 
 # ------------------------------------------------------------------------------
@@ -83,7 +85,7 @@ $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(I
 	    || (tail -40 $(GDS)/meerkat_iref.log; exit 1)
 	test -s $@
 
-$(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing.toml meerkat_bias/schematic.py meerkat_bias/sizing.py
+$(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing.toml meerkat_bias/schematic.py meerkat_bias/sizing.py meerkat_bias/kits.py
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) $< designs/sg13g2/iref/sizing.toml -o $@
 	test -s $@
@@ -94,19 +96,19 @@ $(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing
 
 checks: $(IREF_SKY)/guard_ring.txt $(IREF_SG)/guard_ring.txt $(IREF_SG)/sg13g2_rules.txt
 
-$(IREF_SKY)/guard_ring.txt: $(GDS)/meerkat_iref.gds meerkat_bias/checks/guard_ring.py
+$(IREF_SKY)/guard_ring.txt: $(GDS)/meerkat_iref.gds meerkat_bias/checks/guard_ring.py meerkat_bias/checks/gds.py
 	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sky130 > $@.new || (cat $@.new; rm -f $@.new; exit 1)
 	mv $@.new $@
 	tail -1 $@
 
-$(IREF_SG)/guard_ring.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/guard_ring.py
+$(IREF_SG)/guard_ring.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/guard_ring.py meerkat_bias/checks/gds.py
 	mkdir -p $(@D)
 	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sg13g2 > $@.new || (cat $@.new; rm -f $@.new; exit 1)
 	mv $@.new $@
 	tail -1 $@
 
 # LU.b and the wide-metal spacings, measured apart from the kit's deck
-$(IREF_SG)/sg13g2_rules.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/sg13g2_rules.py
+$(IREF_SG)/sg13g2_rules.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/sg13g2_rules.py meerkat_bias/checks/gds.py
 	mkdir -p $(@D)
 	$(PYTHON) -m meerkat_bias.checks.sg13g2_rules $< --top meerkat_iref > $@.new || (cat $@.new; rm -f $@.new; exit 1)
 	mv $@.new $@
