@@ -9,8 +9,8 @@ Design review
 1 Scope
 =======
 
-The plan of the translinear reference and its mirror bank was reviewed before
-any design work. Reviewers who had no part in the plan worked concrete cases
+The plan of the translinear reference and its mirror bank was examined before
+any design work. Review passes that had no part in the plan worked concrete cases
 through it and reported the faults they could show, each with its failing
 case. A second set of cases was later found by reading the plan and the
 specification. This page keeps each finding, the fix or the reason for none,
@@ -182,9 +182,9 @@ shortest run that could show it.
 The first cut changed the plan: the loop is an nMOS up-down loop with an I2
 sink on lb, R is made of res_high_po units alone, and the currents were cut
 to a 0.25 uA loop with a 1:4 output copy. That design went through the same
-kind of review, by a reviewer who had no part in it and was given the
+kind of review, by a pass that had no part in it and was given the
 requirements, the specification and sections 1 to 3 of the datasheet with
-the schematic. The reviewer ran plain ngspice on the schematic netlist with
+the schematic. The review ran plain ngspice on the schematic netlist with
 iout at 0.7 V. Its findings are listed below; none was mended in this cut,
 and each stands on ``signoff/pending`` under ``brief:crossings`` or
 ``brief:supply_range``.
@@ -244,7 +244,7 @@ and each stands on ``signoff/pending`` under ``brief:crossings`` or
      - ngspice 45 behaviour; ``.option seed=N`` repeats.
      - kept in mind for the project's own mismatch runs outside signoff.
 
-The reviewer found these sound: at 1.8 V every binding row at the five
+The review found these sound: at 1.8 V every binding row at the five
 corners and at the crossings other than C2 and C3; TC after trim from 3 to
 284 ppm/C over eleven corners and crossings; 30 mismatch samples at each of
 five corners within -1.35% to +1.11% after calibration, one clamped; start-up
@@ -314,7 +314,7 @@ figures from the signoff run named in section 1.
      - medium
      - Mismatch: 30 samples after calibration within -0.71% to +0.75%.
        The review of section 6 measured mismatch of the TC (F1).
-       Start-up: not built as a signoff bench. The reviewer's start-up
+       Start-up: not built as a signoff bench. The review's start-up
        decks (section 6), run again on the block after F5 with plain
        ngspice at tt, ss and ff with both resistor extremes, 0 C and 100 C,
        1.08 V and 1.2 V, from ramps of 1 us and 10 us and from the zero
@@ -349,9 +349,9 @@ figures from the signoff run named in section 1.
 ============================
 
 The SG13G2 block as first built (MSU 1 um by 1 um, loop length 12.8 um) was
-given to a reviewer who had no part in it, with the requirements, the
+given to a review pass that had no part in it, with the requirements, the
 specification, sections 1 to 4 of ``doc/iref_sg13g2.rst`` and the schematic
-netlist. The reviewer ran plain ngspice on that netlist with iout at 0.4 V:
+netlist. The review ran plain ngspice on that netlist with iout at 0.4 V:
 the trim sweep and the box TC after one-point trim at the five MOS corners
 (tt, ss, ff, sf, fs) crossed with the three resistor corners at 1.08 V,
 1.2 V and 1.32 V, start-up at every corner, and 30 to 40 mismatch samples.
@@ -377,7 +377,7 @@ others stand on ``signoff/pending``.
      - The TC depends on the code, because MN2S and M18 work at lb (41 mV to
        60 mV) and the loop's gain on I2 follows lb (F6). An untrimmed spread
        of 3.7% moves the code by about 2.5.
-     - open, listed (``brief:tc_spread_sg13g2``). The reviewer's decks,
+     - open, listed (``brief:tc_spread_sg13g2``). The review's decks,
        run again on the block after F5 with its new law, gave 4 of 30 ff
        samples above 400 ppm/C, the worst 473 ppm/C at code 9. The
        specification's TC rows are held at the five corners without
@@ -424,12 +424,12 @@ others stand on ``signoff/pending``.
        temperature. F1 to F4 show its cost.
      - kept; listed with F1.
 
-The reviewer found these sound: supply current at most 4.43 uA at 1.2 V and
+The review found these sound: supply current at most 4.43 uA at 1.2 V and
 4.76 uA at 1.32 V; start-up from ramps of 1 us and 10 us and from the zero
 state at every corner, 0 C and 100 C, 1.2 V and 1.08 V, within 28.7 us, with
 no second state over a slow supply sweep up and down; 2.6 nA to 3.7 nA in
 MSP and MSD once on; the pMOS mirrors at least 0.44 V above their
 saturation voltage; the output within 1% from 0 V to 0.84 V at 1.2 V; and
 40 mismatch samples at tt within -0.67% to +0.69% after calibration. The
-reviewer's mismatch runs set ``rndseed`` and were not repeatable between
+review's mismatch runs set ``rndseed`` and were not repeatable between
 ngspice runs, so that set of samples is not fixed-seed.
