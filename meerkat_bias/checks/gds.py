@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 from pathlib import Path
+from typing import Callable
 
 import klayout.db as kdb
 
@@ -22,3 +23,14 @@ def load(path: Path) -> kdb.Layout:
         text = str(exc).splitlines()[0].replace(" in Layout.read", "") if str(exc) else type(exc).__name__
         raise CannotJudge(f"cannot read GDS {path}: {text}") from None
     return layout
+
+
+def report(name: str, judge: Callable[[], object]) -> int:
+    """Print a check's lines and return its exit code; a crash prints FAIL and returns 2."""
+    try:
+        result = judge()
+    except Exception as exc:  # a bug here must still read as a failure, never a pass
+        print(f"{name}: FAIL cannot judge: internal error: {type(exc).__name__}: {exc}")
+        return 2
+    print("\n".join(result.lines()))
+    return result.exit_code

@@ -11,7 +11,7 @@ from typing import Callable
 
 import klayout.db as kdb
 
-from meerkat_bias.checks.gds import CannotJudge, load
+from meerkat_bias.checks.gds import CannotJudge, load, report
 
 TOP, CELL = "meerkat_iref", "meerkat_iref_quad"
 SIDES = ("left", "right", "top", "bottom")
@@ -216,13 +216,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--kit", required=True, metavar="{" + ",".join(KITS) + "}",
                         help="kit whose layers the GDS is drawn on")
     args = parser.parse_args(argv)
-    try:
-        result = check_guard_ring(args.gds, args.top, args.cell, kit=args.kit)
-    except Exception as exc:  # a bug here must still read as a failure, never a pass
-        print(f"guard_ring: FAIL cannot judge: internal error: {type(exc).__name__}: {exc}")
-        return 2
-    print("\n".join(result.lines()))
-    return result.exit_code
+    return report("guard_ring", lambda: check_guard_ring(args.gds, args.top, args.cell, kit=args.kit))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from meerkat_bias.checks.gds import CannotJudge, load
+from meerkat_bias.checks.gds import CannotJudge, load, report
 
 LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "nSD.block": (7, 21), "Metal1": (8, 0), "Metal2": (10, 0),
           "pSD": (14, 0), "IND": (27, 0), "Metal3": (30, 0), "NWell": (31, 0), "PWell.block": (46, 21),
@@ -322,13 +322,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("gds", help="GDS file, e.g. build/gds/sg13g2/meerkat_iref.gds")
     parser.add_argument("--top", help="top cell (default: the only top cell of the file)")
     args = parser.parse_args(argv)
-    try:
-        result = check_sg13g2_rules(args.gds, args.top)
-    except Exception as exc:  # a bug here must still read as a failure, never a pass
-        print(f"sg13g2_rules: FAIL cannot judge: internal error: {type(exc).__name__}: {exc}")
-        return 2
-    print("\n".join(result.lines()))
-    return result.exit_code
+    return report("sg13g2_rules", lambda: check_sg13g2_rules(args.gds, args.top))
 
 
 if __name__ == "__main__":
