@@ -5,12 +5,12 @@
 import datetime
 import os
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from meerkat_bias import bench, kits, optimise, reference, schematic, spice, tables, trim
+from meerkat_bias.sizing import read_toml
 from meerkat_bias.reference import TRIM_TEMP
 
 TOLERANCES    = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
@@ -119,7 +119,7 @@ def _temp_control(vdd):
 
 
 def check(sizing_path, corners, workers=None, folder="build/size", root=None):
-    sizing = tomllib.loads(Path(sizing_path).read_text())
+    sizing = read_toml(sizing_path, "sizing file", SizeError)
     kit = kits.get(sizing["block"]["kit"])
     vdd = sizing["block"]["vdd"]
     netlist = schematic.netlist(sizing_path)
@@ -315,12 +315,7 @@ def optimise_value(sizing, path):
 
 def load_template(kit, design="designs"):
     template = Path(design) / kit.name / "iref" / "template.toml"
-    try:
-        start = tomllib.loads(template.read_text())
-    except FileNotFoundError:
-        raise SizeError(f"{template}: no sizing template") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizeError(f"{template}: unreadable sizing template ({error})") from None
+    start = read_toml(template, "sizing template", SizeError)
     if start.get("block", {}).get("kit") != kit.name:
         raise SizeError(f"{template}: [block] kit is not {kit.name}")
     return template, start

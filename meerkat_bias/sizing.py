@@ -74,14 +74,19 @@ def _table(data, key, where):
     return table
 
 
+def read_toml(path, what, error=SizingError):
+    # a missing file and an unreadable one are told apart, in the caller's error
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such {what}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as reason:
+        raise error(f"{path}: unreadable {what} ({reason})") from None
+
+
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such sizing file") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: unreadable sizing file ({error})") from None
+    data = read_toml(path, "sizing file")
 
     block = _table(data, "block", path)
     for key in ("name", "kit"):

@@ -32,7 +32,7 @@ def test_dump_reads_back(tmp_path):
 
 
 def test_missing_template_fails(tmp_path):
-    with pytest.raises(size.SizeError, match="no sizing template"):
+    with pytest.raises(size.SizeError, match="no such sizing template"):
         size.run("sky130", design=tmp_path, doc=tmp_path)
 
 
