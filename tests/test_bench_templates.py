@@ -2,6 +2,7 @@
 # test_bench_templates.py    bench templates and the decks filled from them
 # ------------------------------------------------------------------------------
 
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -16,6 +17,17 @@ KITS    = ("sky130", "sg13g2")
 NAMES   = ("trim", "supply", "loop", "tc", "mc")
 LAWS    = ("tc", "mc")
 CONFIGS = {"sky130": ROOT / "signoff" / "iref_sky130.toml", "sg13g2": ROOT / "signoff" / "iref_sg13g2.toml"}
+COMMON  = ROOT / "benches" / "common"
+SHARED  = {
+    "trim":   ["sweep_codes.ctl"],
+    "supply": ["sweep_codes.ctl"],
+    "loop":   ["set_code.ctl"],
+    "tc":     ["trimmed_tc.ctl"],
+    "mc":     ["set_code.ctl", "calibrate.ctl", "set_code.ctl"],
+}
+
+INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+TRIM_ALTER = re.compile(r"^\s*alter\s+@?vt[0-4]\b", re.IGNORECASE)
 
 
 def project_copy(tmp_path):
@@ -28,6 +40,22 @@ def edit(path, old, new):
     text = path.read_text()
     assert text.count(old) == 1, old
     path.write_text(text.replace(old, new))
+
+
+def includes(text):
+    return [match.group(1) for match in map(INCLUDE.match, text.splitlines()) if match]
+
+
+def trim_alters(text):
+    return [line.strip() for line in text.splitlines() if TRIM_ALTER.match(line)]
+
+
+def reached(path, seen=()):
+    names = []
+    for name in includes(path.read_text()):
+        assert name not in seen, f"{path.name} includes {name} in a loop"
+        names += [name, *reached(COMMON / name, (*seen, name))]
+    return names
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +103,53 @@ def test_configuration_names_the_filled_decks(kit):
     assert decks == {name: f"build/{kit}/iref/benches/{name}.sp" for name in NAMES}
     posts = [entry.get("post") for entry in config["bench"] if "post" in entry]
     assert posts == [f"python3 -m meerkat_bias.bench trim designs/{kit}/iref/sizing.toml"]
+
+
+# ------------------------------------------------------------------------------
+# Shared control files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", NAMES)
+def test_deck_takes_the_shared_control_files(kit, name):
+    text = deck(kit, name, ROOT)
+    shared = [path for path in includes(text) if "/benches/common/" in path]
+    assert shared == [f"$ROOT/benches/common/{file}" for file in SHARED[name]]
+    assert trim_alters(text) == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_deck_reaches_set_code_through_the_shared_files(name):
+    chain = []
+    for file in SHARED[name]:
+        chain += [file, *reached(COMMON / file)]
+    assert "set_code.ctl" in chain
+    assert all((COMMON / file).is_file() for file in chain)
+
+
+def test_shared_files_include_each_other_by_bare_name():
+    for path in sorted(COMMON.glob("*.ctl")):
+        for name in includes(path.read_text()):
+            assert "/" not in name and "$" not in name, f"{path.name}: .include {name}"
+            assert (COMMON / name).is_file(), f"{path.name}: .include {name}"
+
+
+def test_set_code_alone_drives_the_trim_sources():
+    files = sorted((ROOT / "benches" / "iref").glob("*.sp")) + sorted(COMMON.glob("*.ctl"))
+    assert {path.name for path in files if trim_alters(path.read_text())} == {"set_code.ctl"}
+    alters = trim_alters((COMMON / "set_code.ctl").read_text())
+    assert [line.split()[1] for line in alters] == ["Vt0", "Vt1", "Vt2", "Vt3", "Vt4"]
+
+
+@pytest.mark.parametrize("line", ["alter Vt0 dc = 0", "  ALTER vt4 dc = supply", "alter @Vt2[dc] = 0"])
+def test_own_alter_line_in_a_deck_is_found(tmp_path, line):
+    root = project_copy(tmp_path)
+    edit(root / "benches/iref/loop.sp", "  let code = $loop_code\n", f"  let code = $loop_code\n{line}\n")
+    assert trim_alters(deck("sky130", "loop", root)) == [line.strip()]
+
+
+def test_other_alter_lines_are_not_taken_for_trim_sources():
+    assert trim_alters("alter Vdd dc = supply\nalter Vt5 dc = 0\n* alter Vt0 dc = 0\n") == []
 
 
 # ------------------------------------------------------------------------------

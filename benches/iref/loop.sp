@@ -24,13 +24,9 @@ let source_min = supply
 let gate_max = 0
 
 * codes 0, 12 and 31 cover the loop currents of the trim range
-foreach code 0 12 31
-  let bits = $code
-  alter Vt0 dc = supply * (bits - 2 * floor(bits / 2))
-  alter Vt1 dc = supply * (floor(bits / 2) - 2 * floor(bits / 4))
-  alter Vt2 dc = supply * (floor(bits / 4) - 2 * floor(bits / 8))
-  alter Vt3 dc = supply * (floor(bits / 8) - 2 * floor(bits / 16))
-  alter Vt4 dc = supply * floor(bits / 16)
+foreach loop_code 0 12 31
+  let code = $loop_code
+.include $ROOT/benches/common/set_code.ctl
   op
   let vgs_sum = v(x1.la) + v(x1.lc) - v(x1.lb)
   if vgs_sum > vgs_sum_max

@@ -29,11 +29,7 @@ let err_trimmed_pct   = 0
 
 * untrimmed output
 let code = trim_nominal
-alter Vt0 dc = supply * (code - 2 * floor(code / 2))
-alter Vt1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-alter Vt2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-alter Vt3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-alter Vt4 dc = supply * floor(code / 16)
+.include $ROOT/benches/common/set_code.ctl
 op
 let trim_measured_ua  = i(vout) * 1e6
 let err_untrimmed_pct = (trim_measured_ua / trim_target_ua - 1) * 100
@@ -43,11 +39,7 @@ let err_untrimmed_pct = (trim_measured_ua / trim_target_ua - 1) * 100
 
 * trimmed output
 let code = trim_code
-alter Vt0 dc = supply * (code - 2 * floor(code / 2))
-alter Vt1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-alter Vt2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-alter Vt3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-alter Vt4 dc = supply * floor(code / 16)
+.include $ROOT/benches/common/set_code.ctl
 op
 let err_trimmed_pct = (i(vout) * 1e6 / trim_target_ua - 1) * 100
 

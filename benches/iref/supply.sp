@@ -21,27 +21,10 @@ Vt0  t0   0  0
 .control
 set num_threads=1
 let supply = @vdd[dc]
-let idd_max_ua = 0
-let worst_code = 0
-
-let code = 0
-while code < 32
-  alter Vt0 dc = supply * (code - 2 * floor(code / 2))
-  alter Vt1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter Vt2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter Vt3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter Vt4 dc = supply * floor(code / 16)
-  op
-  let idd_ua = -i(vdd) * 1e6
-  if idd_ua > idd_max_ua
-    let idd_max_ua = idd_ua
-    let worst_code = code
-  end
-  let code = code + 1
-end
+.include $ROOT/benches/common/sweep_codes.ctl
 
 echo "idd_max_ua = $&idd_max_ua"
-echo "idd_worst_code = $&worst_code"
+echo "idd_worst_code = $&idd_worst_code"
 .endc
 
 .end

@@ -22,17 +22,13 @@ Vt0  t0   0  0
 .control
 set num_threads=1
 let supply = @vdd[dc]
-echo "* code iout_ua" > trim_sweep.txt
+.include $ROOT/benches/common/sweep_codes.ctl
 
+* sweep file
+echo "* code iout_ua" > trim_sweep.txt
 let code = 0
 while code < 32
-  alter Vt0 dc = supply * (code - 2 * floor(code / 2))
-  alter Vt1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter Vt2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter Vt3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter Vt4 dc = supply * floor(code / 16)
-  op
-  let iout_ua = i(vout) * 1e6
+  let iout_ua = iout_codes_ua[code]
   echo "$&code $&iout_ua" >> trim_sweep.txt
   let code = code + 1
 end

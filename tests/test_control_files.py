@@ -1,0 +1,357 @@
+# ------------------------------------------------------------------------------
+# test_control_files.py    shared bench control files against hand figures
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from meerkat_bias import spice
+from meerkat_bias.trim import CODES, calibrate, load_law, main, spice_number, trim_figures
+
+ROOT       = Path(__file__).resolve().parent.parent
+COMMON     = ROOT / "benches" / "common"
+CASES      = Path(__file__).parent / "cases"
+LAW_085    = CASES / "trim_law_p085.toml"
+LAW_TIE    = CASES / "trim_law_tie.toml"
+SWEEP_GOOD = CASES / "trim_sweep_good.txt"
+HAIR       = 1e-9
+EXACT      = 1e-12
+TIGHT      = 1e-9
+
+# bench sources, named as in the benches
+SOURCES = """Vdd  vdd  0  {vdd}
+Vout iout 0  {vout}
+Vt4  t4   0  0
+Vt3  t3   0  0
+Vt2  t2   0  0
+Vt1  t1   0  0
+Vt0  t0   0  0
+"""
+
+# trim code read back from the bit sources, whatever the supply
+CODE = "((v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(vdd))"
+
+# The toy parts follow the law of the tie case file, law[code] = (76 - code) / 64,
+# and give 0.9 uA at its nominal code 12. Its target of 1.0078125 uA then lies
+# nearest to 0.9 * 72 / 64 at code 4, a third of a step from the next code.
+LAW_UNIT    = 0.9
+HAND_CODE   = 4
+HAND_OUTPUT = LAW_UNIT * (76 - HAND_CODE) / 64
+
+
+def law_file(folder, sizing):
+    output = folder / f"{sizing.stem}.ctl"
+    assert main(["include", str(sizing), "-o", str(output)]) == 0
+    return output
+
+
+def simulate(folder, circuit, body, expect, law=None):
+    lines = ["* control file test", circuit, ".control", "set numdgt=17"]
+    if law is not None:
+        lines.append(f".include {law}")
+    lines += [*body, *(f"print {name}" for name in expect), ".endc", ".end", ""]
+    job = spice.Job(folder.name, "\n".join(lines), expect=tuple(expect))
+    return spice.run(job, folder / "run").figures
+
+
+# ------------------------------------------------------------------------------
+# trim_figures.ctl
+# ------------------------------------------------------------------------------
+
+FIGURES = ("iout_untrimmed_ua", "iout_trimmed_ua", "reach_low_pct", "reach_high_pct",
+           "step_max_pct", "trim_code", "trim_clamped")
+
+FIXED = "V1 a 0 1\nR1 a 0 1k\n"
+
+
+def sweep_file(path):
+    rows = [line.split() for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith(("*", "#"))]
+    outputs = {int(code): float(value) for code, value in rows}
+    return [outputs[code] for code in range(CODES)]
+
+
+def falling(steps):
+    # one percent down per code, except the steps given as {code: factor}
+    outputs, value = [], 1.2
+    for code in range(CODES):
+        outputs.append(value)
+        value *= steps.get(code, 0.99)
+    return outputs
+
+
+def scaled(outputs, untrimmed):
+    return [value * untrimmed / outputs[12] for value in outputs]
+
+
+def loaded(outputs, length=CODES):
+    # before the first analysis, so the vectors go into the constants plot as sweep_codes.ctl leaves them
+    lines = [f"let iout_codes_ua = vector({length})"]
+    lines += [f"let iout_codes_ua[{code}] = {spice_number(value)}" for code, value in enumerate(outputs)]
+    return lines
+
+
+def run_figures(folder, outputs, sizing, load=None):
+    body = (loaded(outputs) if load is None else load) + ["op", f".include {COMMON / 'trim_figures.ctl'}"]
+    law = law_file(folder, sizing) if sizing is not None else None
+    return simulate(folder, FIXED, body, FIGURES, law)
+
+
+def python_figures(outputs, sizing):
+    trim_law = load_law(sizing)
+    figures = trim_figures(outputs, trim_law.nominal_code)
+    result = calibrate(outputs[trim_law.nominal_code], trim_law.target_ua, trim_law.law)
+    return {
+        "iout_untrimmed_ua": outputs[trim_law.nominal_code],
+        "iout_trimmed_ua":   outputs[result.code],
+        "reach_low_pct":     figures["reach_low_pct"],
+        "reach_high_pct":    figures["reach_high_pct"],
+        "step_max_pct":      figures["step_max_pct"],
+        "trim_code":         result.code,
+        "trim_clamped":      int(result.clamped),
+    }
+
+
+# 0.93 uA at code 12 reaches 1 uA best with law[7], as in the calibration tests
+GOOD_PART = {"trim_code": 7, "trim_clamped": 0, "iout_untrimmed_ua": 0.93, "iout_trimmed_ua": 1.003109}
+
+LAW_0  = load_law(LAW_085).law[0]
+LAW_31 = load_law(LAW_085).law[31]
+
+# Every large step is a ratio of 1.05 or 1.06 against the lower output, so a
+# rule that takes one side by position gives 5 / 1.05 % in one of the two directions.
+SWEEPS = {
+    "good part":           (sweep_file(SWEEP_GOOD),                              GOOD_PART),
+    "largest step rises":  (falling({20: 1.05}),                                 {"step_max_pct": 5.0}),
+    "largest step falls":  (falling({20: 1 / 1.05}),                             {"step_max_pct": 5.0}),
+    "larger step first":   (falling({5: 1 / 1.06, 20: 1 / 1.04}),                {"step_max_pct": 6.0}),
+    "larger step second":  (falling({5: 1 / 1.04, 20: 1 / 1.06}),                {"step_max_pct": 6.0}),
+    "inside code 0":       (scaled(sweep_file(SWEEP_GOOD), (1 + HAIR) / LAW_0),  {"trim_code": 0, "trim_clamped": 0}),
+    "past code 0":         (scaled(sweep_file(SWEEP_GOOD), (1 - HAIR) / LAW_0),  {"trim_code": 0, "trim_clamped": 1}),
+    "inside code 31":      (scaled(sweep_file(SWEEP_GOOD), (1 - HAIR) / LAW_31), {"trim_code": 31, "trim_clamped": 0}),
+    "past code 31":        (scaled(sweep_file(SWEEP_GOOD), (1 + HAIR) / LAW_31), {"trim_code": 31, "trim_clamped": 1}),
+}
+
+
+@pytest.mark.parametrize("name", list(SWEEPS))
+def test_trim_figures_match_python(tmp_path, name):
+    outputs, hand = SWEEPS[name]
+    expected = python_figures(outputs, LAW_085)
+    for key, value in hand.items():
+        assert expected[key] == pytest.approx(value, rel=TIGHT)
+
+    figures = run_figures(tmp_path, outputs, LAW_085)
+    assert figures == pytest.approx(expected, rel=EXACT)
+
+
+BROKEN = {
+    "no outputs":         [],
+    "31 outputs":         loaded(sweep_file(SWEEP_GOOD)[:31], length=31),
+    "33 outputs":         loaded(sweep_file(SWEEP_GOOD) + [0.72], length=33),
+    "zero output":        loaded(sweep_file(SWEEP_GOOD)[:20] + [0.0] + sweep_file(SWEEP_GOOD)[21:]),
+    "negative output":    loaded(sweep_file(SWEEP_GOOD)[:20] + [-0.8] + sweep_file(SWEEP_GOOD)[21:]),
+}
+
+
+@pytest.mark.parametrize("name", list(BROKEN))
+def test_trim_figures_refuse_outputs(tmp_path, name):
+    with pytest.raises(spice.SpiceError, match="iout_codes_ua"):
+        run_figures(tmp_path, None, LAW_085, load=BROKEN[name])
+
+
+def test_trim_figures_without_law_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="trim_"):
+        run_figures(tmp_path, sweep_file(SWEEP_GOOD), None)
+
+
+# ------------------------------------------------------------------------------
+# sweep_codes.ctl
+# ------------------------------------------------------------------------------
+
+# Output 1 uA from the supply plus 0.1 uA per code unit from the bit sources,
+# supply current 1 uA plus a table of extra current in uA.
+SWEEP_PART = SOURCES.format(vdd=1.8, vout=0) + """Rbase vdd iout 1.8Meg
+R0    t0  iout 18Meg
+R1    t1  iout 9Meg
+R2    t2  iout 4.5Meg
+R3    t3  iout 2.25Meg
+R4    t4  iout 1.125Meg
+Bextra vdd 0 I = 1e-6 * pwl({code}, {table})
+"""
+
+
+def sweep_part(extra):
+    # flat a quarter code either side, so the table value holds exactly at every code
+    points = [f"{code + side}, {value!r}" for code, value in enumerate(extra) for side in (-0.25, 0.25)]
+    return SWEEP_PART.format(code=CODE, table=", ".join(points))
+
+
+def extra_table(peaks, floor=0.0):
+    extra = [floor + 0.01 * (code % 8) for code in range(CODES)]
+    for code, value in peaks.items():
+        extra[code] = value
+    return extra
+
+
+SWEEP_NAMES = ([f"iout_codes_ua[{code}]" for code in range(CODES)]
+               + [f"idd_codes_ua[{code}]" for code in range(CODES)] + ["idd_max_ua", "idd_worst_code"])
+
+
+def run_sweep(folder, extra, body=("let supply = 1.8",)):
+    lines = [*body, f".include {COMMON / 'sweep_codes.ctl'}"]
+    return simulate(folder, sweep_part(extra), lines, SWEEP_NAMES)
+
+
+PEAKS = {
+    "tie":           ({9: 0.5, 22: 0.5},  9),
+    "first higher":  ({9: 0.6, 22: 0.5},  9),
+    "second higher": ({9: 0.5, 22: 0.6},  22),
+    "code 0":        ({0: 0.6, 31: 0.5},  0),
+    "code 31":       ({0: 0.5, 31: 0.6},  31),
+}
+
+
+@pytest.mark.parametrize("name", list(PEAKS))
+def test_sweep_codes_by_hand(tmp_path, name):
+    peaks, worst = PEAKS[name]
+    extra = extra_table(peaks)
+    figures = run_sweep(tmp_path, extra)
+
+    iout = [figures[f"iout_codes_ua[{code}]"] for code in range(CODES)]
+    idd = [figures[f"idd_codes_ua[{code}]"] for code in range(CODES)]
+    assert iout == pytest.approx([1 + 0.1 * code for code in range(CODES)], rel=TIGHT)
+    assert idd == pytest.approx([1 + value for value in extra], rel=TIGHT)
+    assert figures["idd_worst_code"] == worst
+    assert figures["idd_max_ua"] == idd[worst] == pytest.approx(1 + extra[worst], rel=TIGHT)
+    if name == "tie":
+        assert idd[9] == idd[22]
+
+
+def test_sweep_codes_supply_sinks_current(tmp_path):
+    extra = extra_table({9: -2.4, 22: -2.5}, floor=-3.0)
+    figures = run_sweep(tmp_path, extra)
+    assert figures["idd_worst_code"] == 9
+    assert figures["idd_max_ua"] == pytest.approx(1 - 2.4, rel=TIGHT)
+
+
+def test_sweep_codes_without_supply(tmp_path):
+    with pytest.raises(spice.SpiceError, match="supply"):
+        run_sweep(tmp_path, extra_table({}), body=())
+
+
+def test_sweep_codes_without_bit_source(tmp_path):
+    part = sweep_part(extra_table({})).replace("Vt2  t2   0  0\n", "Rt2  t2   0  1k\n")
+    body = ["let supply = 1.8", f".include {COMMON / 'sweep_codes.ctl'}"]
+    with pytest.raises(spice.SpiceError, match="vt2"):
+        simulate(tmp_path, part, body, SWEEP_NAMES)
+
+
+# ------------------------------------------------------------------------------
+# trimmed_tc.ctl
+# ------------------------------------------------------------------------------
+
+# output law[code] * 0.9 uA through a resistor of 1 Mohm at 27 C with tc1 and tc2
+TC_PART = SOURCES.format(vdd=1.8, vout=0) + """Bcore core 0 V = {unit} * (76 - {code}) / 64
+Rout  core iout 1Meg tc1={tc1!r} tc2={tc2!r}
+"""
+
+TC_NAMES = ("tc_box_ppm", "iout_27_ua", "iout_min_ua", "iout_max_ua", "trim_code", "trim_clamped")
+TEMPS    = range(0, 101, 10)
+
+# tc1, tc2, and the grid temperatures of the highest and lowest output
+TC_CASES = {
+    "resistance rises":         (1e-3,  0.0,  0,   100),
+    "resistance falls":         (-1e-3, 0.0,  100, 0),
+    "resistance least inside":  (0.0,   1e-5, 30,  100),
+}
+
+
+def resistance(tc1, tc2, temp):
+    return 1 + tc1 * (temp - 27) + tc2 * (temp - 27) ** 2
+
+
+def run_tc(folder, tc1, tc2, law=True):
+    part = TC_PART.format(unit=LAW_UNIT, code=CODE, tc1=tc1, tc2=tc2)
+    body = ["let supply = 1.8", f".include {COMMON / 'trimmed_tc.ctl'}"]
+    return simulate(folder, part, body, TC_NAMES, law_file(folder, LAW_TIE) if law else None)
+
+
+@pytest.mark.parametrize("name", list(TC_CASES))
+def test_trimmed_tc_by_hand(tmp_path, name):
+    tc1, tc2, highest, lowest = TC_CASES[name]
+    outputs = {temp: HAND_OUTPUT / resistance(tc1, tc2, temp) for temp in TEMPS}
+    assert max(outputs, key=outputs.get) == highest
+    assert min(outputs, key=outputs.get) == lowest
+    box = (outputs[highest] - outputs[lowest]) / (HAND_OUTPUT * 100) * 1e6
+
+    figures = run_tc(tmp_path, tc1, tc2)
+    assert figures["trim_code"] == HAND_CODE
+    assert figures["trim_clamped"] == 0
+    assert figures["iout_27_ua"] == pytest.approx(HAND_OUTPUT, rel=TIGHT)
+    assert figures["iout_max_ua"] == pytest.approx(outputs[highest], rel=TIGHT)
+    assert figures["iout_min_ua"] == pytest.approx(outputs[lowest], rel=TIGHT)
+    assert figures["tc_box_ppm"] == pytest.approx(box, rel=TIGHT)
+
+
+def test_trimmed_tc_without_law_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="trim_"):
+        run_tc(tmp_path, 1e-3, 0.0, law=False)
+
+
+# ------------------------------------------------------------------------------
+# line.ctl
+# ------------------------------------------------------------------------------
+
+# output (vdd - vout) / R scaled by law[code], 0.9 uA at the nominal supply and code
+LINE_PART = SOURCES + """Bout vdd iout I = (v(vdd) - v(iout)) * (76 - {code}) / (64 * {resistance!r})
+"""
+
+LINE_NAMES = ("sensitivity_pct_per_v", "iout_low_ua", "iout_mid_ua", "iout_high_ua", "trim_code",
+              "trim_clamped", "supply", "v(vdd)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "iout_after_ua")
+
+# nominal supply and output voltage
+LINE_CASES = {
+    "1.8 V": (1.8, 0.6),
+    "1.2 V": (1.2, 0.3),
+}
+
+
+def line_part(vdd, vout):
+    return LINE_PART.format(vdd=vdd, vout=vout, code=CODE, resistance=(vdd - vout) / (LAW_UNIT * 1e-6))
+
+
+def run_line(folder, vdd, vout, law=True, body=None):
+    lines = [f"let supply = {vdd}"] if body is None else body
+    lines += [f".include {COMMON / 'line.ctl'}", "op", "let iout_after_ua = i(vout) * 1e6"]
+    return simulate(folder, line_part(vdd, vout), lines, LINE_NAMES, law_file(folder, LAW_TIE) if law else None)
+
+
+@pytest.mark.parametrize("name", list(LINE_CASES))
+def test_line_by_hand(tmp_path, name):
+    vdd, vout = LINE_CASES[name]
+    figures = run_line(tmp_path, vdd, vout)
+    assert figures["trim_code"] == HAND_CODE
+    assert figures["trim_clamped"] == 0
+    for key, scale in (("iout_low_ua", 0.9), ("iout_mid_ua", 1.0), ("iout_high_ua", 1.1)):
+        assert figures[key] == pytest.approx(HAND_OUTPUT * (scale * vdd - vout) / (vdd - vout), rel=TIGHT)
+    assert figures["sensitivity_pct_per_v"] == pytest.approx(100 / (vdd - vout), rel=TIGHT)
+
+
+@pytest.mark.parametrize("name", list(LINE_CASES))
+def test_line_leaves_part_at_nominal(tmp_path, name):
+    vdd, vout = LINE_CASES[name]
+    figures = run_line(tmp_path, vdd, vout)
+    assert figures["supply"] == figures["v(vdd)"] == vdd
+    assert [figures[f"v(t{bit})"] for bit in range(5)] == [vdd * ((HAND_CODE >> bit) & 1) for bit in range(5)]
+    assert figures["iout_after_ua"] == pytest.approx(figures["iout_mid_ua"], rel=TIGHT)
+
+
+def test_line_without_law_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="trim_"):
+        run_line(tmp_path, 1.8, 0.6, law=False)
+
+
+def test_line_without_supply(tmp_path):
+    with pytest.raises(spice.SpiceError, match="supply"):
+        run_line(tmp_path, 1.8, 0.6, body=[])
