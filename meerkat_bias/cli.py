@@ -172,6 +172,11 @@ def tables_command(argv):
     return tables.main(argv)
 
 
+def run_command(argv):
+    from meerkat_bias import runner
+    return runner.main(argv)
+
+
 def prove_command(argv):
     from meerkat_bias import equations
     return equations.main(argv)
@@ -185,6 +190,7 @@ COMMANDS = {
     "sizing":     sizing_command,
     "guard-ring": guard_ring_command,
     "tables":     tables_command,
+    "run":        run_command,
     "prove":      prove_command,
 }
 

@@ -97,3 +97,29 @@ def test_hash_follows_model_contents(tmp_path):
     library = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib"
     library.write_text(library.read_text().replace("rsh_rppd  = 260.0", "rsh_rppd  = 261.0", 1))
     assert kits.model_hash("sg13g2", root=tmp_path) != before
+
+
+# ------------------------------------------------------------------------------
+# Corner library and PDK names
+# ------------------------------------------------------------------------------
+
+def test_corner_library_holds_a_section_per_corner():
+    text = kits.corner_library("sg13g2", root="/else")
+    for name in kits.get("sg13g2").corners:
+        section = text.split(f"\n.lib {name}\n")[1].split(f"\n.endl {name}\n")[0]
+        assert section.splitlines() == kits.model_lines("sg13g2", name, root="/else")
+    assert "\n.lib res_low\n.lib /else/sky130A/libs.tech/combined/sky130.lib.spice ll\n.endl res_low\n" in \
+        kits.corner_library("sky130", root="/else")
+
+
+def test_corner_library_command_refuses_an_unknown_kit(tmp_path, capsys):
+    assert kits.main(["corners", "nokit", "-o", str(tmp_path / "corners.lib")]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "corners.lib").exists()
+
+
+def test_kit_by_pdk_name():
+    assert kits.by_pdk("sky130A").name == "sky130"
+    assert kits.by_pdk("ihp-sg13g2").name == "sg13g2"
+    with pytest.raises(kits.KitError, match="no kit is installed as PDK 'nokit'"):
+        kits.by_pdk("nokit")

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# test_compare.py    CACE against the runner on one datasheet
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+import yaml
+
+from meerkat_bias import compare, runner
+from meerkat_bias.compare import CompareError
+
+ROOT   = Path(__file__).resolve().parent.parent
+TOY    = Path(__file__).parent / "cases" / "runner" / "toy" / "cace" / "toyres.yaml"
+SKY130 = ROOT / "designs" / "sky130" / "iref" / "cace" / "meerkat_iref.yaml"
+
+
+# ------------------------------------------------------------------------------
+# Datasheet copy
+# ------------------------------------------------------------------------------
+
+def test_copy_keeps_the_corners_asked_for(tmp_path):
+    copy, dropped = compare.narrowed_copy(SKY130, ["tt", "ss"], tmp_path)
+    document = yaml.safe_load(copy.read_text())
+    assert dropped == []
+    assert document["paths"]["root"] == str(ROOT)
+    assert document["paths"]["runs"] == str((tmp_path / "cace").resolve())
+    assert document["paths"]["netlist"] == str((tmp_path / "netlist").resolve())
+    corners = {name: parameter["conditions"]["corner"]["enumerate"]
+               for name, parameter in document["parameters"].items()}
+    assert corners["iout_trimmed"] == ["tt"]
+    assert corners["tc_box"] == ["tt", "ss"]
+    assert runner.load(copy).root == ROOT
+
+
+def test_copy_drops_a_parameter_left_without_corners(tmp_path):
+    document = yaml.safe_load(SKY130.read_text())
+    document["parameters"]["iout_trimmed"]["conditions"]["corner"]["enumerate"] = ["ss"]
+    edited = tmp_path / "edited.yaml"
+    document["paths"]["root"] = str(ROOT)
+    edited.write_text(yaml.safe_dump(document, sort_keys=False, allow_unicode=True))
+    (tmp_path / "copy").mkdir()
+    copy, dropped = compare.narrowed_copy(edited, ["tt"], tmp_path / "copy")
+    assert dropped == ["iout_trimmed"]
+    assert "iout_trimmed" not in yaml.safe_load(copy.read_text())["parameters"]
+
+
+def test_copy_without_the_default_corner_fails(tmp_path):
+    with pytest.raises(CompareError, match="the default corner is not one of ff"):
+        compare.narrowed_copy(SKY130, ["ff"], tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(values):
+    return {("current", (("temperature", "0"), ("vdd", vdd))): [{"current": value, "voltage": float(vdd)}]
+            for vdd, value in values.items()}
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.0002), (1.0002, 1.0)])
+def test_difference_past_the_tolerance_in_both_orders(first, second):
+    assert compare.differs(first, second)
+    assert not compare.differs(first, first * (1 + 0.5e-4))
+
+
+def test_equal_figures_pass_and_one_difference_fails():
+    datasheet = runner.load(TOY)
+    cace = figures({"0.5": 50e-6, "2": 200e-6})
+    lines, failures = compare.compare(datasheet, cace, figures({"0.5": 50e-6, "2": 200e-6}))
+    assert failures == 0 and len(lines) == 4
+    lines, failures = compare.compare(datasheet, cace, figures({"0.5": 50e-6, "2": 200.03e-6}))
+    assert failures == 1
+    assert [line[-1] for line in lines].count("DIFFERS") == 1
+
+
+@pytest.mark.parametrize("missing_in", ["cace", "runner"])
+def test_run_missing_on_one_side_fails(missing_in):
+    datasheet = runner.load(TOY)
+    full = figures({"0.5": 50e-6, "2": 200e-6})
+    short = figures({"0.5": 50e-6})
+    cace, ours = (short, full) if missing_in == "cace" else (full, short)
+    side = "CACE" if missing_in == "cace" else "the runner"
+    with pytest.raises(CompareError, match=f"^{side} has no run of current"):
+        compare.compare(datasheet, cace, ours)
+
+
+def cace_tree(tmp_path, data="5e-05 0.5\n"):
+    run = tmp_path / "RUN_1" / "parameters" / "current" / "run_0"
+    run.mkdir(parents=True)
+    (run / "conditions.yaml").write_text(yaml.safe_dump(
+        {"N": 0, "vdd": "0.5", "temperature": "0", "root": "/x", "simpath": str(run), "filename": "current"}))
+    (run / "current_0.data").write_text(data)
+    return tmp_path / "RUN_1"
+
+
+def test_cace_figures_are_keyed_like_the_runner(tmp_path):
+    found = compare.cace_figures(runner.load(TOY), cace_tree(tmp_path))
+    assert found == {("current", (("temperature", "0"), ("vdd", "0.5"))): [{"current": 5e-05, "voltage": 0.5}]}
+
+
+def test_garbled_cace_result_fails(tmp_path):
+    with pytest.raises(CompareError, match="CACE: .*not a row of numbers"):
+        compare.cace_figures(runner.load(TOY), cace_tree(tmp_path, "5e-05 x\n"))
+
+
+def test_cace_without_runs_fails(tmp_path):
+    (tmp_path / "RUN_1" / "parameters").mkdir(parents=True)
+    with pytest.raises(CompareError, match="CACE ran no simulation of current"):
+        compare.cace_figures(runner.load(TOY), tmp_path / "RUN_1")
+
+
+# ------------------------------------------------------------------------------
+# signoff values
+# ------------------------------------------------------------------------------
+
+VALUES = "row,where,value,unit,netlist\ntc_box,tt,136.777,ppm/C,schematic\ntc_box,ss,287.87,ppm/C,schematic\n"
+
+
+def test_signoff_value_of_the_row_and_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert compare.read_values(path, "tc_box", "tt") == (136.777, "ppm/C")
+    assert compare.read_values(path, "tc_box", "ss") == (287.87, "ppm/C")
+
+
+@pytest.mark.parametrize("text, message", [
+    (VALUES.replace("tc_box,tt", "tc_box,ff"), "0 schematic values of row tc_box at tt"),
+    (VALUES + "tc_box,tt,136.8,ppm/C,schematic\n", "2 schematic values"),
+    (VALUES.replace("136.777", "n/a"), "is not a number"),
+    ("figure;value\ntc_box;1\n", "no row, where, value and netlist columns"),
+])
+def test_garbled_signoff_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(CompareError, match=message):
+        compare.read_values(path, "tc_box", "tt")
+
+
+def test_missing_signoff_values_fail(tmp_path):
+    with pytest.raises(CompareError, match="unreadable"):
+        compare.read_values(tmp_path / "values.csv", "tc_box", "tt")
+
+
+# ------------------------------------------------------------------------------
+# Whole comparison
+# ------------------------------------------------------------------------------
+
+def test_toy_datasheet_agrees_in_cace_and_the_runner(tmp_path, capsys):
+    assert compare.main([str(TOY), "--output", str(tmp_path / "compare"), "--jobs", "2"]) == 0
+    text = capsys.readouterr().out
+    assert "compare: PASS, 8 figures within 1e-04 relative" in text
+    assert "current    current  temperature=100, vdd=2    200   200" in text
