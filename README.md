@@ -16,6 +16,11 @@ The SG13G2 block (1.2 V) has the same schematic topology, a layout placed
 from the kit's SG13_dev PCells by a KLayout Python generator and the same
 benches (`doc/iref_sg13g2.rst`).
 
+Each block also has a CACE datasheet (`designs/KIT/iref/cace/meerkat_iref.yaml`)
+with xschem testbenches beside it, which CACE runs and which `meerkat-bias
+run` runs in plain ngspice with the same figures (section 5 of each
+block's datasheet).
+
 The tool encodes the reference's equations in sympy and proves that
 mobility cancels in its output (`meerkat-bias prove`, report in
 `doc/mobility_proof.rst`). It sizes on gm/ID and resistor tables swept in
@@ -55,7 +60,13 @@ The tests run with:
 
     make test
 
-`.ci/run` does both, runs every sign-off configuration and prints
+The CACE datasheets are run in CACE and in `meerkat-bias run`, at tt and
+ss, and every figure is compared, with the runner's tc_box at tt also
+held against the signoff tc bench on the schematic:
+
+    make cace-compare
+
+`.ci/run` does all three, runs every sign-off configuration and prints
 `signoff/pending`. The tests simulate with both kits, so `PDK_ROOT` must
 hold sky130A and ihp-sg13g2.
 
@@ -88,8 +99,20 @@ removes or cuts to one unit, which apply refuses.
 
     build/venv/bin/python designs/sg13g2/iref/draw.py
 
-The package depends on NumPy, SciPy, sympy and the klayout module, all from
-PyPI.
+A datasheet runs in CACE or in the project's plain-ngspice runner, which
+reads the same file and prints each figure with its limit, its worst
+corner and pass or fail. Both need `make netlists` first, for the sizes,
+the trim law and the corner library that the testbenches include.
+
+    build/venv/bin/cace designs/sky130/iref/cace/meerkat_iref.yaml -s schematic
+    meerkat-bias run designs/sky130/iref/cace/meerkat_iref.yaml
+
+`make cace-study` compares the two at every corner of both kits and writes
+the tables to `study/KIT/iref/cace_compare.txt`.
+
+The package depends on NumPy, SciPy, sympy, PyYAML, the klayout module and
+CACE 2.13.0, the newest release that PyPI serves, all from PyPI. CACE
+brings Flask, matplotlib and ciel with it; only its command line is used.
 
 ## 3 Layout of the repository
 
@@ -97,14 +120,15 @@ The folders are listed in the table below.
 
 | Folder | Holds |
 |---|---|
-| `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, the reference on tables, the optimiser, sizing files and the schematic, trim calibration, bench post-processing, layout checks |
-| `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml` and the xschem schematic |
-| `designs/sg13g2/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic and `draw.py`, which writes it |
+| `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, the reference on tables, the optimiser, sizing files and the schematic, trim calibration, bench post-processing, the CACE datasheet runner and its comparison with CACE, layout checks |
+| `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic and its `xschemrc` |
+| `designs/sg13g2/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic, its `xschemrc` and `draw.py`, which writes the schematic |
+| `designs/KIT/iref/cace/` | the CACE datasheet and its xschem testbenches |
 | `layout/sky130/` | the Magic Tcl layout generator |
 | `layout/sg13g2/` | the KLayout Python layout generator, which places SG13_dev PCells |
 | `benches/iref/` | templates of the ngspice benches that `signoff` runs, filled in for each kit by `make netlists` into `build/KIT/iref/benches/` |
 | `benches/KIT/iref/` | the on-state `.nodeset` line of each kit, which the benches take |
-| `benches/common/` | the calibration lines that the benches include |
+| `benches/common/` | the control lines that the signoff benches and the CACE testbenches include: trim bits, code sweep, calibration, trim figures, trimmed TC and line sensitivity |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `study/` | runs made outside CI, named in the documents |
 | `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted patches |
