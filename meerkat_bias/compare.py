@@ -60,11 +60,14 @@ def narrowed_copy(datasheet, corners, folder):
     paths["runs"] = str((Path(folder) / "cace").resolve())
     paths["netlist"] = str((Path(folder) / "netlist").resolve())
 
-    if not _narrow(document.get("default_conditions", {}), corners, "default_conditions"):
-        raise CompareError(f"{source}: the default corner is not one of {', '.join(corners)}")
+    # the default corner matters only to a parameter without a corner of its own
     dropped = []
     for name, parameter in list(document["parameters"].items()):
-        if not _narrow(parameter.get("conditions", {}), corners, f"parameter {name}"):
+        conditions = parameter.get("conditions") or {}
+        if "corner" not in conditions and not _narrow(document.get("default_conditions", {}), corners, name):
+            raise CompareError(f"{source}: parameter {name} runs at the default corner, "
+                               f"which is not one of {', '.join(corners)}")
+        if not _narrow(conditions, corners, f"parameter {name}"):
             dropped.append(name)
             del document["parameters"][name]
     if not document["parameters"]:

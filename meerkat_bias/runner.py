@@ -38,6 +38,9 @@ BOUND_KEYS     = {"value", "fail", "calculation", "limit"}
 CONDITION_KEYS = {"display", "description", "unit", "enumerate", "minimum", "typical", "maximum"}
 NGSPICE_KEYS   = {"template", "format", "suffix", "variables"}
 
+# CACE options that the runner refuses rather than run differently
+NOT_SERVED = {"step", "stepsize", "collate", "script", "script_variables", "spiceinit_path", "jobs"}
+
 # the names that CACE fills in itself, of which the runner serves these
 RESERVED = ("filename", "templates", "root", "simpath", "DUT_name", "netlist_source", "jobs", "N",
             "DUT_path", "PDK_ROOT", "PDK", "include_DUT")
@@ -172,6 +175,8 @@ def _mapping(value, where):
 
 def _known(mapping, keys, where):
     unknown = sorted(set(mapping) - keys, key=str)
+    if unknown and unknown[0] in NOT_SERVED:
+        raise RunnerError(f"{where}: {unknown[0]} is a CACE option that meerkat-bias run does not serve")
     if unknown:
         raise RunnerError(f"{where}: unknown key {unknown[0]!r}")
 

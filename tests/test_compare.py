@@ -2,6 +2,10 @@
 # test_compare.py    CACE against the runner on one datasheet
 # ------------------------------------------------------------------------------
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +17,7 @@ from meerkat_bias.compare import CompareError
 ROOT   = Path(__file__).resolve().parent.parent
 TOY    = Path(__file__).parent / "cases" / "runner" / "toy" / "cace" / "toyres.yaml"
 SKY130 = ROOT / "designs" / "sky130" / "iref" / "cace" / "meerkat_iref.yaml"
+FAULTS = Path(__file__).parent / "faults"
 
 
 # ------------------------------------------------------------------------------
@@ -45,9 +50,23 @@ def test_copy_drops_a_parameter_left_without_corners(tmp_path):
     assert "iout_trimmed" not in yaml.safe_load(copy.read_text())["parameters"]
 
 
-def test_copy_without_the_default_corner_fails(tmp_path):
-    with pytest.raises(CompareError, match="the default corner is not one of ff"):
-        compare.narrowed_copy(SKY130, ["ff"], tmp_path)
+def test_copy_at_other_corners_drops_the_typical_row(tmp_path):
+    copy, dropped = compare.narrowed_copy(SKY130, ["ff", "res_low"], tmp_path)
+    assert dropped == ["iout_trimmed"]
+    document = yaml.safe_load(copy.read_text())
+    assert document["parameters"]["tc_box"]["conditions"]["corner"]["enumerate"] == ["ff", "res_low"]
+
+
+def test_parameter_at_a_default_corner_left_out_fails(tmp_path):
+    document = yaml.safe_load(SKY130.read_text())
+    del document["parameters"]["tc_box"]["conditions"]["corner"]
+    edited = tmp_path / "edited.yaml"
+    edited.write_text(yaml.safe_dump(document, sort_keys=False, allow_unicode=True))
+    (tmp_path / "copy").mkdir()
+    with pytest.raises(CompareError, match="parameter tc_box runs at the default corner, which is not one of ff"):
+        compare.narrowed_copy(edited, ["ff"], tmp_path / "copy")
+    copy, _ = compare.narrowed_copy(edited, ["tt", "ff"], tmp_path / "copy")
+    assert "corner" not in yaml.safe_load(copy.read_text())["parameters"]["tc_box"]["conditions"]
 
 
 # ------------------------------------------------------------------------------
@@ -152,3 +171,36 @@ def test_toy_datasheet_agrees_in_cace_and_the_runner(tmp_path, capsys):
     text = capsys.readouterr().out
     assert "compare: PASS, 8 figures within 1e-04 relative" in text
     assert "current    current  temperature=100, vdd=2    200   200" in text
+
+
+def compare_copy(tmp_path, patch, datasheet, *extra):
+    # the copy is run from its own folder, so that it and not the project is imported
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "meerkat_bias", copy / "meerkat_bias")
+    if patch is not None:
+        assert (FAULTS / patch).read_text().lower().startswith("# deliberate test bug")
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=copy, check=True)
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "meerkat_bias.compare", str(datasheet), "--output",
+                           str(tmp_path / "compare"), "--jobs", "4", *extra],
+                          env=environment, cwd=copy, capture_output=True, text=True)
+
+
+def test_clean_copy_agrees(tmp_path):
+    completed = compare_copy(tmp_path, None, TOY)
+    assert completed.returncode == 0, completed.stderr
+    assert "compare: PASS" in completed.stdout
+
+
+def test_runner_that_lets_defaults_win_is_caught(tmp_path):
+    completed = compare_copy(tmp_path, "runner_defaults_win.patch", TOY)
+    assert completed.returncode == 2
+    assert "compare: the runner has no run of current" in completed.stderr
+
+
+def test_runner_without_the_kit_spiceinit_is_caught(tmp_path):
+    completed = compare_copy(tmp_path, "runner_no_spiceinit.patch", SKY130, "--corners", "ss")
+    assert completed.returncode == 1, completed.stderr
+    differing = [line for line in completed.stdout.splitlines() if line.endswith("DIFFERS")]
+    assert any(line.startswith("tc_box ") for line in differing)
+    assert "compare: FAIL" in completed.stdout

@@ -155,6 +155,10 @@ def garble(text):
     (garble("document['parameters']['current']['spec']['current']['unit'] = 'furlong'"), "unit 'furlong'"),
     (garble("document['parameters']['current']['tool'] = {'magic_drc': {}}"), "only ngspice"),
     (garble("del document['paths']['templates']"), "paths.templates"),
+    (garble("document['parameters']['current']['conditions']['vdd'] = {'minimum': 0.5, 'maximum': 2, 'step': 'linear'}"),
+     "step is a CACE option that meerkat-bias run does not serve"),
+    (garble("document['parameters']['current']['tool']['ngspice']['script'] = 'post.py'"),
+     "script is a CACE option that meerkat-bias run does not serve"),
 ])
 def test_garbled_datasheet_fails(tmp_path, capsys, edit, message):
     path = toy_copy(tmp_path, edit)

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # meerkat_iref.yaml    CACE datasheet of meerkat_iref, SG13G2
 # ------------------------------------------------------------------------------
-# CACE and meerkat-bias run read this file. Figures are written in SI units by
-# the testbenches and limits are given in the unit of their result. The corner
-# names are the specification's, the sections of the corner library that
-# make netlists writes from meerkat_bias.kits. The whole comparison of the two
-# at every corner is the study run of the datasheet, section 6.
+# CACE and meerkat-bias run read this file. The testbenches write their
+# figures in SI units and each limit is given in the unit of its result. The
+# corner names are the specification's, as sections of the corner library that
+# make netlists writes from meerkat_bias.kits. CI compares CACE with the runner
+# at tt and ss (make cace-compare). The comparison at every corner is the study
+# run make cace-study, kept in study/sg13g2/iref/cace_compare.txt and in the
+# block's datasheet (meerkat_iref, 1 uA trimmed reference, SG13G2), section 6.
 
 name: meerkat_iref
 description: 1 uA translinear current reference with a 5-bit resistor trim, SG13G2
