@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bench_decks.py    bench decks and code sweep against second computations
+# test_bench_decks.py    bench decks against a second computation
 # ------------------------------------------------------------------------------
 
 import tomllib
@@ -12,9 +12,8 @@ import pytest
 from meerkat_bias import bench, kits, spice
 from meerkat_bias.trim import calibrate, load_law
 
-ROOT   = Path(__file__).resolve().parent.parent
-COMMON = ROOT / "benches" / "common"
-TEMPS  = [float(temp) for temp in range(0, 101, 10)]
+ROOT  = Path(__file__).resolve().parent.parent
+TEMPS = [float(temp) for temp in range(0, 101, 10)]
 
 TC_FIGURES = ("tc_box_ppm", "trim_code", "trim_clamped", "iout_27_ua", "iout_min_ua", "iout_max_ua")
 MC_FIGURES = ("err_untrimmed_pct", "err_trimmed_pct", "trim_code", "trim_clamped")
@@ -200,76 +199,3 @@ def test_resistor_corner_moves_the_code(runs):
     typical, moved = (second_computation(runs, name) for name in kit.corners)
     assert moved["code"] != typical["code"]
     assert np.isfinite(moved["box_ppm"])
-
-
-# ------------------------------------------------------------------------------
-# Code sweep and trim bits on a toy part
-# ------------------------------------------------------------------------------
-# The supply current is 1 uA through Rout, 2 uA in Bsup and 1 uA more or less
-# for each bit: weight +1 gives 5 uA at code 5 (bits 0 and 2 high), weight -1
-# gives 5 uA at code 26, and weight 0 the same 3 uA at every code. Ipush
-# drives current back into the supply.
-
-def toy_deck(weight, push_ua, body):
-    lines = ["* toy part for the shared control files",
-             "Vdd  vdd  0  1.8", "Vout iout 0  0.7",
-             *[f"Vt{bit}  t{bit}   0  0" for bit in range(4, -1, -1)],
-             "Rout vdd iout 1.1meg",
-             f"Bsup vdd 0 I = 1e-6 * (2 + {weight} * (v(t0) + v(t2) - v(t1) - v(t3) - v(t4)) / 1.8)",
-             f"Ipush 0 vdd {push_ua}u",
-             ".control", "let supply = 1.8", *body, ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def toy_supply_ua(code, weight, push_ua):
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    return 1 + 2 + weight * (bits[0] + bits[2] - bits[1] - bits[3] - bits[4]) - push_ua
-
-
-def run_toy(tmp_path, weight, push_ua, analysis_first):
-    body = ["op"] if analysis_first else []
-    body += [f".include {COMMON / 'sweep_codes.ctl'}",
-             'echo "idd_max_ua = $&idd_max_ua"',
-             'echo "idd_worst_code = $&idd_worst_code"',
-             "let index = 0",
-             "while index < 32",
-             "  let value = idd_codes_ua[index]",
-             '  echo "idd_$&index = $&value"',
-             "  let index = index + 1",
-             "end"]
-    names = ("idd_max_ua", "idd_worst_code", *[f"idd_{code}" for code in range(32)])
-    job = spice.Job("toy", toy_deck(weight, push_ua, body), expect=names)
-    return spice.run(job, tmp_path / "toy").figures
-
-
-@pytest.mark.parametrize("weight, worst", [(1, 5), (-1, 26), (0, 0)])
-@pytest.mark.parametrize("analysis_first", [False, True])
-def test_code_sweep_finds_the_worst_code(tmp_path, weight, worst, analysis_first):
-    figures = run_toy(tmp_path, weight, 0, analysis_first)
-    expected = [toy_supply_ua(code, weight, 0) for code in range(32)]
-    assert [figures[f"idd_{code}"] for code in range(32)] == pytest.approx(expected, abs=1e-6)
-    assert figures["idd_worst_code"] == worst
-    assert figures["idd_max_ua"] == pytest.approx(max(expected), abs=1e-6)
-
-
-def test_code_sweep_prints_a_supply_current_that_is_nowhere_positive(tmp_path):
-    figures = run_toy(tmp_path, 1, 10, analysis_first=False)
-    assert figures["idd_worst_code"] == 5
-    assert figures["idd_max_ua"] == pytest.approx(-5, abs=1e-6)
-
-
-@pytest.mark.parametrize("code, supply_ua", [("0", 3), ("31", 2)])
-def test_code_in_the_trim_range_sets_the_bits(tmp_path, code, supply_ua):
-    body = [f"let code = {code}", f".include {COMMON / 'set_code.ctl'}", "op",
-            "let supply_ua = -i(vdd) * 1e6", 'echo "supply_ua = $&supply_ua"']
-    job = spice.Job("toy", toy_deck(1, 0, body), expect=("supply_ua",))
-    assert spice.run(job, tmp_path / "toy").figures["supply_ua"] == pytest.approx(supply_ua, abs=1e-6)
-
-
-@pytest.mark.parametrize("code", ["32", "-1", "2.5"])
-def test_code_outside_the_trim_range_voids_the_run(tmp_path, code):
-    body = [f"let code = {code}", f".include {COMMON / 'set_code.ctl'}", "op",
-            "let supply_ua = -i(vdd) * 1e6", 'echo "supply_ua = $&supply_ua"']
-    job = spice.Job("toy", toy_deck(1, 0, body), expect=("supply_ua",))
-    with pytest.raises(spice.SpiceError, match=f"code = {code} is not a whole number from 0 to 31"):
-        spice.run(job, tmp_path / "toy")

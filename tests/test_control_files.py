@@ -235,6 +235,14 @@ def test_sweep_codes_supply_sinks_current(tmp_path):
     assert figures["idd_max_ua"] == pytest.approx(1 - 2.4, rel=TIGHT)
 
 
+def test_sweep_codes_after_an_earlier_analysis(tmp_path):
+    # the bench may have run an op before, which makes a new plot current
+    extra = extra_table({9: 0.6, 22: 0.5})
+    figures = run_sweep(tmp_path, extra, body=("let supply = 1.8", "op"))
+    assert figures["idd_worst_code"] == 9
+    assert figures["idd_max_ua"] == pytest.approx(1 + extra[9], rel=TIGHT)
+
+
 def test_sweep_codes_without_supply(tmp_path):
     with pytest.raises(spice.SpiceError, match="supply"):
         run_sweep(tmp_path, extra_table({}), body=())
@@ -245,6 +253,27 @@ def test_sweep_codes_without_bit_source(tmp_path):
     body = ["let supply = 1.8", f".include {COMMON / 'sweep_codes.ctl'}"]
     with pytest.raises(spice.SpiceError, match="vt2"):
         simulate(tmp_path, part, body, SWEEP_NAMES)
+
+
+# ------------------------------------------------------------------------------
+# set_code.ctl
+# ------------------------------------------------------------------------------
+
+def run_set_code(folder, code):
+    body = ["let supply = 1.8", f"let code = {code}", f".include {COMMON / 'set_code.ctl'}", "op",
+            f"let driven = {CODE}"]
+    return simulate(folder, sweep_part(extra_table({})), body, ("driven",))
+
+
+@pytest.mark.parametrize("code", [0, 21, 31])
+def test_set_code_drives_the_bits(tmp_path, code):
+    assert run_set_code(tmp_path, code)["driven"] == pytest.approx(code, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", ["32", "-1", "2.5"])
+def test_set_code_outside_the_trim_range_voids_the_run(tmp_path, code):
+    with pytest.raises(spice.SpiceError, match=f"code = {code} is not a whole number from 0 to 31"):
+        run_set_code(tmp_path, code)
 
 
 # ------------------------------------------------------------------------------
