@@ -37,7 +37,7 @@ $(VENV)/installed: pyproject.toml
 IREF_SG    := build/sg13g2/iref
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
-DECKS      := $(foreach name,trim supply loop tc mc,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
+DECKS      := $(foreach name,trim supply loop tc mc startup restart,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
 
 netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl $(IREF_SKY)/corners.lib \
           $(IREF_SG)/sizing.tcl $(IREF_SG)/meerkat_iref.spice $(IREF_SG)/trim_law.ctl $(IREF_SG)/corners.lib \
@@ -67,15 +67,16 @@ build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VEN
 # ------------------------------------------------------------------------------
 # Bench decks
 # ------------------------------------------------------------------------------
-# Each kit's decks are the templates of benches/iref with the kit's law path
-# and its nodeset line from benches/KIT/iref/nodeset.sp.
+# Each kit's decks are the templates of benches/iref with the kit's law path,
+# its nodeset line from benches/KIT/iref/nodeset.sp and, for the restart
+# bench, its zero-current .ic line from benches/KIT/iref/offstate.sp.
 
 DECK_CODE := meerkat_bias/bench.py meerkat_bias/trim.py meerkat_bias/kits.py
 
-build/sky130/iref/benches/%.sp: benches/iref/%.sp benches/sky130/iref/nodeset.sp $(DECK_CODE) $(VENV)/installed
+build/sky130/iref/benches/%.sp: benches/iref/%.sp benches/sky130/iref/nodeset.sp benches/sky130/iref/offstate.sp $(DECK_CODE) $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.bench deck sky130 $* -o $@
 
-build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp $(DECK_CODE) $(VENV)/installed
+build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp benches/sg13g2/iref/offstate.sp $(DECK_CODE) $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.bench deck sg13g2 $* -o $@
 
 # ------------------------------------------------------------------------------

@@ -86,8 +86,11 @@ The findings are listed below, most severe first within each severity.
        window, 200 us printed when the output never settles, only an
        ngspice error voids a run. The core nets are labelled in the top
        cell.
-     - Not built yet (``iref_sky130:spec:startup_ramp``,
-       ``iref_sky130:spec:startup_zero``, ``brief:fault_startup_open``).
+     - The startup and restart benches with ``benches/common/t90.ctl``, on
+       the extracted layout of both kits; the startup_open ``[[fault]]``,
+       caught at 200 us; the stuck, late and below-0.5 uA cases of
+       ``tests/test_control_files.py``. The restart bench also fails when
+       its transient does not start from the zero-current state.
    * - R5
      - Two stacked pfet_01v8 loop devices do not fit 1.8 V, and a pfet of
        W/L 90 at 1 uA is near IC 1.
@@ -145,11 +148,12 @@ shortest run that could show it.
    * - Q1
      - t90 is met by a start-up spike even if the output falls back, and an
        operating point that converges off makes any circuit pass.
-     - not built yet
-     - The start-up benches will take t90 as the last entry into +-10% of
-       the on-state value, held to the end of the 200 us window, and print
-       200 us otherwise or when the on-state value is below 0.5 uA. Listed
-       as ``iref_sky130:spec:startup_ramp`` and ``startup_zero``.
+     - fixed
+     - The start-up benches take t90 as the last entry into +-10% of the
+       on-state value, held to the end of the 200 us window, and print
+       200 us otherwise or when the on-state value is below 0.5 uA
+       (``benches/common/t90.ctl``, with the overshoot, dip and threshold
+       cases of ``tests/test_control_files.py``).
    * - Q2
      - A composite of res_xhigh_po and res_generic_nd drifts when the two
        sheets move apart, beyond what the resistor corners show.
@@ -314,14 +318,9 @@ figures from the signoff run named in section 1.
      - medium
      - Mismatch: 30 samples after calibration within -0.71% to +0.75%.
        The review of section 6 measured mismatch of the TC (F1).
-       Start-up: not built as a signoff bench. The review's start-up
-       decks (section 6), run again on the block after F5 with plain
-       ngspice at tt, ss and ff with both resistor extremes, 0 C and 100 C,
-       1.08 V and 1.2 V, from ramps of 1 us and 10 us and from the zero
-       state (72 runs), reached 90% of the on-state output in every run,
-       within 31.4 us (tt, res_wcs, 1.08 V, 100 C, 10 us ramp).
-     - mc row; ``iref_sg13g2:spec:startup_ramp`` and ``startup_zero`` on
-       ``signoff/pending``.
+       Start-up: the startup and restart benches meet both rows on the
+       extracted layout within 32.7 us (S7).
+     - mc, startup_ramp and startup_zero rows.
    * - S4
      - The kit's LU.b deck flags an N+ shape only if no part of it lies
        within 20 um of a tie, and its grown tie reaches about 21.7 um
@@ -344,6 +343,17 @@ figures from the signoff run named in section 1.
      - None in this cut. The 79 rppd units of 1 um by 104 um and the loop's
        40 fingers of 12.07 um with their routing channels set the size.
      - Stretch row area; ``brief:area_sg13g2`` on ``signoff/pending``.
+   * - S7
+     - At 100 C the leakage of MSD holds su at 0.015 V to 0.20 V during a
+       restart, so MSU starts the beta multiplier in weak inversion and the
+       restart takes 22 us to 33 us on the extracted layout, against 9 us
+       to 14 us at 0 C. Over 30 mismatch samples at tt and 100 C it took
+       29.0 us to 38.4 us.
+     - low
+     - None. The row is met with 17 us of margin. An MSD of 0.5 um by 4 um
+       gave 12.6 us at most on the schematic with the TC unchanged, but
+       needs a new sizing and layout.
+     - startup_zero row; ``doc/iref_sg13g2.rst`` section 5.4.
 
 6 Review of the SG13G2 block
 ============================

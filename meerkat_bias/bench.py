@@ -118,11 +118,13 @@ def _run_trim(args):
 # ------------------------------------------------------------------------------
 # The decks of every kit are filled in from the templates of benches/iref. A
 # template names its kit as {{kit}} and holds a line {{nodeset}}, which takes
-# the one .nodeset line of benches/KIT/iref/nodeset.sp.
+# the one .nodeset line of benches/KIT/iref/nodeset.sp. A restart template
+# also holds a line {{offstate}}, the .ic line of benches/KIT/iref/offstate.sp.
 
 TEMPLATES = Path("benches") / "iref"
 FIELD     = re.compile(r"\{\{([^{}]*)\}\}")
 NODESET   = re.compile(r"\.nodeset( v\(x1\.[a-z0-9_]+\)=-?\d+(\.\d+)?)+")
+OFFSTATE  = re.compile(r"\.ic( v\(x1\.[a-z0-9_]+\)=(0|\{vdd\}))+")
 
 
 def _text(path, what):
@@ -134,15 +136,23 @@ def _text(path, what):
         raise BenchError(f"{path}: unreadable {what} ({error})") from None
 
 
-def nodeset(kit, root="."):
-    path = Path(root) / "benches" / kit / "iref" / "nodeset.sp"
-    text = _text(path, "nodeset file")
+def _one_line(kit, name, pattern, expected, root):
+    path = Path(root) / "benches" / kit / "iref" / f"{name}.sp"
+    text = _text(path, f"{name} file")
     lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
     if len(lines) != 1:
-        raise BenchError(f"{path}: {len(lines)} lines besides comments, expected one .nodeset line")
-    if not NODESET.fullmatch(lines[0]):
-        raise BenchError(f"{path}: expected .nodeset v(x1.NET)=VOLTS ..., got {lines[0]!r}")
+        raise BenchError(f"{path}: {len(lines)} lines besides comments, expected one {expected.split()[0]} line")
+    if not pattern.fullmatch(lines[0]):
+        raise BenchError(f"{path}: expected {expected}, got {lines[0]!r}")
     return lines[0]
+
+
+def nodeset(kit, root="."):
+    return _one_line(kit, "nodeset", NODESET, ".nodeset v(x1.NET)=VOLTS ...", root)
+
+
+def offstate(kit, root="."):
+    return _one_line(kit, "offstate", OFFSTATE, ".ic v(x1.NET)=0 or {vdd} ...", root)
 
 
 def deck(kit, name, root="."):
@@ -151,12 +161,17 @@ def deck(kit, name, root="."):
     template = TEMPLATES / f"{name}.sp"
     text = _text(Path(root) / template, "bench template")
 
-    fields = {"kit": kit, "nodeset": nodeset(kit, root)}
-    unknown = sorted(set(FIELD.findall(text)) - set(fields))
+    used = set(FIELD.findall(text))
+    unknown = sorted(used - {"kit", "nodeset", "offstate"})
     if unknown:
         raise BenchError(f"{template}: unknown field {{{{{unknown[0]}}}}}")
+    fields = {"kit": kit, "nodeset": nodeset(kit, root)}
     if text.count("{{nodeset}}") != 1 or "{{nodeset}}" not in text.split("\n"):
         raise BenchError(f"{template}: expected one line {{{{nodeset}}}}")
+    if "offstate" in used:
+        fields["offstate"] = offstate(kit, root)
+        if text.count("{{offstate}}") != 1 or "{{offstate}}" not in text.split("\n"):
+            raise BenchError(f"{template}: expected one line {{{{offstate}}}}")
 
     lines = FIELD.sub(lambda match: fields[match.group(1)], text).split("\n")
     if len(lines) < 2 or not lines[0].startswith("* ") or lines[1] != RULE:

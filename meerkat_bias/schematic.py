@@ -2,6 +2,7 @@
 # schematic.py    schematic bus widths and the typed netlist
 # ------------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,8 +26,8 @@ class SchematicError(Exception):
 # ------------------------------------------------------------------------------
 # A series string of N devices is drawn as one instance NAME[N-1:0] between a
 # label "top,net[1:N-1]" on its upper pins and "net[1:N-1],bottom" on its
-# lower pins. Only the I1 stack, R0 and the source degeneration follow the
-# sizing, the other counts are fixed in the drawing.
+# lower pins. The I1 stack, R0, the source degeneration and the trim
+# segments follow the sizing, and the other counts are fixed in the drawing.
 
 @dataclass(frozen=True)
 class Bus:
@@ -58,6 +59,11 @@ DEGENERATED_BUSES = (
 
 # an attribute inside the braces of an xschem element, between blanks or braces
 ATTRIBUTE = r"(?<=[{{\s]){}(?=[\s}}])"
+
+# an instance line up to the brace of its attributes: symbol, x, y, rotation, flip
+ELEMENT = re.compile(r"^C \{[^}]*\} (\S+) (\S+) (\S+) (\S+) \{", re.MULTILINE)
+CLOSING = re.compile(r"(?<!\\)\}")
+LABEL   = re.compile(ATTRIBUTE.format(r"lab=([^\s}]+)"))
 
 
 def buses(sizing):
@@ -111,6 +117,109 @@ def _bus_edits(path, text, bus, count):
     return edits, int(instance.group(1)) + 1
 
 
+# ------------------------------------------------------------------------------
+# Trim segments
+# ------------------------------------------------------------------------------
+# Segment k is the instance XRSk. One unit is a plain instance between the
+# labels top and bottom, N units are XRSk[N-1:0] between "top,inner" and
+# "inner,bottom". The labels of a one-unit segment name nets that other pins
+# share, so apply finds them by position, on the resistor pins 30 above and
+# below the origin of both kits' symbols.
+
+SEGMENT_NETS  = ("t1", "t2", "t3", "t4", "t5")
+SEGMENT_INNER = ("rs0n", "r1n", "r2n", "r3n", "r4n")
+RESISTOR_PINS = (("upper", 0, -30), ("lower", 0, 30))
+
+
+@dataclass(frozen=True)
+class Element:
+    x:      float
+    y:      float
+    turned: bool
+    start:  int
+    end:    int
+
+
+def _segment_bottom(bit):
+    return SEGMENT_NETS[bit - 1] if bit else "vss"
+
+
+def segment_inner(bit, count):
+    # two units have one inner net, drawn without an index (r1n)
+    if count == 2:
+        return [SEGMENT_INNER[bit]]
+    return _bus(SEGMENT_INNER[bit], count)
+
+
+def segment_drawing(bit, count):
+    name, top, bottom = f"XRS{bit}", SEGMENT_NETS[bit], _segment_bottom(bit)
+    if count == 1:
+        return name, top, bottom
+    inner = SEGMENT_INNER[bit] if count == 2 else f"{SEGMENT_INNER[bit]}[1:{count - 1}]"
+    return f"{name}[{count - 1}:0]", f"{top},{inner}", f"{inner},{bottom}"
+
+
+def _line_number(text, offset):
+    return text.count("\n", 0, offset) + 1
+
+
+def _elements(path, text):
+    elements = []
+    for match in ELEMENT.finditer(text):
+        line = _line_number(text, match.start())
+        closing = CLOSING.search(text, match.end())
+        if closing is None:
+            raise SchematicError(f"{path}: the element on line {line} has no closing brace")
+        try:
+            x, y = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise SchematicError(f"{path}: unreadable position on line {line}") from None
+        turned = (match.group(3), match.group(4)) != ("0", "0")
+        elements.append(Element(x, y, turned, match.end() - 1, closing.end()))
+    return elements
+
+
+def _pin_label(path, text, elements, instance, pin, dx, dy, name):
+    x, y = instance.x + dx, instance.y + dy
+    labels = []
+    for element in elements:
+        at = math.isclose(element.x, x, abs_tol=1e-6) and math.isclose(element.y, y, abs_tol=1e-6)
+        if at and element is not instance:
+            labels += LABEL.finditer(text, element.start, element.end)
+    if not labels:
+        raise SchematicError(f"{path}: no label on the {pin} pin of {name} at {x:g} {y:g}")
+    if len(labels) > 1:
+        raise SchematicError(f"{path}: {len(labels)} labels on the {pin} pin of {name} at {x:g} {y:g}")
+    return labels[0]
+
+
+def _segment_edits(path, text, elements, bit, count):
+    name = f"XRS{bit}"
+    named = re.findall(ATTRIBUTE.format(rf"name={name}(?:\[[^\]\s}}]*\])?"), text)
+    if len(named) > 1:
+        raise SchematicError(f"{path}: instance {name} appears {len(named)} times")
+    instance = _one(path, text, rf"name={name}(?:\[(\d+):0\])?", f"instance {name} or {name}[N:0]")
+    old = int(instance.group(1)) + 1 if instance.group(1) else 1
+
+    element = next((element for element in elements if element.start < instance.start() < element.end), None)
+    if element is None:
+        raise SchematicError(f"{path}: {name} is not an instance line")
+    if element.turned:
+        raise SchematicError(f"{path}: {name} is rotated or flipped, apply reads its pins upright only")
+
+    new_name, *new_labels = segment_drawing(bit, count)
+    _, *old_labels = segment_drawing(bit, old)
+    edits = [(instance.span(), f"name={new_name}")]
+    for (pin, dx, dy), drawn, wanted in zip(RESISTOR_PINS, old_labels, new_labels):
+        label = _pin_label(path, text, elements, element, pin, dx, dy, name)
+        if label.group(1) != drawn:
+            units = "unit" if old == 1 else "units"
+            raise SchematicError(f"{path}: the {pin} label of {name} is {label.group(1)}, "
+                                 f"not {drawn} as drawn for {old} {units}")
+        edits.append((label.span(), f"lab={wanted}"))
+    return edits, old
+
+
 def apply(sizing_path, schematic_path):
     sizing = load(sizing_path)
     path = Path(schematic_path)
@@ -128,6 +237,14 @@ def apply(sizing_path, schematic_path):
         edits += bus_edits
         if old != count:
             changes.append(Change(bus.instance, old, count))
+
+    elements = _elements(path, text)
+    for bit in reversed(range(BITS)):
+        count = sizing.trim["segments"][bit]
+        segment_edits, old = _segment_edits(path, text, elements, bit, count)
+        edits += segment_edits
+        if old != count:
+            changes.append(Change(f"XRS{bit}", old, count))
 
     # splice from the end, so earlier spans keep their offsets
     new_text = text
@@ -161,9 +278,6 @@ N_DEVICES = {"mi1", "m15", "m13", "mn2d", "mn2s", "m6", "m17", "m10", "m18", "md
 # series and stacks drawn in the schematic; mi1 series follows the sizing
 DRAWN_COUNTS = {"m15": (2, 1), "m13": (2, 4)}
 
-# trim segment k holds 2**k units and is shorted by MSWk
-SEGMENT_NETS = ("t1", "t2", "t3", "t4", "t5")
-
 
 def _bus(net, count):
     return [f"{net}[{index}]" for index in range(1, count)]
@@ -187,10 +301,6 @@ def _array(name, device, count, nodes):
 
 def _mos(name, device, drain, gate, source, body):
     return [Instance(name, device, (drain, gate, source, body))]
-
-
-def _segment_bottom(bit):
-    return SEGMENT_NETS[bit - 1] if bit else "vss"
 
 
 def instances(sizing):
@@ -237,8 +347,7 @@ def instances(sizing):
     # Resistor and trim
     rows += _string("XXR0", "resistor", ["bms", *_bus("r0n", units), "t5"])
     for bit in reversed(range(BITS)):
-        # the one inner net of segment 1 is drawn as r1n, without an index
-        inner = ["r1n"] if bit == 1 else _bus(f"r{bit}n", 2 ** bit)
+        inner = segment_inner(bit, sizing.trim["segments"][bit])
         rows += _string(f"XXRS{bit}", "resistor", [SEGMENT_NETS[bit], *inner, _segment_bottom(bit)])
     rows += _array("XXRD", "resistor", 2, lambda index: ("vss", "vss", "vss"))
     for bit in reversed(range(BITS)):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from meerkat_bias import bench, kits, optimise, reference, schematic, spice, tables, trim
-from meerkat_bias.sizing import read_toml
+from meerkat_bias.sizing import SizingError, read_segments, read_toml
 from meerkat_bias.reference import TRIM_TEMP
 
 TOLERANCES    = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
@@ -43,7 +43,9 @@ def _table(name, entries):
     width = max(len(key) for key in entries)
     lines = [f"[{name}]"]
     for key, value in entries.items():
-        if isinstance(value, list):
+        if isinstance(value, list) and all(isinstance(item, int) for item in value):
+            lines.append(f"{key:<{width}} = [{', '.join(_value(item) for item in value)}]")
+        elif isinstance(value, list):
             lines.append(f"{key:<{width}} = [")
             for start in range(0, len(value), 8):
                 lines.append("  " + ", ".join(f"{item:.6f}" for item in value[start:start + 8]) + ",")
@@ -318,6 +320,14 @@ def load_template(kit, design="designs"):
     start = read_toml(template, "sizing template", SizeError)
     if start.get("block", {}).get("kit") != kit.name:
         raise SizeError(f"{template}: [block] kit is not {kit.name}")
+
+    # Check the segments here, because the optimiser copies them into sizing.toml
+    # and a bad list would otherwise fail only after the first pass.
+    trim_table = start.get("trim")
+    try:
+        read_segments(f"{template}: [trim]", trim_table.get("segments") if isinstance(trim_table, dict) else None)
+    except SizingError as error:
+        raise SizeError(str(error)) from None
     return template, start
 
 

@@ -18,6 +18,9 @@ DEVICE_KEYS = {"model", "w", "l", "fingers", "series", "stacks"}
 # resistor models whose cell fixes the drawn width, um
 FIXED_WIDTHS = {"res_high_po_0p35": 0.35}
 
+# trim segments, LSB first
+SEGMENTS = 5
+
 
 class SizingError(Exception):
     pass
@@ -65,6 +68,15 @@ def _unit_width(where, kit, model, value):
     if fixed is not None and not math.isclose(value, fixed):
         raise SizingError(f"{where} unit_w must be {fixed:g} for {model}, whose width is fixed, not {value!r}")
     return value
+
+
+def read_segments(where, value):
+    if value is None:
+        raise SizingError(f"{where} needs segments, the units of each trim segment LSB first")
+    if not isinstance(value, list) or len(value) != SEGMENTS:
+        raise SizingError(f"{where} segments must list {SEGMENTS} unit counts, LSB first, not {value!r}")
+    return tuple(_positive(f"{where} segments[{index}]", units, integer=True)
+                 for index, units in enumerate(value))
 
 
 def _table(data, key, where):
@@ -135,7 +147,8 @@ def load(path):
     if isinstance(nominal, bool) or not isinstance(nominal, int) or not 0 <= nominal <= 31:
         raise SizingError(f"{path}: [trim] nominal_code must be a code 0 to 31")
     trim = {"nominal_code": nominal,
-            "target_ua": _positive(f"{path}: [trim] target_ua", trim.get("target_ua"))}
+            "target_ua":    _positive(f"{path}: [trim] target_ua", trim.get("target_ua")),
+            "segments":     read_segments(f"{path}: [trim]", trim.get("segments"))}
 
     return Sizing(path, block["name"], kit, vdd, devices, resistor, trim, vout)
 
@@ -148,6 +161,8 @@ def _tcl_value(value):
     # floats as the typed netlist writes them, so 20.0 reaches xschem as 20
     if isinstance(value, float):
         return f"{value:.12g}"
+    if isinstance(value, (list, tuple)):
+        return "{" + " ".join(_tcl_value(item) for item in value) + "}"
     return str(value)
 
 

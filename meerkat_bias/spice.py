@@ -179,7 +179,9 @@ def run(job, folder, kit=None, root=None):
 
     where = f"ngspice run {job.name} ({folder / 'run.log'})"
     if completed.returncode != 0:
-        raise SpiceError(f"{where}: exit status {completed.returncode}")
+        errors = [line.strip() for line in log.splitlines() if ERROR_LINES.search(line)]
+        reason = f": {errors[0]}" if errors else ""
+        raise SpiceError(f"{where}: exit status {completed.returncode}{reason}")
     tolerated = kits.get(kit).tolerated if kit is not None else ()
     figures = parse_log(log, job.expect, job.may_miss, where, tolerated)
     data = {name: read_data(folder / name) for name in job.data}

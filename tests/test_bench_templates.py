@@ -10,12 +10,12 @@ from pathlib import Path
 import pytest
 
 from meerkat_bias import bench
-from meerkat_bias.bench import BenchError, deck, nodeset
+from meerkat_bias.bench import BenchError, deck, nodeset, offstate
 
 ROOT    = Path(__file__).resolve().parent.parent
 KITS    = ("sky130", "sg13g2")
-NAMES   = ("trim", "supply", "loop", "tc", "mc")
-LAWS    = ("tc", "mc")
+NAMES   = ("trim", "supply", "loop", "tc", "mc", "startup", "restart")
+LAWS    = ("tc", "mc", "startup", "restart")
 CONFIGS = {"sky130": ROOT / "signoff" / "iref_sky130.toml", "sg13g2": ROOT / "signoff" / "iref_sg13g2.toml"}
 COMMON  = ROOT / "benches" / "common"
 SHARED  = {
@@ -24,6 +24,8 @@ SHARED  = {
     "loop":   ["set_code.ctl"],
     "tc":     ["trimmed_tc.ctl"],
     "mc":     ["set_code.ctl", "calibrate.ctl", "set_code.ctl"],
+    "startup": ["set_code.ctl", "t90.ctl"],
+    "restart": ["set_code.ctl", "zero_state.ctl", "t90.ctl"],
 }
 
 INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -86,9 +88,12 @@ def test_decks_of_both_kits_differ_in_the_kit_parts_only(name):
     differing = [(old, new) for old, new in zip(sky130, sg13g2) if old != new]
     assert differing[0] == (sky130[2], sky130[2].replace("sky130", "sg13g2"))
     assert differing[1] == (nodeset("sky130", ROOT), nodeset("sg13g2", ROOT))
-    law = [(old, new) for old, new in differing[2:]]
-    assert law == ([(".include $ROOT/build/sky130/iref/trim_law.ctl",
-                     ".include $ROOT/build/sg13g2/iref/trim_law.ctl")] if name in LAWS else [])
+    rest = differing[2:]
+    if name == "restart":
+        assert rest[0] == (offstate("sky130", ROOT), offstate("sg13g2", ROOT))
+        rest = rest[1:]
+    assert rest == ([(".include $ROOT/build/sky130/iref/trim_law.ctl",
+                      ".include $ROOT/build/sg13g2/iref/trim_law.ctl")] if name in LAWS else [])
 
 
 def test_nodesets_differ_between_kits():
@@ -168,11 +173,17 @@ def test_other_alter_lines_are_not_taken_for_trim_sources():
     ("benches/iref/tc.sp", "{{nodeset}}\n", "{{nodeset}}\n{{nodeset}}\n", r"expected one line \{\{nodeset\}\}"),
     ("benches/iref/tc.sp", "{{nodeset}}\n", ".options {{nodeset}}\n", r"expected one line \{\{nodeset\}\}"),
     ("benches/iref/tc.sp", "* tc.sp    ", "tc.sp    ", "expected a title line and a rule"),
+    ("benches/sky130/iref/offstate.sp", "v(x1.bma)={vdd}", "v(x1.bma)=1.8", r"expected \.ic v\(x1\.NET\)=0 or \{vdd\}"),
+    ("benches/sky130/iref/offstate.sp", "v(x1.la)=0", "v(x1.la)=0.0", r"expected \.ic v\(x1\.NET\)=0 or \{vdd\}"),
+    ("benches/sky130/iref/offstate.sp", ".ic", ".nodeset", r"expected \.ic v\(x1\.NET\)=0 or \{vdd\}"),
+    ("benches/sky130/iref/offstate.sp", "v(x1.t5)=0\n", "v(x1.t5)=0\n.ic v(x1.d2)=0\n", "2 lines besides comments"),
+    ("benches/iref/restart.sp", "{{offstate}}\n", "{{offstate}}\n{{offstate}}\n", r"expected one line \{\{offstate\}\}"),
+    ("benches/iref/restart.sp", "{{offstate}}\n", ".options {{offstate}}\n", r"expected one line \{\{offstate\}\}"),
 ])
 def test_broken_input_fails(tmp_path, path, old, new, message):
     root = project_copy(tmp_path)
     edit(root / path, old, new)
-    name = Path(path).stem if path.startswith("benches/iref/") else "tc"
+    name = Path(path).stem if path.startswith("benches/iref/") else "restart" if "offstate" in path else "tc"
     with pytest.raises(BenchError, match=message):
         deck("sky130", name, root)
 
@@ -181,6 +192,7 @@ def test_broken_input_fails(tmp_path, path, old, new, message):
     ("nokit", "tc", None, "unknown kit 'nokit'"),
     ("sky130", "noise", None, r"benches/iref/noise\.sp: no such bench template"),
     ("sg13g2", "tc", "benches/sg13g2/iref/nodeset.sp", r"nodeset\.sp: no such nodeset file"),
+    ("sg13g2", "restart", "benches/sg13g2/iref/offstate.sp", r"offstate\.sp: no such offstate file"),
 ])
 def test_missing_input_fails(tmp_path, kit, name, missing, message):
     root = project_copy(tmp_path)
@@ -188,6 +200,45 @@ def test_missing_input_fails(tmp_path, kit, name, missing, message):
         (root / missing).unlink()
     with pytest.raises(BenchError, match=message):
         deck(kit, name, root)
+
+
+def test_deck_without_the_field_needs_no_offstate_file(tmp_path):
+    root = project_copy(tmp_path)
+    (root / "benches/sky130/iref/offstate.sp").unlink()
+    assert ".ic " not in deck("sky130", "tc", root)
+
+
+# ------------------------------------------------------------------------------
+# Zero-current state
+# ------------------------------------------------------------------------------
+# The restart bench must reach every core net that the layout labels in its
+# top cell, and no other, because only those survive a layout fault.
+
+SKY130_LABELS = re.compile(r"foreach net \{([a-z0-9 ]+)\} \{\n\s+set x \[dict get \$riser_x \$net\]")
+SG13G2_LABELS = re.compile(r"^CORE_NETS\s*=\s*\(([^)]*)\)", re.MULTILINE)
+PMOS_GATES    = {"i1d", "ld", "bma"}
+
+
+def labelled(kit):
+    if kit == "sky130":
+        text = (ROOT / "layout/sky130/iref.tcl").read_text()
+        return set(SKY130_LABELS.search(text).group(1).split())
+    text = (ROOT / "layout/sg13g2/iref.py").read_text()
+    return set(re.findall(r'"([a-z0-9]+)"', SG13G2_LABELS.search(text).group(1)))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_offstate_holds_every_labelled_core_net(kit):
+    held = dict(re.findall(r"v\(x1\.([a-z0-9_]+)\)=(\S+)", offstate(kit, ROOT)))
+    assert set(held) == labelled(kit)
+    assert {net for net, value in held.items() if value == "{vdd}"} == PMOS_GATES
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_restart_deck_takes_the_offstate_line_once(kit):
+    lines = deck(kit, "restart", ROOT).splitlines()
+    assert [line for line in lines if line.startswith(".ic")] == [offstate(kit, ROOT)]
+    assert all(not line.startswith(".ic") for line in deck(kit, "startup", ROOT).splitlines())
 
 
 # ------------------------------------------------------------------------------

@@ -8,15 +8,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+import dataclasses
+
 import pytest
 import yaml
+from cace.common.spiceunits import spice_unit_convert
 
 from meerkat_bias import compare, runner
 from meerkat_bias.compare import CompareError
+from meerkat_bias.runner import Run
 
 ROOT   = Path(__file__).resolve().parent.parent
 TOY    = Path(__file__).parent / "cases" / "runner" / "toy" / "cace" / "toyres.yaml"
 SKY130 = ROOT / "designs" / "sky130" / "iref" / "cace" / "meerkat_iref.yaml"
+SG13G2 = ROOT / "designs" / "sg13g2" / "iref" / "cace" / "meerkat_iref.yaml"
 FAULTS = Path(__file__).parent / "faults"
 
 
@@ -128,6 +133,99 @@ def test_cace_without_runs_fails(tmp_path):
     (tmp_path / "RUN_1" / "parameters").mkdir(parents=True)
     with pytest.raises(CompareError, match="CACE ran no simulation of current"):
         compare.cace_figures(runner.load(TOY), tmp_path / "RUN_1")
+
+
+# ------------------------------------------------------------------------------
+# Start-up parameters
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("datasheet", [SKY130, SG13G2])
+def test_copy_keeps_the_start_up_sweeps(datasheet, tmp_path):
+    copy, dropped = compare.narrowed_copy(datasheet, ["tt", "ss"], tmp_path)
+    assert dropped == []
+    parameters = {parameter.name: parameter for parameter in runner.load(copy).parameters}
+    startup = runner.condition_sets(parameters["startup"])
+    assert {(sets["corner"], sets["temperature"], sets["tramp"]) for sets in startup} == {
+        (corner, temperature, tramp) for corner in ("tt", "ss") for temperature in ("0", "100")
+        for tramp in ("1e-06", "9.999999999999999e-06")}
+    assert len(startup) == 8
+    assert len(runner.condition_sets(parameters["restart"])) == 4
+
+
+def start_up_sheet():
+    sheet = runner.load(SKY130)
+    startup = next(parameter for parameter in sheet.parameters if parameter.name == "startup")
+    return dataclasses.replace(sheet, parameters=(startup,)), startup
+
+
+def cace_start_up_tree(tmp_path, index, values, data):
+    # conditions.yaml as CACE writes it: every value converted from the
+    # condition's unit, and the names it fills in itself
+    run = tmp_path / "RUN_1" / "parameters" / "startup" / f"run_{index}"
+    run.mkdir(parents=True)
+    units = {"corner": "", "temperature": "°C", "vdd": "V", "vout": "V", "tramp": "µs"}
+    conditions = {name: spice_unit_convert((unit, str(values[name]))) for name, unit in units.items()}
+    conditions.update({"N": index, "root": str(ROOT), "simpath": str(run), "filename": "startup"})
+    (run / "conditions.yaml").write_text(yaml.dump(conditions, default_flow_style=False, allow_unicode=True))
+    (run / f"startup_{index}.data").write_text(data)
+    return tmp_path / "RUN_1"
+
+
+def test_cace_start_up_run_is_keyed_like_the_runner(tmp_path):
+    sheet, startup = start_up_sheet()
+    sets = runner.condition_sets(startup)
+    index = sets.index({"corner": "tt", "temperature": "0", "vdd": "1.8", "vout": "0.7",
+                        "tramp": "9.999999999999999e-06"})
+    tree = cace_start_up_tree(tmp_path, index, {"corner": "tt", "temperature": 0, "vdd": 1.8, "vout": 0.7,
+                                                "tramp": 10}, "1.21796E-05 1.00225E-06 1\n")
+    theirs = compare.cace_figures(sheet, tree)
+    rows = [{"t90_ramp": 1.21796e-05, "iout_on": 1.00225e-06, "t90_settled": 1.0}]
+    ours = compare.runner_figures([Run(startup, index, sets[index], tmp_path, "", rows)])
+    assert theirs == ours
+
+
+def test_ramp_one_bit_apart_is_not_the_same_run():
+    sheet, startup = start_up_sheet()
+    rows = [{"t90_ramp": 1.21796e-05, "iout_on": 1.00225e-06, "t90_settled": 1.0}]
+    values = {"corner": "tt", "temperature": "0", "vdd": "1.8", "vout": "0.7", "tramp": "9.999999999999999e-06"}
+    ours = compare.runner_figures([Run(startup, 0, values, Path("."), "", rows)])
+    theirs = compare.runner_figures([Run(startup, 0, {**values, "tramp": "1e-05"}, Path("."), "", rows)])
+    with pytest.raises(CompareError, match="^the runner has no run of startup at .*'tramp': '1e-05'"):
+        compare.compare(sheet, theirs, ours)
+
+
+@pytest.mark.parametrize("first, second", [(12.1796e-6, 11.9073e-6), (11.9073e-6, 12.1796e-6),
+                                           (5.53735e-6, 5.53735e-6 * (1 + 1.2e-4)),
+                                           (5.53735e-6 * (1 + 1.2e-4), 5.53735e-6)])
+def test_start_up_time_apart_in_both_orders_differs(first, second):
+    sheet, startup = start_up_sheet()
+    values = {"corner": "tt", "temperature": "0", "vdd": "1.8", "vout": "0.7", "tramp": "1e-06"}
+
+    def figures(seconds):
+        return compare.runner_figures([Run(startup, 0, values, Path("."), "",
+                                           [{"t90_ramp": seconds, "iout_on": 1e-6, "t90_settled": 1.0}])])
+    lines, failures = compare.compare(sheet, figures(first), figures(second))
+    assert failures == 1
+    assert [line[1] for line in lines if line[-1] == "DIFFERS"] == ["t90_ramp"]
+    assert [line[6] for line in lines if line[1] == "t90_ramp"] == ["µs"]
+
+
+def test_start_up_time_within_the_tolerance_is_equal():
+    sheet, startup = start_up_sheet()
+    values = {"corner": "tt", "temperature": "0", "vdd": "1.8", "vout": "0.7", "tramp": "1e-06"}
+    rows = [{"t90_ramp": 5.53735e-6, "iout_on": 1e-6, "t90_settled": 1.0}]
+    near = [{"t90_ramp": 5.53735e-6 * (1 + 0.8e-4), "iout_on": 1e-6, "t90_settled": 1.0}]
+    lines, failures = compare.compare(sheet, compare.runner_figures([Run(startup, 0, values, Path("."), "", rows)]),
+                                      compare.runner_figures([Run(startup, 0, values, Path("."), "", near)]))
+    assert failures == 0 and len(lines) == 3
+
+
+def test_garbled_cace_start_up_result_fails(tmp_path):
+    sheet, startup = start_up_sheet()
+    values = {"corner": "tt", "temperature": 0, "vdd": 1.8, "vout": 0.7, "tramp": 1}
+    tree = cace_start_up_tree(tmp_path, 0, values, "1.21796E-05 1.00225E-06\n")
+    with pytest.raises(CompareError, match="CACE: .*2 values where the datasheet names 3"):
+        compare.cace_figures(sheet, tree)
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_control_files.py    shared bench control files against hand figures
 # ------------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import pytest
@@ -384,3 +385,120 @@ def test_line_without_law_file(tmp_path):
 def test_line_without_supply(tmp_path):
     with pytest.raises(spice.SpiceError, match="supply"):
         run_line(tmp_path, 1.8, 0.6, body=[])
+
+
+# ------------------------------------------------------------------------------
+# t90.ctl
+# ------------------------------------------------------------------------------
+# The toy output is a piecewise-linear voltage read as uA, so each entry into
+# the band falls on a straight segment and its time is exact by hand.
+
+WINDOW     = 20e-6
+T90        = ("t90_us", "t90_settled")
+RC_SECONDS = 1e-6
+
+
+def run_t90(folder, output, on_ua, window=WINDOW, stop=None, measured="v(o)"):
+    circuit = f"V1 o 0 {output}\nR1 o 0 1k\n"
+    body = [f"let on_ua = {on_ua}", f"let t90_window = {window}",
+            f"tran 10n {stop or window} 0 10n",
+            f"let output_ua = {measured}", f".include {COMMON / 't90.ctl'}"]
+    return simulate(folder, circuit, body, T90)
+
+
+def pwl(*points):
+    return "pwl(" + " ".join(f"{time}u {value}" for time, value in points) + ")"
+
+
+# (output, on_ua, t90_us, settled)
+T90_CASES = {
+    "ramp enters low edge":      (pwl((0, 0), (10, 1)),                             1.0,    9.0,    1),
+    "fall enters high edge":     (pwl((0, 2), (10, 1)),                             1.0,    9.0,    1),
+    "in band from the start":    ("dc 1",                                           1.0,    0.0,    1),
+    "never rises":               ("dc 0",                                           1.0,    20.0,   0),
+    "ends just under the band":  (pwl((0, 0), (5, 0.8999)),                         1.0,    20.0,   0),
+    "ends just inside the band": (pwl((0, 0), (5, 0.9001)),                         1.0,    5 * 0.9 / 0.9001, 1),
+    "ends just over the band":   (pwl((0, 0), (5, 1.1001)),                         1.0,    20.0,   0),
+    "on state just under 0.5":   (pwl((0, 0), (5, 0.4999)),                         0.4999, 20.0,   0),
+    "on state just over 0.5":    (pwl((0, 0), (5, 0.5001)),                         0.5001, 4.5,    1),
+    "overshoot then dip":        (pwl((0, 0), (2, 1), (4, 1.3), (6, 1), (10, 1), (12, 0.6), (14, 1)),
+                                  1.0, 12 + 2 * 0.3 / 0.4, 1),
+    "dip then overshoot":        (pwl((0, 0), (2, 1), (4, 0.6), (6, 1), (10, 1), (12, 1.3), (14, 1)),
+                                  1.0, 12 + 2 * 0.2 / 0.3, 1),
+}
+
+
+@pytest.mark.parametrize("name", list(T90_CASES))
+def test_t90_by_hand(tmp_path, name):
+    output, on_ua, t90_us, settled = T90_CASES[name]
+    figures = run_t90(tmp_path, output, on_ua)
+    assert figures["t90_us"] == pytest.approx(t90_us, rel=1e-6, abs=1e-9)
+    assert figures["t90_settled"] == settled
+
+
+def test_t90_of_an_rc_charge_is_tau_ln10(tmp_path):
+    circuit = "V1 a 0 pwl(0 0 1p 1)\nR1 a o 1k\nC1 o 0 1n\n"
+    body = ["let on_ua = 1", f"let t90_window = {WINDOW}", f"tran 10n {WINDOW} 0 10n",
+            "let output_ua = v(o)", f".include {COMMON / 't90.ctl'}"]
+    figures = simulate(tmp_path, circuit, body, T90)
+    assert figures["t90_us"] == pytest.approx(RC_SECONDS * 1e6 * math.log(10), rel=1e-3)
+
+
+def test_t90_transient_shorter_than_the_window_voids_the_run(tmp_path):
+    with pytest.raises(spice.SpiceError, match="does not span 0 to the window"):
+        run_t90(tmp_path, pwl((0, 0), (5, 1)), 1.0, stop=WINDOW / 2)
+
+
+def test_t90_without_output_vector(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_t90(tmp_path, pwl((0, 0), (5, 1)), 1.0, measured="v(nonode)")
+
+
+def test_t90_without_on_state(tmp_path):
+    circuit = f"V1 o 0 {pwl((0, 0), (5, 1))}\nR1 o 0 1k\n"
+    body = [f"let t90_window = {WINDOW}", f"tran 10n {WINDOW} 0 10n",
+            "let output_ua = v(o)", f".include {COMMON / 't90.ctl'}"]
+    with pytest.raises(spice.SpiceError, match="on_ua"):
+        simulate(tmp_path, circuit, body, T90)
+
+
+# ------------------------------------------------------------------------------
+# zero_state.ctl
+# ------------------------------------------------------------------------------
+
+def run_zero_state(folder, bma, bmb, su, vdd=1.2):
+    circuit = "\n".join([
+        f"Vdd vdd 0 {vdd}",
+        "X1 vdd toy",
+        ".subckt toy vdd",
+        f"Vbma bma 0 {bma}", f"Vbmb bmb 0 {bmb}", f"Vsu su 0 {su}",
+        "R1 bma 0 1k", "R2 bmb 0 1k", "R3 su 0 1k",
+        ".ends", ""])
+    body = ["tran 1n 10n", f".include {COMMON / 'zero_state.ctl'}", "let started_off = 1"]
+    return simulate(folder, circuit, body, ("started_off",))
+
+
+@pytest.mark.parametrize("bma, bmb, su", [
+    (1.2, 0.0, 0.0),
+    (1.2 * 0.991, 1.2 * 0.009, 1.2 * 0.009),
+])
+def test_zero_state_passes_the_off_state(tmp_path, bma, bmb, su):
+    assert run_zero_state(tmp_path, bma, bmb, su)["started_off"] == 1
+
+
+@pytest.mark.parametrize("bma, bmb, su", [
+    (1.2 * 0.989, 0.0, 0.0),
+    (1.2, 1.2 * 0.011, 0.0),
+    (1.2, 0.0, 1.2 * 0.011),
+    (0.78, 0.42, 0.0),
+])
+def test_zero_state_voids_a_run_that_started_elsewhere(tmp_path, bma, bmb, su):
+    with pytest.raises(spice.SpiceError, match="exit status 1.*does not start from the zero-current state"):
+        run_zero_state(tmp_path, bma, bmb, su)
+
+
+def test_zero_state_without_core_net(tmp_path):
+    circuit = "Vdd vdd 0 1.2\nR1 vdd 0 1k\n"
+    body = ["tran 1n 10n", f".include {COMMON / 'zero_state.ctl'}", "let started_off = 1"]
+    with pytest.raises(spice.SpiceError):
+        simulate(tmp_path, circuit, body, ("started_off",))

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 import yaml
+from cace.common.spiceunits import spice_unit_convert
 
 from meerkat_bias import runner
 from meerkat_bias.runner import Bound, Parameter, Result, Run, RunnerError
@@ -15,6 +16,7 @@ ROOT      = Path(__file__).resolve().parent.parent
 TOY       = Path(__file__).parent / "cases" / "runner" / "toy"
 DATASHEET = TOY / "cace" / "toyres.yaml"
 OHMS      = 10e3
+KITS      = ("sky130", "sg13g2")
 
 
 def toy_copy(tmp_path, edit=None):
@@ -262,3 +264,88 @@ def test_given_netlist_is_simulated(tmp_path):
 def test_unknown_parameter_is_refused(tmp_path, capsys):
     assert run_main(DATASHEET, tmp_path, "--parameter", "power") == 2
     assert "no parameter power" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Start-up parameters of the kits' datasheets
+# ------------------------------------------------------------------------------
+
+def kit_parameter(kit, name):
+    datasheet = runner.load(ROOT / "designs" / kit / "iref" / "cace" / "meerkat_iref.yaml")
+    return {parameter.name: parameter for parameter in datasheet.parameters}[name]
+
+
+@pytest.mark.parametrize("unit, values", [("µs", [1, 10]), ("us", [2.5, 100]), ("s", [1e-6, "10u"]),
+                                           ("ns", [50, 7])])
+def test_scaled_condition_is_passed_as_cace_passes_it(unit, values):
+    condition = runner._condition("tramp", {"unit": unit, "enumerate": values}, "test")
+    assert condition.values == tuple(spice_unit_convert((unit, str(value))) for value in values)
+
+
+def test_ramp_time_in_microseconds_is_the_number_ngspice_reads_from_10u():
+    # ngspice multiplies the mantissa by the scale factor, so 10u is one bit
+    # below 1e-05 and the ramp must end exactly there, as in the signoff deck
+    values = kit_parameter("sky130", "startup").conditions["tramp"].values
+    assert [float(value) for value in values] == [1 * 1e-6, 10 * 1e-6]
+    assert float(values[1]) != 1e-05
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_start_up_condition_sets_step_corners_fastest_and_ramps_slowest(kit):
+    startup = runner.condition_sets(kit_parameter(kit, "startup"))
+    corners = kit_parameter(kit, "startup").conditions["corner"].values
+    assert len(startup) == len(corners) * 2 * 2
+    assert [sets["corner"] for sets in startup[:len(corners)]] == list(corners)
+    assert [sets["temperature"] for sets in startup[::len(corners)]] == ["0", "100", "0", "100"]
+    assert [sets["tramp"] for sets in startup[::2 * len(corners)]] == ["1e-06", "9.999999999999999e-06"]
+
+    restart = runner.condition_sets(kit_parameter(kit, "restart"))
+    assert len(restart) == len(corners) * 2
+    assert all("tramp" not in sets for sets in restart)
+
+
+def start_up_runs(param, rows, ramps):
+    made = []
+    for index, (row, tramp) in enumerate(zip(rows, ramps)):
+        values = {"corner": "tt", "temperature": "0", "tramp": tramp}
+        made.append(Run(param, index, values, Path("."), "", [row]))
+    return made
+
+
+def settled(seconds):
+    return {"t90_ramp": seconds, "iout_on": 1e-6, "t90_settled": 1.0}
+
+
+@pytest.mark.parametrize("seconds, status", [(50.001e-6, "fail"), (49.999e-6, "pass")])
+def test_start_up_time_just_past_50_us_fails(seconds, status):
+    param = kit_parameter("sky130", "startup")
+    (check,) = runner.evaluate(param, start_up_runs(param, [settled(5e-6), settled(seconds)], ["1e-06", "1e-05"]))
+    assert check.status == status
+
+
+@pytest.mark.parametrize("first, second, slowest", [(12e-6, 5e-6, "1e-06"), (5e-6, 12e-6, "1e-05")])
+def test_slowest_start_up_is_picked_in_both_orders(first, second, slowest):
+    param = kit_parameter("sg13g2", "startup")
+    (check,) = runner.evaluate(param, start_up_runs(param, [settled(first), settled(second)], ["1e-06", "1e-05"]))
+    assert check.value == 12e-6 and check.where["tramp"] == slowest
+
+
+def test_output_that_never_settles_fails_at_the_window():
+    # t90.ctl gives the 200 us window when the output ends outside the band
+    param = kit_parameter("sky130", "restart")
+    row = {"t90_zero": 200e-6, "iout_on": 1e-6, "t90_settled": 0.0}
+    (check,) = runner.evaluate(param, [Run(param, 0, {"corner": "tt"}, Path("."), "", [row])])
+    assert check.status == "fail"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("5.5e-06 1.0e-06\n", "2 values where the datasheet names 3"),
+    ("5.5e-06 1.0e-06 1 0\n", "4 values where the datasheet names 3"),
+    ("t90_ramp_us = 5.5\n", "not a row of numbers"),
+    ("", "empty result"),
+])
+def test_garbled_start_up_result_fails(tmp_path, text, message):
+    path = tmp_path / "startup_0.data"
+    path.write_text(text)
+    with pytest.raises(RunnerError, match=message):
+        runner.read_result(path, kit_parameter("sky130", "startup").variables)

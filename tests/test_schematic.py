@@ -59,6 +59,15 @@ def sizing_copy(tmp_path, series=None, units=None, extra=""):
     return path
 
 
+def segments_copy(tmp_path, segments, source=SIZING):
+    text = source.read_text()
+    old = "segments     = [1, 2, 4, 8, 16]\n"
+    assert text.count(old) == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, f"segments     = [{', '.join(map(str, segments))}]\n"))
+    return path
+
+
 def schematic_copy(tmp_path):
     path = tmp_path / "meerkat_iref.sch"
     shutil.copyfile(SCHEMATIC, path)
@@ -225,6 +234,149 @@ def test_apply_without_schematic_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Trim segments
+# ------------------------------------------------------------------------------
+
+def test_committed_segments_are_drawn_as_the_sizing_says():
+    text = SCHEMATIC.read_text()
+    for attribute in ("name=XRS4[15:0]", "lab=t5,r4n[1:15]", "lab=r4n[1:15],t4", "name=XRS3[7:0]",
+                      "name=XRS2[3:0]", "name=XRS1[1:0]", "lab=t2,r1n", "lab=r1n,t1"):
+        assert text.count(attribute) == 1, attribute
+    assert re.search(r"\{name=XRS0\n", text)
+    assert "rs0n" not in text
+
+
+def test_apply_doubles_the_lsb_and_back(tmp_path):
+    doubled = segments_copy(tmp_path, (2, 2, 4, 8, 16))
+    copy = schematic_copy(tmp_path)
+    assert schematic.apply(doubled, copy) == [Change("XRS0", 1, 2)]
+
+    text = copy.read_text()
+    for attribute in ("name=XRS0[1:0]", "lab=t1,rs0n", "lab=rs0n,vss"):
+        assert text.count(attribute) == 1, attribute
+    before = SCHEMATIC.read_text().splitlines()
+    after = text.splitlines()
+    assert len(before) == len(after)
+    assert sum(old != new for old, new in zip(before, after)) == 3
+
+    netlist = xschem_netlist(copy, doubled, tmp_path / "xschem")
+    devices = parse(netlist.read_text())
+    assert devices["XXRS0[1]"][0] == ("rs0n", "t1", "vss")
+    assert devices["XXRS0[0]"][0] == ("vss", "rs0n", "vss")
+    assert "XXRS0" not in devices
+    assert devices == parse(schematic.netlist(sizing.load(doubled)))
+
+    assert schematic.apply(SIZING, copy) == [Change("XRS0", 2, 1)]
+    assert copy.read_bytes() == SCHEMATIC.read_bytes()
+
+
+@pytest.mark.parametrize("segments, attributes", [
+    ((3, 2, 4, 8, 16), ("name=XRS0[2:0]", "lab=t1,rs0n[1:2]", "lab=rs0n[1:2],vss")),
+    ((1, 1, 4, 8, 16), ("name=XRS1 ", "lab=t2}", "lab=t1}")),
+    ((1, 2, 2, 8, 17), ("name=XRS2[1:0]", "lab=t3,r2n}", "lab=r2n,t2}", "name=XRS4[16:0]", "lab=t5,r4n[1:16]")),
+])
+def test_apply_other_segments_and_xschem_follows(tmp_path, segments, attributes):
+    sizing_path = segments_copy(tmp_path, segments)
+    copy = schematic_copy(tmp_path)
+    changes = schematic.apply(sizing_path, copy)
+    assert changes == [Change(f"XRS{bit}", 2 ** bit, units)
+                       for bit, units in reversed(list(enumerate(segments))) if units != 2 ** bit]
+    text = copy.read_text().replace("\n", " ")
+    for attribute in attributes:
+        assert attribute in text, attribute
+
+    netlist = xschem_netlist(copy, sizing_path, tmp_path / "xschem")
+    devices = parse(netlist.read_text())
+    assert sum(name.startswith("XXRS") for name in devices) == sum(segments)
+    assert devices == parse(schematic.netlist(sizing.load(sizing_path)))
+
+
+def test_sg13g2_apply_doubles_the_lsb_as_drawn(tmp_path):
+    doubled = segments_copy(tmp_path, (2, 2, 4, 8, 16), SG_SIZING)
+    copy = tmp_path / "meerkat_iref.sch"
+    shutil.copyfile(SG_SCHEMATIC, copy)
+    assert schematic.apply(doubled, copy) == [Change("XRS0", 1, 2)]
+    assert copy.read_text() == draw.draw(sizing.load(doubled))
+
+    netlist = xschem_netlist(copy, doubled, tmp_path / "xschem", "sg13g2")
+    devices = parse(netlist.read_text())
+    assert devices["XXRS0[1]"][0] == ("t1", "rs0n", "vss")
+    assert devices == parse(schematic.netlist(sizing.load(doubled)))
+
+    assert schematic.apply(SG_SIZING, copy) == [Change("XRS0", 2, 1)]
+    assert copy.read_bytes() == SG_SCHEMATIC.read_bytes()
+
+
+def test_typed_netlist_with_a_doubled_lsb(tmp_path):
+    plain = parse(schematic.netlist(sizing.load(SIZING)))
+    doubled = parse(schematic.netlist(sizing.load(segments_copy(tmp_path, (2, 2, 4, 8, 16)))))
+    assert len(doubled) == len(plain) + 1
+    assert plain["XXRS0"][0] == ("vss", "t1", "vss")
+    assert doubled["XXRS0[1]"][0] == ("rs0n", "t1", "vss")
+    assert doubled["XXRS0[0]"][0] == ("vss", "rs0n", "vss")
+    assert {name: row for name, row in doubled.items() if not name.startswith("XXRS0")} == \
+           {name: row for name, row in plain.items() if name != "XXRS0"}
+
+
+def test_instances_follow_each_segment():
+    case = sizing.load(SIZING)
+    for segments in ((1, 2, 4, 8, 16), (2, 2, 4, 8, 16), (16, 8, 4, 2, 1)):
+        trim = dict(case.trim, segments=segments)
+        rows = schematic.instances(sizing.Sizing(case.path, case.name, case.kit, case.vdd, case.devices,
+                                                 case.resistor, trim, case.vout))
+        for bit, units in enumerate(segments):
+            string = [row for row in rows if row.name.split("[")[0] == f"XXRS{bit}"]
+            assert len(string) == units, (segments, bit)
+            assert string[0].nodes[0] == schematic.SEGMENT_NETS[bit]
+            assert string[-1].nodes[1] == (schematic.SEGMENT_NETS[bit - 1] if bit else "vss")
+
+
+SEGMENT_LABEL  = "C {lab_pin.sym} 1800 670 0 0 {name=l108 lab=t1}"
+SEGMENT_SYMBOL = "C {sky130_fd_pr/res_high_po_0p35.sym} 1800 700 0 0 {name=XRS0\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (SEGMENT_LABEL, "C {lab_pin.sym} 1800 660 0 0 {name=l108 lab=t1}",
+     "no label on the upper pin of XRS0 at 1800 670"),
+    (SEGMENT_LABEL, SEGMENT_LABEL + "\nC {lab_pin.sym} 1800 670 0 0 {name=l200 lab=t1}",
+     "2 labels on the upper pin of XRS0 at 1800 670"),
+    (SEGMENT_LABEL, "C {lab_pin.sym} 1800 670 0 0 {name=l108 lab=t2}",
+     "the upper label of XRS0 is t2, not t1 as drawn for 1 unit"),
+    ("{name=l109 lab=vss}", "{name=l109 lab=rs0n,vss}",
+     "the lower label of XRS0 is rs0n,vss, not vss as drawn for 1 unit"),
+    ("{name=l96 lab=t5,r4n[1:15]}", "{name=l96 lab=t5,r4n[1:7]}",
+     r"the upper label of XRS4 is t5,r4n\[1:7\], not t5,r4n\[1:15\] as drawn for 16 units"),
+    (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("700 0 0", "700 1 0"), "XRS0 is rotated or flipped"),
+    (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("700 0 0", "700 0 1"), "XRS0 is rotated or flipped"),
+    (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("XRS0", "XRS5"), r"no instance XRS0 or XRS0\[N:0\]"),
+    ("name=XRS2[3:0]", "name=XRS2[3:1]", r"no instance XRS2 or XRS2\[N:0\]"),
+    (SEGMENT_LABEL, SEGMENT_LABEL + "\nC {lab_pin.sym} 0 0 0 1 {name=XRS0 lab=x}",
+     "instance XRS0 appears 2 times"),
+    (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("1800 700", "18OO 700"),
+     "unreadable position on line 334"),
+    (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("700 0 0", "700 0"), "XRS0 is not an instance line"),
+])
+def test_apply_on_a_broken_segment_fails(tmp_path, old, new, message):
+    copy = schematic_copy(tmp_path)
+    text = copy.read_text()
+    assert text.count(old) == 1, old
+    copy.write_text(text.replace(old, new))
+    broken = copy.read_bytes()
+    with pytest.raises(SchematicError, match=message):
+        schematic.apply(segments_copy(tmp_path, (2, 2, 4, 8, 16)), copy)
+    assert copy.read_bytes() == broken
+
+
+def test_apply_on_an_unclosed_element_fails(tmp_path):
+    copy = schematic_copy(tmp_path)
+    copy.write_text(copy.read_text() + "C {lab_pin.sym} 0 0 0 0 {name=l300 lab=x\n")
+    broken = copy.read_bytes()
+    with pytest.raises(SchematicError, match=r"the element on line \d+ has no closing brace"):
+        schematic.apply(SIZING, copy)
+    assert copy.read_bytes() == broken
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -262,10 +414,12 @@ def test_typed_netlist_matches_xschem(committed):
     drawn = parse(netlist.read_text())
     written = parse(typed.read_text())
 
-    # 148 devices at 13 in the I1 stack and 48 R0 units, without degeneration
+    # 148 devices at 13 in the I1 stack, 48 R0 units and 31 segment units, without degeneration
     series = case.devices["mi1"]["series"]
     resistor = case.resistor
-    assert len(drawn) == 148 + (series - 13) + (resistor["r0_units"] - 48) + resistor["degeneration_units"]
+    segments = sum(case.trim["segments"])
+    assert len(drawn) == (148 + (series - 13) + (resistor["r0_units"] - 48) + (segments - 31)
+                          + resistor["degeneration_units"])
     assert set(written) == set(drawn)
     for name, (nodes, model, parameters) in drawn.items():
         assert written[name][0] == nodes, name

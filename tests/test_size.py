@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from meerkat_bias import cli, size, sizing
+from meerkat_bias import cli, kits, size, sizing
 
 ROOT     = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
@@ -29,6 +29,49 @@ def test_dump_reads_back(tmp_path):
     path.write_text(text)
     loaded = sizing.load(path)
     assert loaded.devices["mi1"]["series"] == data["device"]["mi1"]["series"]
+
+
+def test_dump_writes_segments_as_whole_numbers():
+    data = tomllib.loads(TEMPLATE.read_text())
+    data["trim"]["segments"] = [2, 2, 4, 8, 16]
+    data["trim"]["law"] = [1.0] * 32
+    text = size.dump(data, "meerkat-bias size sky130", TEMPLATE.name)
+    assert "\nsegments     = [2, 2, 4, 8, 16]\nlaw          = [\n" in text
+    assert tomllib.loads(text)["trim"]["segments"] == [2, 2, 4, 8, 16]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_dump_gives_back_the_committed_sizing(kit):
+    committed = (ROOT / "designs" / kit / "iref" / "sizing.toml").read_text()
+    assert size.dump(tomllib.loads(committed), f"meerkat-bias size {kit}", "template.toml") == committed
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_template_loads(kit):
+    template, start = size.load_template(kits.get(kit), ROOT / "designs")
+    assert template.name == "template.toml"
+    assert start["trim"]["segments"] == [1, 2, 4, 8, 16]
+
+
+LADDER = "segments     = [1, 2, 4, 8, 16]"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (LADDER + "     # topology\n", "",                    r"\[trim\] needs segments"),
+    (LADDER,     "segments     = [1, 2, 4, 8]",          "segments must list 5 unit counts"),
+    (LADDER,     "segments     = [0, 2, 4, 8, 16]",      r"segments\[0\] must be above zero"),
+    (LADDER,     "segments     = [1, 2, 4, 8, 16.5]",    r"segments\[4\] must be a whole number"),
+    ("[trim]\n", "[trim_table]\n",                       r"\[trim\] needs segments"),
+])
+def test_template_with_bad_segments_fails(tmp_path, old, new, message):
+    folder = tmp_path / "sky130" / "iref"
+    folder.mkdir(parents=True)
+    text = TEMPLATE.read_text()
+    assert text.count(old) == 1, old
+    (folder / "template.toml").write_text(text.replace(old, new))
+    with pytest.raises(size.SizeError, match=message):
+        size.run("sky130", design=tmp_path, doc=tmp_path)
+    assert not (folder / "sizing.toml").exists()
 
 
 def test_missing_template_fails(tmp_path):

@@ -41,6 +41,7 @@ r0_units = 48
 [trim]
 nominal_code = 12
 target_ua    = 1.0
+segments     = [1, 2, 4, 8, 16]
 law          = []
 """
 
@@ -62,6 +63,7 @@ def test_reference_sizing_loads():
     assert result.devices["mi1"]["series"] == 13
     assert result.resistor["r0_units"] == 48
     assert result.trim["nominal_code"] == 12
+    assert result.trim["segments"] == (1, 2, 4, 8, 16)
 
 
 def test_defaults_for_counts(tmp_path):
@@ -96,6 +98,54 @@ def test_bad_values_fail(tmp_path, old, new, message):
 def test_nominal_code_at_the_ends(tmp_path, code):
     text = GOOD.replace("nominal_code = 12", f"nominal_code = {code}")
     assert sizing.load(write(tmp_path, text)).trim["nominal_code"] == code
+
+
+# ------------------------------------------------------------------------------
+# Trim segments
+# ------------------------------------------------------------------------------
+
+SEGMENTS = "segments     = [1, 2, 4, 8, 16]"
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_design_segments_are_binary(kit):
+    for name in ("sizing.toml", "template.toml"):
+        result = sizing.load(ROOT / "designs" / kit / "iref" / name)
+        assert result.trim["segments"] == (1, 2, 4, 8, 16), name
+
+
+@pytest.mark.parametrize("segments", ["[2, 2, 4, 8, 16]", "[1, 1, 1, 1, 1]", "[16, 8, 4, 2, 1]"])
+def test_any_five_positive_segments_load(tmp_path, segments):
+    # a ladder that is not binary is the designer's choice, and the trim benches judge it
+    text = GOOD.replace(SEGMENTS, f"segments     = {segments}")
+    expected = tuple(int(units) for units in segments.strip("[]").split(","))
+    assert sizing.load(write(tmp_path, text)).trim["segments"] == expected
+
+
+@pytest.mark.parametrize("new, message", [
+    ("", r"\[trim\] needs segments"),
+    ("segments     = [1, 2, 4, 8]", r"segments must list 5 unit counts, LSB first, not \[1, 2, 4, 8\]"),
+    ("segments     = [1, 2, 4, 8, 16, 32]", "segments must list 5 unit counts"),
+    ("segments     = []", "segments must list 5 unit counts"),
+    ('segments     = "1 2 4 8 16"', "segments must list 5 unit counts"),
+    ("segments     = 31", "segments must list 5 unit counts"),
+    ("segments     = {lsb = 1}", "segments must list 5 unit counts"),
+    ("segments     = [0, 2, 4, 8, 16]", r"segments\[0\] must be above zero, not 0"),
+    ("segments     = [1, 2, 4, 8, -16]", r"segments\[4\] must be above zero, not -16"),
+    ("segments     = [1, 2.0, 4, 8, 16]", r"segments\[1\] must be a whole number, not 2.0"),
+    ("segments     = [1, 2, true, 8, 16]", r"segments\[2\] must be a number, not True"),
+    ('segments     = [1, 2, 4, "8", 16]', r"segments\[3\] must be a number, not '8'"),
+    ("segments     = [1, 2, 4, [8], 16]", r"segments\[3\] must be a number"),
+])
+def test_bad_segments_fail(tmp_path, new, message):
+    assert SEGMENTS in GOOD
+    with pytest.raises(SizingError, match=message):
+        sizing.load(write(tmp_path, GOOD.replace(SEGMENTS, new)))
+
+
+def test_garbled_segments_fail(tmp_path):
+    with pytest.raises(SizingError, match="unreadable sizing file"):
+        sizing.load(write(tmp_path, GOOD.replace(SEGMENTS, "segments     = [1, 2, 4,")))
 
 
 @pytest.mark.parametrize("table", ["[block]", "[resistor]", "[trim]"])
@@ -192,6 +242,18 @@ def test_tcl_view_reads_back(tmp_path):
     script = f"source {out}; puts \"$::sz(m1.w) $::sz(m2.series) $::sz(resistor.unit_l) $::sz(block.kit)\""
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
     assert result.stdout.split() == ["2", "3", "10.9", "sky130"]
+
+
+def test_tcl_view_lists_the_segments(tmp_path):
+    text = GOOD.replace(SEGMENTS, "segments     = [2, 2, 4, 8, 16]")
+    view = sizing.tcl(sizing.load(write(tmp_path, text)))
+    assert re.search(r"^    trim\.segments +\{2 2 4 8 16\}$", view, re.MULTILINE)
+
+    out = tmp_path / "sizing.tcl"
+    out.write_text(view)
+    script = f"source {out}; puts \"[llength $::sz(trim.segments)] [lindex $::sz(trim.segments) 0]\""
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    assert result.stdout.split() == ["5", "2"]
 
 
 def test_tcl_view_holds_the_optional_keys(tmp_path):

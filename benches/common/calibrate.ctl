@@ -16,13 +16,16 @@ let trim_predicted_ua = 0
 setplot $trim_plot
 
 * inputs
-* A line that starts with Error: voids the run, in signoff and in meerkat_bias.spice.
+* An Error: line voids the run in signoff and in meerkat_bias.spice, and the exit
+* status voids it in CACE, which reads no log.
 let trim_law_length = length(trim_law)
 if trim_law_length <> 32
   echo "Error: calibrate.ctl: trim_law holds $&trim_law_length values, not 32"
+  quit 1
 end
 if trim_measured_ua <= 0
   echo "Error: calibrate.ctl: trim_measured_ua = $&trim_measured_ua is not above zero"
+  quit 1
 end
 
 * nearest prediction, lower code on a tie

@@ -8,6 +8,7 @@
 * supply, so it voids the run.
 if code < 0 | code > 31 | code <> floor(code)
   echo "Error: set_code.ctl: code = $&code is not a whole number from 0 to 31"
+  quit 1
 end
 
 alter Vt0 dc = supply * (code - 2 * floor(code / 2))

@@ -7,15 +7,17 @@
 * step_max_pct in the constants plot, beside the outputs of calibrate.ctl.
 
 * inputs
-* A line that starts with Error: voids the run. Out-of-range indices only warn
+* An Error: line and the exit status void the run. Out-of-range indices only warn
 * in ngspice, so a short sweep has to be caught here.
 let figures_length = length(iout_codes_ua)
 if figures_length <> 32
   echo "Error: trim_figures.ctl: iout_codes_ua holds $&figures_length values, not 32"
+  quit 1
 end
 let figures_least = vecmin(iout_codes_ua)
 if figures_least <= 0
   echo "Error: trim_figures.ctl: the least of iout_codes_ua is $&figures_least, not above zero"
+  quit 1
 end
 
 * outputs in the constants plot

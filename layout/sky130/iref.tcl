@@ -682,10 +682,14 @@ proc switch_row {top inverter_x buses switch_x} {
 # even p. Taps leave from bottom junctions on m3.
 
 proc resistor_taps {} {
+    set segments [size trim.segments]
+    if {[llength $segments] != $::bits} {
+        error "trim.segments holds [llength $segments] segments, the switch chain has $::bits"
+    }
     set junction [dict create [size resistor.r0_units] t$::bits]
     set units [size resistor.r0_units]
     for {set bit [expr {$::bits - 1}]} {$bit >= 0} {incr bit -1} {
-        incr units [expr {1 << $bit}]
+        incr units [lindex $segments $bit]
         if {$bit > 0} {
             dict set junction $units t$bit
         }

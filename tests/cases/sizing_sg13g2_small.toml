@@ -199,3 +199,4 @@ l       = 1
 [trim]
 nominal_code = 12
 target_ua    = 1.0
+segments     = [1, 2, 4, 8, 16]

@@ -189,3 +189,49 @@ parameters:
     conditions:
       corner:
         enumerate: [tt, ss, ff, res_bcs, res_wcs]
+
+  startup:
+    display: Start-up from a supply ramp, nominal trim code
+    spec:
+      t90_ramp:
+        display: Start-up time after a supply ramp
+        unit: µs
+        maximum:
+          value: 50
+    tool:
+      ngspice:
+        template: startup.sch
+        format: ascii
+        suffix: .data
+        variables: [t90_ramp, iout_on, t90_settled]
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff, res_bcs, res_wcs]
+      temperature:
+        enumerate: [0, 100]
+      # The ramp time is given in µs, so that both tools pass 10 × 1e-6 to
+      # ngspice, the number it reads from 10u in the signoff deck.
+      tramp:
+        display: Supply ramp time
+        unit: µs
+        enumerate: [1, 10]
+
+  restart:
+    display: Start-up from the zero-current state, supply at vdd, nominal trim code
+    spec:
+      t90_zero:
+        display: Start-up time from zero current
+        unit: µs
+        maximum:
+          value: 50
+    tool:
+      ngspice:
+        template: restart.sch
+        format: ascii
+        suffix: .data
+        variables: [t90_zero, iout_on, t90_settled]
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff, res_bcs, res_wcs]
+      temperature:
+        enumerate: [0, 100]

@@ -1,0 +1,89 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {startup    start-up from a supply ramp at the nominal trim code, SKY130} 0 -620 0 0 0.5 0.5 {}
+T {The supply and the output pin ramp from 0 in tramp, the pin up to vout. The trim bits follow the supply.} 0 -570 0 0 0.3 0.3 {}
+T {Writes t90_ramp (s), the on-state output of the operating point (A) and the settled flag.} 0 -540 0 0 0.3 0.3 {}
+C {meerkat_iref.sym} 560 -300 0 0 {name=x1}
+C {lab_pin.sym} 560 -400 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 560 -200 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 680 -300 0 1 {name=l3 lab=iout}
+C {lab_pin.sym} 440 -300 0 0 {name=l4 lab=t4,t3,t2,t1,t0}
+C {vsource.sym} 0 -300 0 0 {name=Vdd value="dc \{vdd\} pwl(0 0 \{tramp\} \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 0 -330 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 0 -270 0 0 {name=l6 lab=0}
+C {vsource.sym} 100 -300 0 0 {name=Vss value=0 savecurrent=false}
+C {lab_pin.sym} 100 -330 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 100 -270 0 0 {name=l8 lab=0}
+C {vsource.sym} 200 -300 0 0 {name=Vout value="dc \{vout\} pwl(0 0 \{tramp * vout / vdd\} \{vout\})" savecurrent=false}
+C {lab_pin.sym} 200 -330 0 0 {name=l9 lab=iout}
+C {lab_pin.sym} 200 -270 0 0 {name=l10 lab=0}
+C {vsource.sym} 0 -100 0 0 {name=Vt4 value=0 savecurrent=false}
+C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=b4}
+C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=0}
+C {vsource.sym} 100 -100 0 0 {name=Vt3 value=0 savecurrent=false}
+C {lab_pin.sym} 100 -130 0 0 {name=l13 lab=b3}
+C {lab_pin.sym} 100 -70 0 0 {name=l14 lab=0}
+C {vsource.sym} 200 -100 0 0 {name=Vt2 value=0 savecurrent=false}
+C {lab_pin.sym} 200 -130 0 0 {name=l15 lab=b2}
+C {lab_pin.sym} 200 -70 0 0 {name=l16 lab=0}
+C {vsource.sym} 300 -100 0 0 {name=Vt1 value=0 savecurrent=false}
+C {lab_pin.sym} 300 -130 0 0 {name=l17 lab=b1}
+C {lab_pin.sym} 300 -70 0 0 {name=l18 lab=0}
+C {vsource.sym} 400 -100 0 0 {name=Vt0 value=0 savecurrent=false}
+C {lab_pin.sym} 400 -130 0 0 {name=l19 lab=b0}
+C {lab_pin.sym} 400 -70 0 0 {name=l20 lab=0}
+C {asrc.sym} 0 100 0 0 {name=Bt4 function="v = v(vdd) * v(b4) / \{vdd\}"}
+C {lab_pin.sym} 0 70 0 0 {name=l21 lab=t4}
+C {lab_pin.sym} 0 130 0 0 {name=l22 lab=0}
+C {asrc.sym} 100 100 0 0 {name=Bt3 function="v = v(vdd) * v(b3) / \{vdd\}"}
+C {lab_pin.sym} 100 70 0 0 {name=l23 lab=t3}
+C {lab_pin.sym} 100 130 0 0 {name=l24 lab=0}
+C {asrc.sym} 200 100 0 0 {name=Bt2 function="v = v(vdd) * v(b2) / \{vdd\}"}
+C {lab_pin.sym} 200 70 0 0 {name=l25 lab=t2}
+C {lab_pin.sym} 200 130 0 0 {name=l26 lab=0}
+C {asrc.sym} 300 100 0 0 {name=Bt1 function="v = v(vdd) * v(b1) / \{vdd\}"}
+C {lab_pin.sym} 300 70 0 0 {name=l27 lab=t1}
+C {lab_pin.sym} 300 130 0 0 {name=l28 lab=0}
+C {asrc.sym} 400 100 0 0 {name=Bt0 function="v = v(vdd) * v(b0) / \{vdd\}"}
+C {lab_pin.sym} 400 70 0 0 {name=l29 lab=t0}
+C {lab_pin.sym} 400 130 0 0 {name=l30 lab=0}
+C {code_shown.sym} 800 -500 0 0 {name=bench only_toplevel=false value="
+.lib CACE\{root\}/build/sky130/iref/corners.lib CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/benches/sky130/iref/nodeset.sp
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\} vout=CACE\{vout\} tramp=CACE\{tramp\}
+
+.control
+set num_threads=1
+.include CACE\{root\}/build/sky130/iref/trim_law.ctl
+
+* outputs in the constants plot
+set startup_plot = $curplot
+setplot const
+let on_ua      = 0
+let t90_window = 200e-6
+setplot $startup_plot
+
+* on state
+let supply = @vdd[dc]
+let code = trim_nominal
+.include CACE\{root\}/benches/common/set_code.ctl
+op
+let on_ua = i(vout) * 1e6
+
+* ramp
+tran 50n 200u 0 100n
+let output_ua = i(vout) * 1e6
+.include CACE\{root\}/benches/common/t90.ctl
+
+let t90_ramp = t90_us * 1e-6
+let iout_on  = on_ua * 1e-6
+echo $&t90_ramp $&iout_on $&t90_settled > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

@@ -10,7 +10,7 @@ reference whose output is the geometric mean of a current that rises with
 mobility and one that falls with it. A 5-bit resistor trim, set from one
 measurement at 27 C, brings it to 1 uA. The SKY130 block (1.8 V) has an
 xschem schematic, a Magic layout drawn from source and benches for the
-trim, supply, temperature coefficient and mismatch rows; its datasheet is
+trim, supply, temperature coefficient, mismatch and start-up rows; its datasheet is
 `doc/iref_sky130.rst` and the review of its plan is `doc/design_review.rst`.
 The SG13G2 block (1.2 V) has the same schematic topology, a layout placed
 from the kit's SG13_dev PCells by a KLayout Python generator and the same
@@ -110,9 +110,18 @@ the trim law and the corner library that the testbenches include.
 `make cace-study` compares the two at every corner of both kits and writes
 the tables to `study/KIT/iref/cace_compare.txt`.
 
-The package depends on NumPy, SciPy, sympy, PyYAML, the klayout module and
-CACE 2.13.0, the newest release that PyPI serves, all from PyPI. CACE
-brings Flask, matplotlib and ciel with it; only its command line is used.
+Each reference configuration also plants the faults of its datasheet
+(`tests/faults/trim_segment_KIT.patch` and `startup_open_KIT.patch`), which
+`signoff run` applies to a copy of the project and must see caught by the
+trim_step and startup_zero rows. The start-up plots of the datasheets are
+drawn from the waveforms that a signoff run leaves:
+
+    build/venv/bin/python -m meerkat_bias.plots sky130 build/signoff/iref_sky130/spec -o doc/startup_sky130.png
+
+The package depends on NumPy, SciPy, sympy, PyYAML, matplotlib (for the
+start-up plots), the klayout module and CACE 2.13.0, the newest release that
+PyPI serves, all from PyPI. CACE brings Flask and ciel with it; only its
+command line is used.
 
 ## 3 Layout of the repository
 
@@ -120,15 +129,15 @@ The folders are listed in the table below.
 
 | Folder | Holds |
 |---|---|
-| `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, the reference on tables, the optimiser, sizing files and the schematic, trim calibration, bench post-processing, the CACE datasheet runner and its comparison with CACE, layout checks |
+| `meerkat_bias/` | the Python package: kit facts, ngspice runs, equations, device tables, the reference on tables, the optimiser, sizing files and the schematic, trim calibration, bench post-processing, the CACE datasheet runner and its comparison with CACE, layout checks, start-up plots |
 | `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic and its `xschemrc` |
 | `designs/sg13g2/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic, its `xschemrc` and `draw.py`, which writes the schematic |
 | `designs/KIT/iref/cace/` | the CACE datasheet and its xschem testbenches |
 | `layout/sky130/` | the Magic Tcl layout generator |
 | `layout/sg13g2/` | the KLayout Python layout generator, which places SG13_dev PCells |
 | `benches/iref/` | templates of the ngspice benches that `signoff` runs, filled in for each kit by `make netlists` into `build/KIT/iref/benches/` |
-| `benches/KIT/iref/` | the on-state `.nodeset` line of each kit, which the benches take |
-| `benches/common/` | the control lines that the signoff benches and the CACE testbenches include: trim bits, code sweep, calibration, trim figures, trimmed TC and line sensitivity |
+| `benches/KIT/iref/` | the on-state `.nodeset` line and the zero-current `.ic` line of each kit, which the benches take |
+| `benches/common/` | the control lines that the signoff benches and the CACE testbenches include: trim bits, code sweep, calibration, trim figures, trimmed TC, line sensitivity and start-up time |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `study/` | runs made outside CI, named in the documents |
 | `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted patches |
