@@ -299,8 +299,9 @@ figures from the signoff run named in section 1.
        loop length, degeneration and R0 near A4. The start-up pull-down
        MSU was lengthened to 0.5 um by 4 um after F5 (section 6), and the
        block was sized again with it.
-     - tc row on the extracted layout: 167 to 328 ppm/C, 72 ppm/C margin
-       at ff (``doc/iref_sg13g2.rst`` section 5).
+     - tc row on the extracted layout: 96 to 286 ppm/C, 114 ppm/C margin
+       at ff, after the re-sizing for area of S6 (``doc/iref_sg13g2.rst``
+       section 5).
    * - S2
      - First sizing: trim reach +19.57% at ss, +19.61% at ff, +19.82% at
        res_bcs, -19.95% at ff. The trim exponent was about 0.6, because the
@@ -308,8 +309,9 @@ figures from the signoff run named in section 1.
      - high
      - The MN2S sink raises the loop's gain on I2; R0 cut from 31 to 26
        units.
-     - trim rows on the extracted layout: reach_high 20.10% at res_bcs
-       (0.20 points of margin), step 1.873% at res_wcs.
+     - trim rows on the extracted layout: reach_high 21.23% at res_bcs,
+       step 1.973% at res_wcs (0.027 points of margin) after the re-sizing
+       of S6.
    * - S3
      - M18 and MN2S work at a VDS of about 50 mV, below the optimiser's
        saturation guide, on purpose (S1). Their currents then follow lb,
@@ -319,7 +321,7 @@ figures from the signoff run named in section 1.
      - Mismatch: 30 samples after calibration within -0.71% to +0.75%.
        The review of section 6 measured mismatch of the TC (F1).
        Start-up: the startup and restart benches meet both rows on the
-       extracted layout within 32.7 us (S7).
+       extracted layout within 34.5 us (S7).
      - mc, startup_ramp and startup_zero rows.
    * - S4
      - The kit's LU.b deck flags an N+ shape only if no part of it lies
@@ -338,21 +340,26 @@ figures from the signoff run named in section 1.
        wide-metal margin is 0.36 um (M3.e).
      - ``tests/test_sg13g2_rules.py``; ``make checks`` on the layout.
    * - S6
-     - The layout measures 31426 um2 against the 0.02 mm2 stretch row.
+     - The layout measured 31426 um2 against the 0.02 mm2 stretch row. The
+       79 rppd units of 1 um by 104 um and the loop's 40 fingers of
+       12.07 um with their routing channels set the size.
      - low
-     - None in this cut. The 79 rppd units of 1 um by 104 um and the loop's
-       40 fingers of 12.07 um with their routing channels set the size.
-     - Stretch row area; ``brief:area_sg13g2`` on ``signoff/pending``.
+     - The sizing tool takes the rppd unit width as a variable and holds
+       the block area, drawn by the layout generator, as a constraint. The
+       generator puts the pMOS rows beside the resistor. Four attempts are
+       recorded; the fourth measures 18828 um2 with every binding row met,
+       with 0.027% of step margin.
+     - Stretch row area; ``doc/iref_sg13g2.rst`` section 4.1.
    * - S7
-     - At 100 C the leakage of MSD holds su at 0.015 V to 0.20 V during a
+     - At 100 C the leakage of MSD holds su at 0.014 V to 0.20 V during a
        restart, so MSU starts the beta multiplier in weak inversion and the
-       restart takes 22 us to 33 us on the extracted layout, against 9 us
+       restart takes 22 us to 35 us on the extracted layout, against 9 us
        to 14 us at 0 C. Over 30 mismatch samples at tt and 100 C it took
-       29.0 us to 38.4 us.
+       29.8 us to 41.3 us.
      - low
-     - None. The row is met with 17 us of margin. An MSD of 0.5 um by 4 um
-       gave 12.6 us at most on the schematic with the TC unchanged, but
-       needs a new sizing and layout.
+     - None. The row is met with 15.5 us of margin. An MSD of 0.5 um by
+       4 um gave 12.8 us at most on the schematic with the TC unchanged,
+       but needs a new sizing and layout.
      - startup_zero row; ``doc/iref_sg13g2.rst`` section 5.4.
 
 6 Review of the SG13G2 block

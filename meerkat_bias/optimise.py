@@ -33,9 +33,11 @@ class OptimiseError(Exception):
 # a shortfall of one scale unit costs as much as PENALTY ppm/C of drift
 # The rows of the specification weigh heavily; the exponent, inversion and
 # product-law guides weigh as about 100 ppm/C for a miss of 0.05, 0.1 and 5%.
+# The block area is a stretch row. 1000 um2 over it weighs as 100 ppm/C, as
+# much as a 0.01% step miss, which sets it above the guides' scatter.
 SCALES = {
     "supply": 0.1, "reach_low": 0.1, "reach_high": 0.1, "step": 0.01,
-    "headroom": 0.01, "saturation": 0.01, "quad_area": 100.0,
+    "headroom": 0.01, "saturation": 0.01, "quad_area": 100.0, "block_area": 1000.0,
     "exponent": 0.05, "inversion": 0.1, "law_spread": 5.0,
 }
 
@@ -75,6 +77,7 @@ class Limits:
     law_spread_pct: float = 0.5
     margin_v:       float = 0.0
     quad_area_um2:  float = 10000.0
+    block_area_um2: float = 20000.0
     reach_guard:    float = 0.3
     step_guard:     float = 0.1
 
@@ -89,8 +92,13 @@ class Limits:
 # high, because M18 and MN2S sit at a VDS near 2 UT. The I1 stack, which
 # moves the ff TC most, is therefore held at the template's 20 devices, and
 # the other ranges span the region where ngspice meets the TC row
-# (doc/design_review.rst, S1).
+# (doc/design_review.rst, S1). The loop length reaches down to 10.5 um, where
+# the quad and with it the block are narrowest.
 GRID_UM = 0.005     # drawn lengths, both kits
+
+# rppd unit widths from the kit's least (Rppd.a) up, each with its unit length
+# fitted to the same resistance; only the block area tells them apart
+UNIT_WIDTHS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 
 VARIABLES = {
     "sky130": (
@@ -102,12 +110,13 @@ VARIABLES = {
         Variable("nominal_code", ("trim", "nominal_code"), 11, 13),
     ),
     "sg13g2": (
-        Variable("loop_length",        ("device", "m6", "l"), 12.0, 14.0, integer=False, grid=GRID_UM,
+        Variable("loop_length",        ("device", "m6", "l"), 10.5, 14.0, integer=False, grid=GRID_UM,
                  also=(("device", "m17", "l"), ("device", "m10", "l"), ("device", "m18", "l"),
                        ("device", "mdum", "l"))),
         Variable("degeneration_units", ("resistor", "degeneration_units"), 20, 26),
         Variable("r0_units",           ("resistor", "r0_units"), 23, 26),
         Variable("nominal_code",       ("trim", "nominal_code"), 11, 13),
+        Variable("unit_w",             ("resistor", "unit_w"), 0, 5, choices=UNIT_WIDTHS),
     ),
 }
 
@@ -149,6 +158,11 @@ def apply(sizing, variables, values):
         value = variable.value(raw)
         for path in variable.paths():
             set_value(result, path, value)
+
+    # a new unit width keeps the unit's resistance, so the fit starts near it
+    before, after = sizing["resistor"].get("unit_w"), result["resistor"].get("unit_w")
+    if before and after and after != before:
+        result["resistor"]["unit_l"] = sizing["resistor"]["unit_l"] * after / before
     return result
 
 
@@ -199,7 +213,7 @@ def fit_unit(model, target_a):
     return sizing["resistor"]["unit_l"]
 
 
-def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, corrections=None):
+def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, corrections=None, area=None):
     kit = sizing["block"]["kit"]
     corners = corners or CORNERS[kit]
     sizing = copy.deepcopy(sizing)
@@ -247,7 +261,7 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
         entry["trim"] = {name: value + offsets.get(name, 0.0) if isinstance(value, float) else value
                          for name, value in entry["trim"].items()}
 
-    evaluation.constraints = constraints(evaluation.corners, sizing, limits, kit)
+    evaluation.constraints = constraints(evaluation.corners, sizing, limits, kit, area)
     evaluation.worst_tc_at, evaluation.worst_tc = worst({corner: entry["tc"] for corner, entry in
                                                          evaluation.corners.items()})
     return evaluation
@@ -263,7 +277,7 @@ def quad_area(sizing):
                for name in reference.LOOP)
 
 
-def constraints(corners, sizing, limits, kit):
+def constraints(corners, sizing, limits, kit, area=None):
     vdd = sizing["block"]["vdd"]
     margins = {}
     for corner, entry in corners.items():
@@ -278,6 +292,8 @@ def constraints(corners, sizing, limits, kit):
     if "tt" in corners:
         margins["inversion@tt"] = limits.inversion - corners["tt"]["inversion"]
     margins["quad_area"] = limits.quad_area_um2 - quad_area(sizing)
+    if area is not None:
+        margins["block_area"] = limits.block_area_um2 - area(sizing)
     return margins
 
 
@@ -289,9 +305,9 @@ _SEARCH = {}
 
 
 def _cost(key):
-    tables, sizing, variables, limits, corrections = _SEARCH["state"]
+    tables, sizing, variables, limits, corrections, area = _SEARCH["state"]
     try:
-        return evaluate(tables, apply(sizing, variables, key), limits, corrections=corrections).cost()
+        return evaluate(tables, apply(sizing, variables, key), limits, corrections=corrections, area=area).cost()
     except (reference.ReferenceError, trim.TrimError):
         return math.inf
 
@@ -344,10 +360,10 @@ def search(variables, costs_of, generations, population):
 
 
 def optimise(tables, sizing, variables=None, limits=Limits(), generations=8, population=5, workers=1,
-             progress=None, corrections=None):
+             progress=None, corrections=None, area=None):
     kit = sizing["block"]["kit"]
     variables = variables or VARIABLES[kit]
-    _SEARCH["state"] = (tables, sizing, variables, limits, corrections)
+    _SEARCH["state"] = (tables, sizing, variables, limits, corrections, area)
     seen = []
 
     # each generation's new sizings are evaluated at once, on forked workers
@@ -365,7 +381,7 @@ def optimise(tables, sizing, variables=None, limits=Limits(), generations=8, pop
             return costs
 
         best, count = search(variables, costs_of, generations, population)
-    return evaluate(tables, apply(sizing, variables, best), limits, corrections=corrections), count
+    return evaluate(tables, apply(sizing, variables, best), limits, corrections=corrections, area=area), count
 
 
 def corrections_from(evaluation, simulated):

@@ -364,11 +364,12 @@ class Reference:
     def resistance(self, corner, rows, codes):
         resistor = self.sizing["resistor"]
         name = self.models[resistor["model"]]
-        unit = self.tables.resistance(name, corner, self.temps, resistor["unit_l"])[rows]
+        unit = self.tables.resistance(name, corner, self.temps, resistor["unit_l"], resistor.get("unit_w"))[rows]
         total = unit * resistor["r0_units"]
         switches = self._switch_resistance(corner, rows)
+        segments = self.sizing.get("trim", {}).get("segments") or [2 ** bit for bit in range(BITS)]
         for bit, on in enumerate(code_bits(codes)):
-            segment = unit * 2 ** bit
+            segment = unit * segments[bit]
             shorted = segment * switches[bit] / (segment + switches[bit])
             total = total + np.where(on == 1, segment, shorted)
         degeneration = unit * resistor.get("degeneration_units", 0)

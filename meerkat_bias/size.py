@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meerkat_bias import bench, kits, optimise, reference, schematic, spice, tables, trim
+from meerkat_bias import bench, floorplan, kits, optimise, reference, schematic, spice, tables, trim
 from meerkat_bias.sizing import SizingError, read_segments, read_toml
 from meerkat_bias.reference import TRIM_TEMP
 
@@ -17,6 +17,7 @@ TOLERANCES    = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
 RULE          = "# " + "-" * 78
 PASSES        = 2
 NOMINAL_CODES = range(8, 17)
+AREA_STEP_UM  = 0.5      # loop length step of the area grid
 PROJECT       = Path(__file__).resolve().parents[1]
 
 
@@ -217,7 +218,7 @@ def _choice_text(choice):
     return f"The optimiser's code {before} became code {after}, whose smallest margin is {margin:.2f} points ({worst})."
 
 
-def report(kit, command, passes, tables_key, limits, choice, drifts):
+def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None, final_area=None):
     evaluation, simulated, _, _, corrections = passes[-1]
     nominal = evaluation.sizing["trim"]["nominal_code"]
     name = kit.name.upper()
@@ -301,7 +302,24 @@ def report(kit, command, passes, tables_key, limits, choice, drifts):
     rows = [[name, f"{margin:.4g}", "met" if margin >= 0 else "missed"]
             for name, margin in evaluation.constraints.items()]
     lines += _rows(["Constraint", "Margin", "State"], rows)
+    if areas:
+        lines += _area_section(areas, final_area, limits)
     return "\n".join(lines)
+
+
+def _area_section(areas, final_area, limits):
+    widths = sorted({width for width, _ in areas})
+    lengths = sorted({length for _, length in areas})
+    lines = ["9 Block area", "============", "",
+             "The layout generator drew the template at every rppd unit width and at loop lengths "
+             "on a grid, each unit length scaled to keep the unit's resistance, before the search. "
+             "The optimiser reads the block_area constraint from these areas, in um2, interpolated "
+             f"in the loop length, against {limits.block_area_um2:.0f} um2.", ""]
+    rows = [[f"{width:g}", *(f"{areas[(width, length)]:.0f}" for length in lengths)] for width in widths]
+    lines += _rows(["Unit width (um)", *(f"Loop {length:g} um" for length in lengths)], rows)
+    if final_area is not None:
+        lines += [f"The chosen sizing's own layout measures {final_area:.0f} um2.", ""]
+    return lines
 
 
 def optimise_value(sizing, path):
@@ -343,6 +361,17 @@ def run(kit_name, generations=8, population=5, workers=None, progress=None, root
     output = Path(design) / kit.name / "iref" / "sizing.toml"
     workers = workers or os.cpu_count() or 1
 
+    # block area over the unit widths and loop lengths that the search can take
+    areas, area = None, None
+    if kit.name in floorplan.GENERATORS:
+        variables = {variable.name: variable for variable in optimise.VARIABLES[kit.name]}
+        loop = variables["loop_length"]
+        lengths = [float(value) for value in np.arange(loop.low, loop.high + AREA_STEP_UM / 2, AREA_STEP_UM)]
+        areas = floorplan.area_grid(start, variables["unit_w"].choices, lengths,
+                                    lambda sizing: dump(sizing, command, template.name), kit.name,
+                                    Path("build/size/floorplan"), root=root, workers=workers)
+        area = floorplan.AreaGrid(areas)
+
     # The second pass corrects the tables by the ngspice offsets of the first
     # pass's sizing, since the tables leave the trim reach about 1% wide.
     passes = []
@@ -351,7 +380,7 @@ def run(kit_name, generations=8, population=5, workers=None, progress=None, root
         began = time.monotonic()
         evaluation, count = optimise.optimise(table, start, limits=limits, generations=generations,
                                               population=population, workers=workers, progress=progress,
-                                              corrections=corrections)
+                                              corrections=corrections, area=area)
         seconds = time.monotonic() - began
         sizing = evaluation.sizing
         nominal = sizing["trim"]["nominal_code"]
@@ -360,7 +389,7 @@ def run(kit_name, generations=8, population=5, workers=None, progress=None, root
         output.write_text(dump(sizing, command, template.name))
         simulated, law = check(output, list(evaluation.corners), workers, root=root)
         passes.append((evaluation, simulated, count, seconds, corrections))
-        raw = optimise.evaluate(table, sizing, limits, fit=False)
+        raw = optimise.evaluate(table, sizing, limits, fit=False, area=area)
         corrections = optimise.corrections_from(raw, simulated)
 
     # the nominal code is chosen again from the simulated laws of every corner
@@ -377,7 +406,10 @@ def run(kit_name, generations=8, population=5, workers=None, progress=None, root
     sizing["trim"]["law"] = [float(value) for value in law]
     output.write_text(dump(sizing, command, template.name))
 
-    text = report(kit, command, passes, table.path.name, limits, choice, budget(table, sizing))
+    final_area = None
+    if areas:
+        final_area = floorplan.layout_area(output.read_text(), kit.name, Path("build/size/floorplan/chosen"), root)
+    text = report(kit, command, passes, table.path.name, limits, choice, budget(table, sizing), areas, final_area)
     report_path = Path(doc) / f"sizing_{kit.name}.rst"
     report_path.write_text(text + "\n")
     return evaluation, simulated, output, report_path

@@ -504,10 +504,15 @@ class Tables:
         width = self.meta["resistors"][name]["width"]
         return short - self.sheet(name, corner, temp) * first / width
 
-    def resistance(self, name, corner, temp, length):
+    # A unit of another width takes the swept sheet and contact resistance
+    # scaled by width, which leaves out narrow-width effects of the model.
+    def resistance(self, name, corner, temp, length, width=None):
         self._resistor(name, corner)
-        width = self.meta["resistors"][name]["width"]
-        return self.ends(name, corner, temp) + self.sheet(name, corner, temp) * length / width
+        swept = self.meta["resistors"][name]["width"]
+        width = swept if width is None else width
+        if width <= 0:
+            raise TableError(f"{self.path}: resistor {name} width {width!r} is not above zero")
+        return self.ends(name, corner, temp) * swept / width + self.sheet(name, corner, temp) * length / width
 
 
 # ------------------------------------------------------------------------------

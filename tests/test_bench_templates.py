@@ -14,8 +14,8 @@ from meerkat_bias.bench import BenchError, deck, nodeset, offstate
 
 ROOT    = Path(__file__).resolve().parent.parent
 KITS    = ("sky130", "sg13g2")
-NAMES   = ("trim", "supply", "loop", "tc", "mc", "startup", "restart")
-LAWS    = ("tc", "mc", "startup", "restart")
+NAMES   = ("trim", "supply", "loop", "tc", "mc", "startup", "restart", "line", "noise")
+LAWS    = ("tc", "mc", "startup", "restart", "line", "noise")
 CONFIGS = {"sky130": ROOT / "signoff" / "iref_sky130.toml", "sg13g2": ROOT / "signoff" / "iref_sg13g2.toml"}
 COMMON  = ROOT / "benches" / "common"
 SHARED  = {
@@ -26,6 +26,8 @@ SHARED  = {
     "mc":     ["set_code.ctl", "calibrate.ctl", "set_code.ctl"],
     "startup": ["set_code.ctl", "t90.ctl"],
     "restart": ["set_code.ctl", "zero_state.ctl", "t90.ctl"],
+    "line":    ["line.ctl"],
+    "noise":   ["noise.ctl"],
 }
 
 INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -190,7 +192,7 @@ def test_broken_input_fails(tmp_path, path, old, new, message):
 
 @pytest.mark.parametrize("kit, name, missing, message", [
     ("nokit", "tc", None, "unknown kit 'nokit'"),
-    ("sky130", "noise", None, r"benches/iref/noise\.sp: no such bench template"),
+    ("sky130", "nobench", None, r"benches/iref/nobench\.sp: no such bench template"),
     ("sg13g2", "tc", "benches/sg13g2/iref/nodeset.sp", r"nodeset\.sp: no such nodeset file"),
     ("sg13g2", "restart", "benches/sg13g2/iref/offstate.sp", r"offstate\.sp: no such offstate file"),
 ])
@@ -266,3 +268,17 @@ def test_command_usage_errors(argv):
     with pytest.raises(SystemExit) as stop:
         bench.main(argv)
     assert stop.value.code == 2
+
+
+# ------------------------------------------------------------------------------
+# Noise deck
+# ------------------------------------------------------------------------------
+# noise.ctl takes v(sense) as i(vout) and Vdd as the input source, which must
+# have an AC value.
+
+@pytest.mark.parametrize("kit", KITS)
+def test_noise_deck_senses_the_output_through_one_ohm(kit):
+    lines = deck(kit, "noise", ROOT).split("\n.control\n")[0].splitlines()
+    controlled = [line for line in lines if line[:1].upper() in ("E", "F", "G", "H")]
+    assert controlled == ["Hsense sense 0 Vout 1"]
+    assert [line for line in lines if line.lower().startswith("vdd ")] == ["Vdd  vdd  0  dc {vdd} ac 1"]

@@ -502,3 +502,157 @@ def test_zero_state_without_core_net(tmp_path):
     body = ["tran 1n 10n", f".include {COMMON / 'zero_state.ctl'}", "let started_off = 1"]
     with pytest.raises(spice.SpiceError):
         simulate(tmp_path, circuit, body, ("started_off",))
+
+
+# ------------------------------------------------------------------------------
+# noise.ctl
+# ------------------------------------------------------------------------------
+# The toy part is the noiseless law part of the line tests, with noisy parts
+# added between the output pin and a source at vout, so a resistor there
+# carries no DC and its whole thermal current flows through Vout.
+
+BOLTZMANN = 1.380649e-23
+KELVIN    = 300.15
+BAND      = (0.5, 500.0)
+
+NOISE_PART = SOURCES.replace("Vdd  vdd  0  {vdd}", "Vdd  vdd  0  dc {vdd} ac 1") + """Bout   vdd iout I = (v(vdd) - v(iout)) * (76 - {code}) / (64 * {resistance!r})
+Hsense sense 0 Vout 1
+Vnoisy noisy 0 {vout}
+"""
+
+NOISE_NAMES = ("in_rms_pa", "spot_1hz_pa", "spot_100hz_pa", "noise_iout_ua", "trim_code", "trim_clamped")
+
+
+def thermal(resistance):
+    return 4 * BOLTZMANN * KELVIN / resistance
+
+
+def noise_part(elements, vdd=1.8, vout=0.6):
+    resistance = (vdd - vout) / (LAW_UNIT * 1e-6)
+    return NOISE_PART.format(vdd=vdd, vout=vout, code=CODE, resistance=resistance) + elements
+
+
+def run_noise(folder, elements, law=True, body=None, part=None, after=(), expect=NOISE_NAMES):
+    lines = ["let supply = 1.8"] if body is None else body
+    lines += [f".include {COMMON / 'noise.ctl'}", *after]
+    circuit = noise_part(elements) if part is None else part
+    return simulate(folder, circuit, lines, expect, law_file(folder, LAW_TIE) if law else None)
+
+
+def voided_log(folder, elements, **options):
+    with pytest.raises(spice.SpiceError, match="exit status 1"):
+        run_noise(folder, elements, **options)
+    return (folder / "run" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("resistance", [1e3, 47e3])
+def test_noise_of_a_resistor_by_hand(tmp_path, resistance):
+    figures = run_noise(tmp_path, f"Rnoisy noisy iout {resistance!r}\n")
+    assert figures["trim_code"] == HAND_CODE
+    assert figures["trim_clamped"] == 0
+    assert figures["noise_iout_ua"] == pytest.approx(HAND_OUTPUT, rel=TIGHT)
+    spot = math.sqrt(thermal(resistance)) * 1e12
+    assert figures["in_rms_pa"] == pytest.approx(spot * math.sqrt(BAND[1] - BAND[0]), rel=1e-4)
+    assert figures["spot_1hz_pa"] == pytest.approx(spot, rel=1e-5)
+    assert figures["spot_100hz_pa"] == pytest.approx(spot, rel=1e-5)
+
+
+# 1 Mohm into the output pin through 15.9 nF, a high pass at 10 Hz, so the
+# spot noise at 1 Hz is a tenth of that at 100 Hz
+FILTER_OHMS  = 1e6
+FILTER_FARAD = 1 / (2 * math.pi * 10 * FILTER_OHMS)
+
+
+def filtered_power(frequency):
+    x = 2 * math.pi * FILTER_OHMS * FILTER_FARAD * frequency
+    return thermal(FILTER_OHMS) * x * x / (1 + x * x)
+
+
+def filtered_integral(low, high):
+    rate = 2 * math.pi * FILTER_OHMS * FILTER_FARAD
+    return thermal(FILTER_OHMS) * ((high - low) - (math.atan(rate * high) - math.atan(rate * low)) / rate)
+
+
+def test_noise_of_a_filtered_resistor_by_hand(tmp_path):
+    elements = f"Rfilter node 0 {FILTER_OHMS!r}\nCfilter node iout {FILTER_FARAD!r}\n"
+    figures = run_noise(tmp_path, elements)
+    assert figures["spot_1hz_pa"] == pytest.approx(math.sqrt(filtered_power(1.0)) * 1e12, rel=1e-5)
+    assert figures["spot_100hz_pa"] == pytest.approx(math.sqrt(filtered_power(100.0)) * 1e12, rel=1e-5)
+    assert figures["spot_100hz_pa"] > 9 * figures["spot_1hz_pa"]
+    assert figures["in_rms_pa"] == pytest.approx(math.sqrt(filtered_integral(*BAND)) * 1e12, rel=1e-3)
+
+
+def test_noise_leaves_the_contribution_list_current(tmp_path):
+    after = ["let listed_power = onoise_total_rnoisy", "let listed_total = onoise_total"]
+    figures = run_noise(tmp_path, "Rnoisy noisy iout 1e3\n", after=after,
+                        expect=("listed_power", "listed_total", "in_rms_pa"))
+    power = thermal(1e3) * (BAND[1] - BAND[0])
+    assert figures["listed_power"] == pytest.approx(power, rel=1e-4)
+    assert figures["listed_total"] == pytest.approx(power, rel=1e-4)
+    assert figures["in_rms_pa"] == pytest.approx(math.sqrt(figures["listed_total"]) * 1e12, rel=TIGHT)
+
+
+# A negative resistor has negative thermal noise, as the kit's fully-on
+# nfet_g5v0d10v5 has. Beside a larger positive one the total stays positive.
+CONTRIBUTIONS = {
+    "negative listed first":    "Ra noisy iout -2e3\nRz noisy iout 1e3\n",
+    "negative listed last":     "Ra noisy iout 1e3\nRz noisy iout -2e3\n",
+    "just below zero":          "Ra noisy iout 1e3\nRz noisy iout -1e12\n",
+}
+
+
+@pytest.mark.parametrize("name", list(CONTRIBUTIONS))
+def test_noise_negative_contribution_voids_the_run(tmp_path, name):
+    log = voided_log(tmp_path, CONTRIBUTIONS[name])
+    assert "Error: noise.ctl: a contribution of the noise plot is negative or not a number" in log
+    assert "in_rms_pa = " not in log
+
+
+def test_noise_tiny_positive_contribution_passes(tmp_path):
+    figures = run_noise(tmp_path, "Ra noisy iout 1e3\nRz noisy iout 1e12\n")
+    power = (thermal(1e3) + thermal(1e12)) * (BAND[1] - BAND[0])
+    assert figures["in_rms_pa"] == pytest.approx(math.sqrt(power) * 1e12, rel=1e-4)
+
+
+# A diode of 1 A saturation current carries about 2.5e8 A at 0.5 V, and its
+# flicker noise of kf = 1e300 and af = 400 overflows, which makes the total nan.
+TOTALS = {
+    "negative total":  "Rnoisy noisy iout -1e3\n",
+    "zero total":      "Ra noisy iout 1e3\nRz noisy iout -1e3\n",
+    "nan total":       "Vanode anode 0 1.1\nDnoisy anode iout overflow\n.model overflow d is=1 kf=1e300 af=400\n",
+}
+
+
+@pytest.mark.parametrize("name", list(TOTALS))
+def test_noise_total_not_positive_and_finite_voids_the_run(tmp_path, name):
+    log = voided_log(tmp_path, TOTALS[name])
+    assert "Error: noise.ctl: the integrated noise power is" in log
+    assert "not a positive finite number" in log
+
+
+def test_noise_without_law_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="trim_"):
+        run_noise(tmp_path, "Rnoisy noisy iout 1e3\n", law=False)
+
+
+def test_noise_with_a_short_law_voids_the_run(tmp_path):
+    body = ["let trim_law = vector(31)", "let supply = 1.8"]
+    with pytest.raises(spice.SpiceError, match="trim_law holds 31 values, not 32"):
+        run_noise(tmp_path, "Rnoisy noisy iout 1e3\n", body=body)
+
+
+def test_noise_without_supply(tmp_path):
+    with pytest.raises(spice.SpiceError, match="supply"):
+        run_noise(tmp_path, "Rnoisy noisy iout 1e3\n", body=[])
+
+
+def test_noise_without_ac_input_voids_the_run(tmp_path):
+    part = noise_part("Rnoisy noisy iout 1e3\n").replace("dc 1.8 ac 1", "dc 1.8")
+    log = voided_log(tmp_path, None, part=part)
+    assert "Error: noise.ctl: the integrated noise power is 0 A^2" in log
+
+
+def test_noise_without_sense_source(tmp_path):
+    part = noise_part("Rnoisy noisy iout 1e3\n").replace("Hsense sense 0 Vout 1\n", "")
+    with pytest.raises(spice.SpiceError):
+        run_noise(tmp_path, None, part=part)

@@ -70,6 +70,22 @@ def test_quad_area_edge():
     assert optimise.constraints({"tt": corner()}, data, Limits(quad_area_um2=area - 1), "sky130")["quad_area"] < 0
 
 
+def test_block_area_edge():
+    data = sizing()
+    inside = optimise.constraints({"tt": corner()}, data, LIMITS, "sky130", lambda _: 19999.9)
+    past = optimise.constraints({"tt": corner()}, data, LIMITS, "sky130", lambda _: 20000.1)
+    assert inside["block_area"] == pytest.approx(0.1)
+    assert past["block_area"] == pytest.approx(-0.1)
+    assert "block_area" not in optimise.constraints({"tt": corner()}, data, LIMITS, "sky130")
+
+
+def test_block_area_weighs_less_than_a_binding_row():
+    # 1000 um2 over the area row costs as much as a 0.01% step miss
+    evaluation = optimise.Evaluation({}, constraints={"block_area": -1000.0}, worst_tc=0.0)
+    step = optimise.Evaluation({}, constraints={"step@tt": -0.01}, worst_tc=0.0)
+    assert evaluation.cost() == pytest.approx(step.cost())
+
+
 def test_miss_makes_evaluation_infeasible():
     evaluation = optimise.Evaluation({}, constraints={"supply@tt": 0.1, "step@ss": -0.01}, worst_tc=100.0)
     assert not evaluation.feasible
@@ -122,12 +138,20 @@ def test_apply_rounds_integers():
 
 def test_apply_sets_every_sg13g2_loop_length():
     data = tomllib.loads(SG13G2.read_text())
-    result = optimise.apply(data, optimise.VARIABLES["sg13g2"], [12.3012, 22.4, 24.4, 12.2])
+    result = optimise.apply(data, optimise.VARIABLES["sg13g2"], [12.3012, 22.4, 24.4, 12.2, 5])
     assert {result["device"][name]["l"] for name in ("m6", "m17", "m10", "m18", "mdum")} == {12.3}
     assert result["device"]["mi1"]["series"] == data["device"]["mi1"]["series"]
     assert result["resistor"]["degeneration_units"] == 22
     assert result["resistor"]["r0_units"] == 24
     assert result["trim"]["nominal_code"] == 12
+
+
+@pytest.mark.parametrize("index, width", [(0, 0.5), (5, 1.0), (2, 0.7)])
+def test_apply_unit_width_keeps_the_unit_resistance(index, width):
+    data = tomllib.loads(SG13G2.read_text())
+    result = optimise.apply(data, optimise.VARIABLES["sg13g2"], [12.0, 22, 24, 12, index])
+    assert result["resistor"]["unit_w"] == width
+    assert result["resistor"]["unit_l"] / width == pytest.approx(data["resistor"]["unit_l"] / data["resistor"]["unit_w"])
 
 
 @pytest.mark.parametrize("kit, template", [("sky130", TEMPLATE), ("sg13g2", SG13G2)])

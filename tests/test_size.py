@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from meerkat_bias import cli, kits, size, sizing
+from meerkat_bias import cli, kits, optimise, size, sizing
 
 ROOT     = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
@@ -111,3 +111,17 @@ def test_check_needs_tt(tmp_path):
     path.write_text(size.dump(data, "test", TEMPLATE.name))
     with pytest.raises(size.SizeError, match="needs the tt corner"):
         size.check(path, ["ff"], workers=1, folder=tmp_path / "runs")
+
+
+# ------------------------------------------------------------------------------
+# Block area section
+# ------------------------------------------------------------------------------
+
+def test_area_section_lists_the_grid_and_the_chosen_layout():
+    areas = {(0.5, 12.0): 19168.4, (0.5, 12.5): 19889.0, (1.0, 12.0): 31376.0, (1.0, 12.5): 32473.0}
+    text = "\n".join(size._area_section(areas, 18828.05, optimise.Limits()))
+    assert "against 20000 um2" in text
+    assert "     - Loop 12 um\n     - Loop 12.5 um" in text
+    assert "   * - 0.5\n     - 19168\n     - 19889" in text
+    assert "   * - 1\n     - 31376\n     - 32473" in text
+    assert "The chosen sizing's own layout measures 18828 um2." in text

@@ -181,6 +181,20 @@ def test_resistance_adds_ends_and_body(extract):
     assert table.ends("rppd", "tt", 50) > 0
 
 
+def test_resistance_of_a_narrower_unit(extract):
+    # half the width and half the length: the body keeps its squares, the ends double
+    table = extract["sg13g2"]
+    ends, body = table.ends("rppd", "tt", 50), table.sheet("rppd", "tt", 50) * 20.0
+    assert table.resistance("rppd", "tt", 50, 10.0, 0.5) == pytest.approx(2 * ends + body)
+    assert table.resistance("rppd", "tt", 50, 20.0, 1.0) == pytest.approx(table.resistance("rppd", "tt", 50, 20.0))
+
+
+@pytest.mark.parametrize("width", [0.0, -0.5])
+def test_resistance_of_no_width_fails(extract, width):
+    with pytest.raises(tables.TableError, match="not above zero"):
+        extract["sg13g2"].resistance("rppd", "tt", 50, 10.0, width)
+
+
 # ------------------------------------------------------------------------------
 # Lookups
 # ------------------------------------------------------------------------------

@@ -64,7 +64,7 @@ GATE_CLEAR = 1.75     # Activ edge to the first track on a gate side with a stri
 ROW_GAP    = 0.60
 RING       = 0.50     # quad guard ring width
 RING_CLEAR = 1.00     # quad rows to the ring
-RES_PITCH  = 1.40     # rppd units side by side; their SalBlock and implants merge
+RES_GAP    = 0.40     # rppd units side by side; their SalBlock and implants merge
 RES_CLEAR  = 1.00     # rppd head pad to the first track
 BAND_GAP   = 3.00     # rows left of the resistor to its first unit
 MIN_SIDE   = 30.0     # narrowest rows worth placing left of the resistor
@@ -420,11 +420,11 @@ class Block:
         pad = {+1: y0 + unit_l + 0.28, -1: y0 - 0.28}
         ends = []
         for index, (name, top_net, bottom_net) in enumerate(units):
-            x = x0 + index * RES_PITCH
+            x = x0 + index * (unit_w + RES_GAP)
             c.place(cell, rppd, x, y0)
             ends.append({+1: top_net, -1: bottom_net, "x": x})
 
-        right = x0 + (len(units) - 1) * RES_PITCH + unit_w
+        right = x0 + (len(units) - 1) * (unit_w + RES_GAP) + unit_w
         c.rect(cell, PSD, x0 - 0.18, y0 - 0.61, right + 0.18, y0 + unit_l + 0.61)
         c.rect(cell, EXTBLOCK, x0 - 0.2, y0 - 0.61, right + 0.2, y0 + unit_l + 0.61)
         c.rect(cell, SALBLOCK, x0 - 0.2, y0, right + 0.2, y0 + unit_l)
@@ -437,7 +437,7 @@ class Block:
                 x = ends[index]["x"]
                 join = index + 1 < len(ends) and ends[index + 1][side] == net and net != "vss"
                 if join:
-                    c.rect(cell, METAL1, x + 0.02, pad[side] - 0.15, x + RES_PITCH + unit_w - 0.02, pad[side] + 0.15)
+                    c.rect(cell, METAL1, x + 0.02, pad[side] - 0.15, x + 2 * unit_w + RES_GAP - 0.02, pad[side] + 0.15)
                 if not self.inner(net):
                     channel.terminals.append(Terminal(net, x + unit_w / 2, pad[side], side))
                 index += 2 if join else 1
@@ -553,10 +553,12 @@ def well_rows(block, cell, rows, y, x_start, width):
     """pMOS rows in one n-well, then nMOS rows."""
     pmos = [row for row in rows if row.polarity == "p"]
     nmos = [row for row in rows if row.polarity == "n"]
-    well_bottom = y
-    y = place_rows(block, cell, pmos, y + 0.8, x_start)
-    block.canvas.rect(cell, NWELL, x_start - 1.5, well_bottom, x_start + width + 1.0, y + 0.2)
-    return place_rows(block, cell, nmos, y + 1.2, x_start)
+    if pmos:
+        well_bottom = y
+        y = place_rows(block, cell, pmos, y + 0.8, x_start)
+        block.canvas.rect(cell, NWELL, x_start - 1.5, well_bottom, x_start + width + 1.0, y + 0.2)
+        y += 1.2
+    return place_rows(block, cell, nmos, y, x_start)
 
 
 def usage(rows, sizing):
@@ -595,34 +597,46 @@ def build(sizing_path, out):
             upper, lower = unit.nodes[0], unit.nodes[1]
             chain.append((unit.name, upper, lower) if index % 2 == 0 else (unit.name, lower, upper))
     unit_l = snap(resistor["unit_l"])
-    resistor_width = (len(chain) - 1) * RES_PITCH + resistor["unit_w"]
+    resistor_width = (len(chain) - 1) * (resistor["unit_w"] + RES_GAP) + resistor["unit_w"]
 
-    # the quad sets the block width; the pMOS and the short nMOS rows fit
-    # left of the resistor when they can, their tracks running over its body
+    # The quad sets the block width. The pMOS and the short nMOS rows go left
+    # of the resistor, their tracks running over its body, or above it, or
+    # the pMOS rows left of it and the nMOS rows above, whichever is lowest.
+    # A band taller than the resistor lifts its upper tracks.
     quad = [Row(line, "n") for line in quad_rows(rows, sizing)]
     width = max(row.span for row in quad) + 2 * (RING + RING_CLEAR) + 1.2
     side = width - resistor_width - BAND_GAP
+    base = 2.0 + 4 * TRACK_STEP
+    above_resistor = base + unit_l + 0.43 + RES_CLEAR
 
-    def band(limit):
-        return ([Row(line, "p") for line in fold(pmos_line(rows, sizing), limit)]
-                + [Row(line, "n") for line in fold(nmos_line(rows, sizing), limit)])
+    def pmos_band(limit):
+        return [Row(line, "p") for line in fold(pmos_line(rows, sizing), limit)]
 
-    fits = side >= MIN_SIDE and band_height(band(side), side, block.usage) <= unit_l - 1.0
+    def nmos_band(limit):
+        return [Row(line, "n") for line in fold(nmos_line(rows, sizing), limit)]
+
+    def top_of(beside, above):
+        lift = base + band_height(beside, side, block.usage) if beside else 0.0
+        return max(above_resistor, lift) + (band_height(above, width, block.usage) if above else 0.0)
+
+    arrangements = [([], pmos_band(width) + nmos_band(width))]
+    if side >= MIN_SIDE:
+        arrangements += [(pmos_band(side) + nmos_band(side), []), (pmos_band(side), nmos_band(width))]
+    beside, above = min(arrangements, key=lambda arrangement: top_of(*arrangement))
     chains = ([Row(line, "n") for line in serpentine(i2_chain(rows, sizing), width)]
               + [Row(line, "n") for line in serpentine(i1_chain(rows, sizing), width)])
 
     # resistor band
-    x_resistor = side + BAND_GAP if fits else 0.0
-    base = 2.0 + 4 * TRACK_STEP
+    x_resistor = side + BAND_GAP if beside else 0.0
     lower, upper = block.resistors(top, chain, x_resistor, base, resistor["unit_w"], unit_l)
     block.tracks(top, lower, base - 0.43 - RES_CLEAR)
-    y = base + unit_l + 0.43 + RES_CLEAR
+    y = above_resistor
+    if beside:
+        y = max(y, well_rows(block, top, beside, base, 0.0, side))
     block.tracks(top, upper, y)
-    if fits:
-        well_rows(block, top, band(side), base, 0.0, side)
     y += block.depth(upper) + ROW_GAP
-    if not fits:
-        y = well_rows(block, top, band(width), y, 0.0, width)
+    if above:
+        y = well_rows(block, top, above, y, 0.0, width)
 
     y = place_rows(block, top, chains, y, 0.0)
 

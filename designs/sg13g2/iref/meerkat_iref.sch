@@ -303,7 +303,7 @@ C {lab_pin.sym} 830 1010 0 0 {name=l92 lab=su}
 C {lab_pin.sym} 870 1040 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 870 1010 0 1 {name=l94 lab=vss}
 T {Resistor and trim} 0 1240 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 100 1330 0 0 {name=XR0[25:0]
+C {sg13g2_pr/rppd.sym} 100 1330 0 0 {name=XR0[23:0]
 w="tcleval($::sz(resistor.unit_w)u)"
 l="tcleval($::sz(resistor.unit_l)u)"
 model=rppd
@@ -312,8 +312,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 1300 0 0 {name=l95 lab=bms,r0n[1:25]}
-C {lab_pin.sym} 100 1360 0 0 {name=l96 lab=r0n[1:25],t5}
+C {lab_pin.sym} 100 1300 0 0 {name=l95 lab=bms,r0n[1:23]}
+C {lab_pin.sym} 100 1360 0 0 {name=l96 lab=r0n[1:23],t5}
 C {sg13g2_pr/rppd.sym} 350 1330 0 0 {name=XRS4[15:0]
 w="tcleval($::sz(resistor.unit_w)u)"
 l="tcleval($::sz(resistor.unit_l)u)"

@@ -84,7 +84,10 @@ to `build/bench/tables.txt` and `build/bench/optimiser.txt`.
 A block is sized from the fixed sizes in `designs/KIT/iref/template.toml`
 with the command below, which needs the tables and takes a few minutes. It
 writes `designs/KIT/iref/sizing.toml` and the sizing report, and simulates
-the chosen sizing at every corner. `meerkat-bias apply` then sets the bus
+the chosen sizing at every corner. On SG13G2 it also holds the block area
+against the 0.02 mm2 stretch row: before the search it draws the template's
+layout at every rppd unit width and at a grid of loop lengths, in the Python
+that `PYTHON_EXE` names. `meerkat-bias apply` then sets the bus
 widths of the schematic that follow the sizing's device and unit counts;
 the layout generator reads the sizing file directly.
 
