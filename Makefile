@@ -179,8 +179,9 @@ signoff: all
 	PATH=$(BIN):$$PATH signoff run signoff/iref_sky130.toml
 	PATH=$(BIN):$$PATH signoff run signoff/iref_sg13g2.toml
 
-# the bench deck tests simulate the schematic netlist with the built trim law
-test: $(VENV)/installed netlists
+# the bench deck tests simulate the schematic netlist with the built trim law,
+# and the floorplan tests measure the built SG13G2 layout
+test: $(VENV)/installed netlists $(GDS)/sg13g2/meerkat_iref.gds
 	$(PYTHON) -m pytest -q
 
 clean:
