@@ -394,11 +394,13 @@ others stand on ``signoff/pending``.
      - The TC depends on the code, because MN2S and M18 work at lb (41 mV to
        60 mV) and the loop's gain on I2 follows lb (F6). An untrimmed spread
        of 3.7% moves the code by about 2.5.
-     - open, listed (``brief:tc_spread_sg13g2``). The review's decks,
-       run again on the block after F5 with its new law, gave 4 of 30 ff
-       samples above 400 ppm/C, the worst 473 ppm/C at code 9. The
-       specification's TC rows are held at the five corners without
-       mismatch, where they are met.
+     - met on the sizing for area (S6): the project's own row
+       tc_mismatch, 30 samples at every corner, binds, with a worst sample
+       of 399.7 ppm/C at ff in the signoff run of 2026-12-25, and 60
+       samples at each corner stayed within 400 ppm/C
+       (``doc/iref_sg13g2.rst`` section 5.7). Before that, the review's
+       decks on the block after F5 gave 4 of 30 ff samples above
+       400 ppm/C, the worst 473 ppm/C at code 9.
    * - F2
      - vdd 1.08 V, trimmed at that supply: TC 704 ppm/C at tt (code 1),
        938 ppm/C at ss with res_bcs (code 0); 1.32 V: 727 ppm/C at ff. At ss

@@ -19,6 +19,12 @@ FIT_STEPS   = 4
 SPAN_LOW    = 0.0
 SPAN_HIGH   = 100.0
 
+# One-sigma spread of the untrimmed output under mismatch, from the mc_untrimmed
+# rows of the signoff runs of 2026-12-25 (3.19% and 3.62%). A part can land on
+# any code that an output 3 sigma either side of its corner's calibrates to.
+UNTRIMMED_SIGMA_PCT = {"sky130": 3.2, "sg13g2": 3.6}
+WINDOW_SIGMAS       = 3.0
+
 CORNERS = {
     "sky130": ("tt", "ss", "ff", "res_low", "res_high"),
     "sg13g2": ("tt", "ss", "ff", "res_bcs", "res_wcs"),
@@ -31,12 +37,14 @@ class OptimiseError(Exception):
 
 
 # a shortfall of one scale unit costs as much as PENALTY ppm/C of drift
-# The rows of the specification weigh heavily; the exponent, inversion and
+# The rows of the specification weigh heavily, 100 ppm/C for a miss of 0.01%
+# of reach, step or supply, so that the TC over the code window, which reaches
+# some hundred ppm/C, never buys a binding miss. The exponent, inversion and
 # product-law guides weigh as about 100 ppm/C for a miss of 0.05, 0.1 and 5%.
 # The block area is a stretch row. 1000 um2 over it weighs as 100 ppm/C, as
 # much as a 0.01% step miss, which sets it above the guides' scatter.
 SCALES = {
-    "supply": 0.1, "reach_low": 0.1, "reach_high": 0.1, "step": 0.01,
+    "supply": 0.01, "reach_low": 0.01, "reach_high": 0.01, "step": 0.01,
     "headroom": 0.01, "saturation": 0.01, "quad_area": 100.0, "block_area": 1000.0,
     "exponent": 0.05, "inversion": 0.1, "law_spread": 5.0,
 }
@@ -183,6 +191,29 @@ def box_tc(temps, outputs, reference_output):
     return (outputs.max() - outputs.min()) / (reference_output * (temps[-1] - temps[0])) * 1e6
 
 
+def tc_of(temps, outputs, in_span):
+    # box TC of one code's curve against its own output at the trim temperature
+    return box_tc(temps[in_span], outputs[in_span], np.interp(TRIM_TEMP, temps, outputs))
+
+
+def tc_by_code(tables, sizing, corner, codes):
+    """Box TC from 0 to 100 C at each code, on the tables, without corrections."""
+    model = reference.Reference(tables, sizing)
+    rows = np.arange(model.temps.size)
+    in_span = (model.temps >= SPAN_LOW) & (model.temps <= SPAN_HIGH)
+    grid_rows, grid_codes = np.meshgrid(rows, list(codes), indexing="ij")
+    outputs = model.solve(corner, grid_rows.ravel(), grid_codes.ravel())["iout"].reshape(grid_rows.shape)
+    return {code: tc_of(model.temps, outputs[:, index], in_span) for index, code in enumerate(codes)}
+
+
+def code_window(untrimmed_ua, target_ua, law, kit):
+    """Codes that a part calibrates to with its untrimmed output WINDOW_SIGMAS either side."""
+    spread = WINDOW_SIGMAS * UNTRIMMED_SIGMA_PCT[kit] / 100
+    low = trim.calibrate(untrimmed_ua * (1 + spread), target_ua, law).code
+    high = trim.calibrate(untrimmed_ua * (1 - spread), target_ua, law).code
+    return list(range(min(low, high), max(low, high) + 1))
+
+
 def local_exponents(outputs, resistance):
     # p of Io ~ R^-p between adjacent codes
     outputs = np.asarray(outputs)
@@ -213,7 +244,8 @@ def fit_unit(model, target_a):
     return sizing["resistor"]["unit_l"]
 
 
-def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, corrections=None, area=None):
+def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, corrections=None, area=None,
+             all_codes=False):
     kit = sizing["block"]["kit"]
     corners = corners or CORNERS[kit]
     sizing = copy.deepcopy(sizing)
@@ -231,18 +263,26 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
 
     law = evaluation.corners["tt"]["law"] / evaluation.corners["tt"]["law"][nominal]
     rows = np.arange(model.temps.size)
+    in_span = (model.temps >= SPAN_LOW) & (model.temps <= SPAN_HIGH)
     for corner in corners:
         entry = evaluation.corners[corner]
         calibration = trim.calibrate(entry["law"][nominal] * 1e6, sizing["trim"]["target_ua"], law)
-        grid_rows, grid_codes = np.meshgrid(rows, [calibration.code, 0, CODES - 1], indexing="ij")
+        window = code_window(entry["law"][nominal] * 1e6, sizing["trim"]["target_ua"], law, kit)
+        if all_codes:
+            window = list(range(CODES))
+        codes = [calibration.code, 0, CODES - 1] + window
+        grid_rows, grid_codes = np.meshgrid(rows, codes, indexing="ij")
         figures = model.solve(corner, grid_rows.ravel(), grid_codes.ravel())
         figures = {name: value.reshape(grid_rows.shape) for name, value in figures.items()}
         trimmed = figures["iout"][:, 0]
         output_27 = np.interp(TRIM_TEMP, model.temps, trimmed)
-        in_span = (model.temps >= SPAN_LOW) & (model.temps <= SPAN_HIGH)
+        window_tc = {code: tc_of(model.temps, figures["iout"][:, 3 + index], in_span)
+                     for index, code in enumerate(window)}
+        figures = {name: value[:, :3] for name, value in figures.items()}
         entry.update(
             code=calibration.code, clamped=calibration.clamped, temps=model.temps, trimmed=trimmed,
-            tc=box_tc(model.temps[in_span], trimmed[in_span], output_27),
+            tc_own=box_tc(model.temps[in_span], trimmed[in_span], output_27),
+            tc=max(window_tc.values()), tc_window=window_tc,
             supply=float(np.max(figures["supply"][[0, -1]])),
             exponent=float(np.min(local_exponents(entry["law"], entry["resistance"]))),
             trim=trim.trim_figures(list(entry["law"]), nominal),
@@ -256,7 +296,11 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
     # offsets of ngspice against the tables, measured on an earlier sizing
     for corner, offsets in (corrections or {}).items():
         entry = evaluation.corners[corner]
-        entry["tc"] += offsets.get("tc", 0.0)
+        by_code = offsets.get("tc_by_code", {})
+        entry["tc_own"] += by_code.get(entry["code"], offsets.get("tc", 0.0))
+        entry["tc_window"] = {code: value + by_code.get(code, offsets.get("tc", 0.0))
+                              for code, value in entry["tc_window"].items()}
+        entry["tc"] = max(entry["tc_window"].values())
         entry["supply"] += offsets.get("supply", 0.0)
         entry["trim"] = {name: value + offsets.get(name, 0.0) if isinstance(value, float) else value
                          for name, value in entry["trim"].items()}
@@ -391,7 +435,10 @@ def corrections_from(evaluation, simulated):
         if corner not in simulated:
             raise OptimiseError(f"no simulated figures at corner {corner}")
         sim = simulated[corner]
-        offsets[corner] = {"tc": sim["tc"] - entry["tc"], "supply": sim["supply"] - entry["supply"]}
+        offsets[corner] = {"tc": sim["tc"] - entry["tc_own"], "supply": sim["supply"] - entry["supply"]}
+        if "tc_by_code" in sim and "tc_window" in entry:
+            offsets[corner]["tc_by_code"] = {code: sim["tc_by_code"][code] - entry["tc_window"][code]
+                                             for code in entry["tc_window"] if code in sim["tc_by_code"]}
         for name in ("reach_low_pct", "reach_high_pct", "step_max_pct"):
             offsets[corner][name] = sim["trim"][name] - entry["trim"][name]
     return offsets

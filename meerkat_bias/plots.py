@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
-# plots.py    start-up waveform plots for the datasheets
+# plots.py    start-up and TC plots for the datasheets
 # ------------------------------------------------------------------------------
 
 import argparse
 import sys
 from pathlib import Path
+
+from meerkat_bias import tc_study
 
 TEMPS  = (0, 100)
 RAMPS  = ("1u", "10u")
@@ -98,13 +100,65 @@ def plot(kit, runs, corner, output):
 
 
 # ------------------------------------------------------------------------------
+# TC against trim code
+# ------------------------------------------------------------------------------
+# Drawn from the tables of study/tc/run. The samples of each corner are moved
+# sideways by a fixed step, so the corners that share a code stay apart.
+
+CORNER_STEP = 0.12
+
+
+def tc_codes_plot(kit, study, limit, output):
+    study = Path(study)
+    curves = tc_study.read_codes_table(study / "tc_codes.txt")
+    samples = tc_study.read_mismatch_table(study / "tc_mismatch.txt")
+    if set(samples) != set(curves):
+        raise PlotError(f"{study}: the corners of tc_codes.txt and tc_mismatch.txt differ")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(8, 4.8))
+    codes = list(range(len(next(iter(curves.values()))[0])))
+    middle = (len(curves) - 1) / 2
+    for index, (corner, (tc_ppm, calibrated)) in enumerate(curves.items()):
+        colour = f"C{index}"
+        axes.plot(codes, tc_ppm, "-", color=colour, linewidth=1.2, label=f"{corner}, no mismatch")
+        axes.plot([calibrated], [tc_ppm[calibrated]], "D", color=colour, markersize=7,
+                  markeredgecolor="black", zorder=4)
+        offset = (index - middle) * CORNER_STEP
+        axes.plot([code + offset for code, _ in samples[corner]], [tc for _, tc in samples[corner]], "o",
+                  color=colour, markersize=3, alpha=0.6, zorder=3)
+
+    axes.axhline(limit, color="black", linestyle="--", linewidth=1.0, label=f"limit, {limit:g} ppm/C")
+    axes.plot([], [], "D", color="grey", markeredgecolor="black", label="calibrated code")
+    axes.plot([], [], "o", color="grey", alpha=0.6, label="mismatch samples at their codes")
+    axes.set_xlim(-0.5, codes[-1] + 0.5)
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Box TC, 0 to 100 C (ppm/C)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=4, frameon=False)
+    figure.suptitle(f"meerkat_iref TC against trim code, {kit}, extracted layout", fontsize=10)
+    figure.tight_layout()
+
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+    pyplot.close(figure)
+    return output
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m meerkat_bias.plots",
-        description="Plot the start-up waveforms that a signoff run of the startup and restart benches left.")
+        description="Plot the start-up waveforms that a signoff run of the startup and restart benches left.",
+        epilog="The TC plot has its own command line: python3 -m meerkat_bias.plots tc_codes --help")
     parser.add_argument("kit", metavar="KIT", help="kit name for the title")
     parser.add_argument("runs", metavar="SPEC_FOLDER",
                         help="the spec folder of a signoff run, e.g. build/signoff/iref_sky130/spec")
@@ -113,11 +167,30 @@ def _parser():
     return parser
 
 
+def _tc_parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meerkat_bias.plots tc_codes",
+        description="Plot the TC against trim code and the mismatch samples from the tables of study/tc/run.")
+    parser.add_argument("kit", metavar="KIT", help="kit name for the title")
+    parser.add_argument("study", metavar="STUDY_FOLDER", help="folder of the tables, e.g. study/sky130/iref")
+    parser.add_argument("--limits", metavar="LIMITS_TOML", required=True,
+                        help="the specification's limits file, for the TC limit")
+    parser.add_argument("-o", "--output", metavar="PNG", required=True, help="image to write")
+    return parser
+
+
 def main(argv=None):
-    args = _parser().parse_args(argv)
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # the start-up plot keeps its command line, so the TC plot is a leading word
     try:
-        plot(args.kit, args.runs, args.corner, args.output)
-    except PlotError as error:
+        if argv[:1] == ["tc_codes"]:
+            args = _tc_parser().parse_args(argv[1:])
+            tc_codes_plot(args.kit, args.study, tc_study.spec_limit(args.limits), args.output)
+        else:
+            args = _parser().parse_args(argv)
+            plot(args.kit, args.runs, args.corner, args.output)
+    except (PlotError, tc_study.StudyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

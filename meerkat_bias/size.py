@@ -144,6 +144,19 @@ def check(sizing_path, corners, workers=None, folder="build/size", root=None):
                                               _temp_control(vdd), root),
                       data=("temp_trimmed.txt", "supply_low.txt", "supply_high.txt"))
             for corner in corners]
+    # box TC at every code, which the optimiser's code window reads
+    code_jobs = [spice.Job(f"codes-{corner}-{code:02d}",
+                           _deck(kit, corner, netlist, sizing, code, _code_control(), root),
+                           data=("temp_code.txt",))
+                 for corner in corners for code in range(trim.CODES)]
+    by_code = {corner: {} for corner in corners}
+    for job, result in zip(code_jobs, spice.run_many(code_jobs, folder, kit, workers, root=root)):
+        _, corner, code = job.name.rsplit("-", 2)
+        sweep = result.data["temp_code.txt"]
+        outputs = sweep["i(vout)"]
+        by_code[corner][int(code)] = optimise.box_tc(sweep["temp-sweep"], outputs,
+                                                     float(np.interp(TRIM_TEMP, sweep["temp-sweep"], outputs)))
+
     simulated = {}
     for corner, result in zip(corners, spice.run_many(jobs, folder, kit, workers, root=root)):
         data = result.data
@@ -155,6 +168,7 @@ def check(sizing_path, corners, workers=None, folder="build/size", root=None):
             "law": laws[corner], "code": codes[corner].code, "clamped": codes[corner].clamped,
             "trimmed": trimmed, "temps": temps, "output_27": at_27,
             "tc": optimise.box_tc(temps, trimmed, at_27),
+            "tc_by_code": by_code[corner],
             "supply": float(np.max(supply)),
             "trim": trim.trim_figures(list(laws[corner]), nominal),
         }
@@ -177,8 +191,13 @@ def _figure_rows(evaluation, simulated, nominal):
     rows = []
     for corner, entry in evaluation.corners.items():
         sim = simulated[corner]
+        window = entry["tc_window"]
+        worst = max(window, key=window.get)
+        simulated_worst = max(window, key=lambda code: sim["tc_by_code"][code])
         rows.append([corner, f"{entry['code']} / {sim['code']}",
-                     f"{entry['tc']:.0f} / {sim['tc']:.0f}",
+                     f"{entry['tc_own']:.0f} / {sim['tc']:.0f}",
+                     f"{window[worst]:.0f} at {worst} / {sim['tc_by_code'][simulated_worst]:.0f} at "
+                     f"{simulated_worst} (codes {min(window)} to {max(window)})",
                      f"{entry['supply'] * 1e6:.2f} / {sim['supply'] * 1e6:.2f}",
                      f"{entry['trim']['reach_low_pct']:.2f} / {sim['trim']['reach_low_pct']:.2f}",
                      f"{entry['trim']['reach_high_pct']:.2f} / {sim['trim']['reach_high_pct']:.2f}",
@@ -187,8 +206,8 @@ def _figure_rows(evaluation, simulated, nominal):
     return rows
 
 
-FIGURE_HEADER = ["Corner", "Code", "TC (ppm/C)", "Supply (uA)", "Reach low (%)", "Reach high (%)",
-                 "Step (%)", "Untrimmed (uA)"]
+FIGURE_HEADER = ["Corner", "Code", "TC (ppm/C)", "Window TC (ppm/C)", "Supply (uA)", "Reach low (%)",
+                 "Reach high (%)", "Step (%)", "Untrimmed (uA)"]
 
 
 def budget(table, sizing):
@@ -209,6 +228,10 @@ def budget(table, sizing):
             "law_error": (float(100 * figures["law_error"].min()), float(100 * figures["law_error"].max())),
         }
     return rows
+
+
+def _code_control():
+    return ["dc temp 0 100 10", "wrdata temp_code.txt i(vout)"]
 
 
 def _choice_text(choice):
@@ -255,7 +278,10 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
               f"simulated tt law (nominal code {nominal}). TC is the box TC from 0 to 100 C at that "
               "code, supply the largest of codes 0 and 31 at 0 and 100 C, and reach and step are "
               "taken over all codes at 27 C. Each cell gives the prediction (tables plus the "
-              "offsets of section 5) and the ngspice figure.", ""]
+              "offsets of section 5) and the ngspice figure. The window TC is the "
+              "worst box TC over the codes that a part calibrates to when mismatch moves its "
+              f"untrimmed output {optimise.WINDOW_SIGMAS:g} sigma either side "
+              f"({optimise.UNTRIMMED_SIGMA_PCT[kit.name]:g}% a sigma); the optimiser minimises it.", ""]
     lines += _rows(FIGURE_HEADER, _figure_rows(evaluation, simulated, nominal))
 
     lines += ["4 Margins", "=========", "",
@@ -389,7 +415,7 @@ def run(kit_name, generations=8, population=5, workers=None, progress=None, root
         output.write_text(dump(sizing, command, template.name))
         simulated, law = check(output, list(evaluation.corners), workers, root=root)
         passes.append((evaluation, simulated, count, seconds, corrections))
-        raw = optimise.evaluate(table, sizing, limits, fit=False, area=area)
+        raw = optimise.evaluate(table, sizing, limits, fit=False, area=area, all_codes=True)
         corrections = optimise.corrections_from(raw, simulated)
 
     # the nominal code is chosen again from the simulated laws of every corner

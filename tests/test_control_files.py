@@ -330,6 +330,102 @@ def test_trimmed_tc_without_law_file(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# tc_codes.ctl
+# ------------------------------------------------------------------------------
+
+# output law[code] * 0.9 uA at 27 C, with a slope in temperature that is
+# proportional to (code - 12), so it changes sign at code 12, and a bow
+CODES_PART = SOURCES.format(vdd=1.8, vout=0) + """Bcore core 0 V = {unit} * (76 - {code}) / 64 * (1 + {slope!r} * ({code} - 12) * (temper - 27) + {bow!r} * (temper - 27)^2)
+Rout  core iout 1Meg
+"""
+
+CODES_NAMES = ([f"tc_codes_ppm[{code}]" for code in range(CODES)]
+               + [f"iout_27_codes_ua[{code}]" for code in range(CODES)]
+               + [f"iout_min_codes_ua[{code}]" for code in range(CODES)]
+               + [f"iout_max_codes_ua[{code}]" for code in range(CODES)]
+               + ["tc_trimmed_ppm", "trim_code", "trim_clamped"])
+
+# slope per code step and bow
+CODES_CASES = {
+    "slope rises with code":  (2e-5,  0.0),
+    "slope falls with code":  (-2e-5, 0.0),
+    "bow, least inside":      (2e-5,  1e-6),
+    "bow, greatest inside":   (-2e-5, -1e-6),
+}
+
+
+def toy_output(code, temp, slope, bow):
+    return LAW_UNIT * (76 - code) / 64 * (1 + slope * (code - 12) * (temp - 27) + bow * (temp - 27) ** 2)
+
+
+def toy_box(code, slope, bow):
+    outputs = [toy_output(code, temp, slope, bow) for temp in TEMPS]
+    return (max(outputs) - min(outputs)) / (toy_output(code, 27, slope, bow) * 100) * 1e6
+
+
+def run_codes(folder, slope, bow, law=True, body=("let supply = 1.8",), part=None):
+    circuit = part or CODES_PART.format(unit=LAW_UNIT, code=CODE, slope=slope, bow=bow)
+    lines = [*body, f".include {COMMON / 'tc_codes.ctl'}"]
+    return simulate(folder, circuit, lines, CODES_NAMES, law_file(folder, LAW_TIE) if law else None)
+
+
+def test_tc_codes_toy_law_by_hand():
+    # 20 ppm/C per code away from code 12, largest at code 31
+    assert toy_box(0, 2e-5, 0.0) == pytest.approx(240, rel=TIGHT)
+    assert toy_box(31, -2e-5, 0.0) == pytest.approx(380, rel=TIGHT)
+    assert toy_box(12, 2e-5, 0.0) == 0
+
+    # with the bow, the extreme of code 10 lies at 47 C
+    least = [toy_output(10, temp, 2e-5, 1e-6) for temp in TEMPS]
+    greatest = [toy_output(10, temp, -2e-5, -1e-6) for temp in TEMPS]
+    assert least.index(min(least)) == greatest.index(max(greatest)) == TEMPS.index(50)
+
+
+@pytest.mark.parametrize("name", list(CODES_CASES))
+def test_tc_codes_by_hand(tmp_path, name):
+    slope, bow = CODES_CASES[name]
+    figures = run_codes(tmp_path, slope, bow)
+
+    for code in range(CODES):
+        outputs = [toy_output(code, temp, slope, bow) for temp in TEMPS]
+        assert figures[f"iout_27_codes_ua[{code}]"] == pytest.approx(toy_output(code, 27, slope, bow), rel=TIGHT)
+        assert figures[f"iout_min_codes_ua[{code}]"] == pytest.approx(min(outputs), rel=TIGHT)
+        assert figures[f"iout_max_codes_ua[{code}]"] == pytest.approx(max(outputs), rel=TIGHT)
+        assert figures[f"tc_codes_ppm[{code}]"] == pytest.approx(toy_box(code, slope, bow), rel=1e-7, abs=1e-6)
+
+    assert figures["trim_code"] == HAND_CODE
+    assert figures["trim_clamped"] == 0
+    assert figures["tc_trimmed_ppm"] == pytest.approx(toy_box(HAND_CODE, slope, bow), rel=1e-7)
+
+
+def test_tc_codes_without_law_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="trim_"):
+        run_codes(tmp_path, 2e-5, 0.0, law=False)
+
+
+def test_tc_codes_without_supply(tmp_path):
+    with pytest.raises(spice.SpiceError, match="supply"):
+        run_codes(tmp_path, 2e-5, 0.0, body=())
+
+
+def test_tc_codes_without_bit_source(tmp_path):
+    part = CODES_PART.format(unit=LAW_UNIT, code=CODE, slope=2e-5, bow=0.0).replace("Vt2  t2   0  0\n", "Rt2  t2   0  1k\n")
+    with pytest.raises(spice.SpiceError, match="vt2"):
+        run_codes(tmp_path, 2e-5, 0.0, part=part)
+
+
+@pytest.mark.parametrize("last_positive, failing", [(30, 31), (0, 1)])
+def test_tc_codes_output_not_above_zero_voids_the_run(tmp_path, last_positive, failing):
+    # the output crosses zero between two codes, so the first code past it fails
+    part = CODES_PART.format(unit=LAW_UNIT, code=CODE, slope=0.0, bow=0.0).replace(
+        "(76 - ", f"({last_positive + 0.5} - ", 1)
+    with pytest.raises(spice.SpiceError, match="exit status 1"):
+        run_codes(tmp_path, 0.0, 0.0, part=part)
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert f"Error: tc_codes.ctl: the output at 27 C and code {failing} is not above zero" in log
+
+
+# ------------------------------------------------------------------------------
 # line.ctl
 # ------------------------------------------------------------------------------
 

@@ -179,8 +179,9 @@ def test_apply_missing_table_fails():
 # ------------------------------------------------------------------------------
 
 def test_corrections_by_hand():
+    # the window's worst TC is not the code's own, and the offset takes the own
     evaluation = optimise.Evaluation({}, corners={"tt": {
-        "tc": 250.0, "supply": 3.5e-6,
+        "tc": 310.0, "tc_own": 250.0, "supply": 3.5e-6,
         "trim": {"reach_low_pct": -21.5, "reach_high_pct": 22.0, "step_max_pct": 1.9}}})
     simulated = {"tt": {"tc": 90.0, "supply": 3.6e-6,
                         "trim": {"reach_low_pct": -20.2, "reach_high_pct": 21.4, "step_max_pct": 1.85}}}
@@ -192,8 +193,19 @@ def test_corrections_by_hand():
     assert offsets["step_max_pct"] == pytest.approx(-0.05)
 
 
+def test_corrections_by_code_by_hand():
+    evaluation = optimise.Evaluation({}, corners={"tt": {
+        "tc": 280.0, "tc_own": 250.0, "tc_window": {11: 200.0, 12: 250.0, 13: 280.0}, "supply": 3.5e-6,
+        "trim": {"reach_low_pct": -21.5, "reach_high_pct": 22.0, "step_max_pct": 1.9}}})
+    simulated = {"tt": {"tc": 90.0, "tc_by_code": {10: 700.0, 11: 300.0, 12: 90.0, 13: 500.0}, "supply": 3.6e-6,
+                        "trim": {"reach_low_pct": -20.2, "reach_high_pct": 21.4, "step_max_pct": 1.85}}}
+    offsets = optimise.corrections_from(evaluation, simulated)["tt"]
+    assert offsets["tc_by_code"] == pytest.approx({11: 100.0, 12: -160.0, 13: 220.0})
+    assert offsets["tc"] == pytest.approx(-160.0)
+
+
 def test_corrections_need_every_corner():
-    entry = {"tc": 1.0, "supply": 0.0,
+    entry = {"tc": 1.0, "tc_own": 1.0, "supply": 0.0,
              "trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.9}}
     evaluation = optimise.Evaluation({}, corners={"tt": entry, "ss": entry})
     with pytest.raises(OptimiseError, match="corner ss"):
@@ -206,3 +218,41 @@ def test_grid_variable_lands_on_the_grid():
     assert variable.value(12.3724) == 12.37
     assert optimise.key_of((variable,), (12.3733,)) == (12.375,)
     assert optimise.key_of((variable,), (12.3733,)) == optimise.key_of((variable,), (12.3751,))
+
+
+# ------------------------------------------------------------------------------
+# TC over the codes that mismatch can reach
+# ------------------------------------------------------------------------------
+# A law falling 0.02 a code from 1 at code 12: an output 9.6% high (3 sigma
+# of 3.2%) wants law 0.912, nearest at code 16, and one 9.6% low wants 1.106,
+# nearest at code 7.
+
+LAW = [1.0 - 0.02 * (code - 12) for code in range(32)]
+
+
+def test_code_window_by_hand():
+    window = optimise.code_window(1.0, 1.0, LAW, "sky130")
+    assert window == list(range(7, 17))
+
+
+# 1.25 uA: 1.370 and 1.130 uA want law 0.730 and 0.885, nearest at codes 26 and
+# 18; 0.75 uA: 0.822 uA wants law 1.217 (code 1), 0.678 uA lies past code 0.
+@pytest.mark.parametrize("untrimmed, window", [(1.25, range(18, 27)), (0.75, range(0, 2))])
+def test_code_window_stops_at_the_ends(untrimmed, window):
+    assert optimise.code_window(untrimmed, 1.0, LAW, "sky130") == list(window)
+
+
+def test_code_window_is_wider_for_the_larger_spread():
+    assert len(optimise.code_window(1.0, 1.0, LAW, "sg13g2")) > len(optimise.code_window(1.0, 1.0, LAW, "sky130"))
+
+
+def test_code_window_unknown_kit_fails():
+    with pytest.raises(KeyError):
+        optimise.code_window(1.0, 1.0, LAW, "nokit")
+
+
+def test_tc_of_takes_its_own_27c_output():
+    temps = np.array([0.0, 27.0, 50.0, 100.0])
+    outputs = np.array([1.00, 1.01, 1.02, 1.03])
+    in_span = np.ones(4, dtype=bool)
+    assert optimise.tc_of(temps, outputs, in_span) == pytest.approx(0.03 / (1.01 * 100) * 1e6)

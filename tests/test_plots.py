@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
-# test_plots.py    start-up waveform reader and plot
+# test_plots.py    start-up and TC plots
 # ------------------------------------------------------------------------------
 
 import pytest
 
 from meerkat_bias import plots
 from meerkat_bias.plots import PlotError, plot, read_wave, wave_paths
+
+from test_tc_study import make_tables
 
 GOOD = " 0.0e+00  0.0e+00  0.0e+00  0.0e+00\n 1.0e-06  5.0e-01  1.0e-06  1.8e+00\n 2.0e-06  1.0e+00  2.0e-06  1.8e+00\n"
 
@@ -71,3 +73,55 @@ def test_plot_with_a_wave_missing_fails_and_writes_nothing(tmp_path, capsys):
     assert plots.main(["sky130", str(runs), "-o", str(output)]) == 1
     assert "tt_temp_100/restart_wave.txt: no such waveform file" in capsys.readouterr().err
     assert not output.exists()
+
+
+# ------------------------------------------------------------------------------
+# TC against trim code
+# ------------------------------------------------------------------------------
+
+def tc_study_folder(root):
+    make_tables(root)
+    return root / "study"
+
+
+def test_tc_codes_plot_writes_an_image(tmp_path):
+    output = plots.tc_codes_plot("nokit", tc_study_folder(tmp_path), 400.0, tmp_path / "out" / "tc_codes.png")
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_tc_codes_command_writes_an_image(tmp_path):
+    study = tc_study_folder(tmp_path)
+    output = tmp_path / "tc_codes.png"
+    argv = ["tc_codes", "nokit", str(study), "--limits", str(tmp_path / "limits.toml"), "-o", str(output)]
+    assert plots.main(argv) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("tc_mismatch.txt", "tc_mismatch.txt: no such study table"),
+    ("tc_codes.txt", "tc_codes.txt: no such study table"),
+    ("limits.toml", "limits.toml: no such limits file"),
+])
+def test_tc_codes_plot_with_an_input_missing_fails_and_writes_nothing(tmp_path, capsys, missing, message):
+    study = tc_study_folder(tmp_path)
+    (tmp_path / missing if missing == "limits.toml" else study / missing).unlink()
+    output = tmp_path / "tc_codes.png"
+    argv = ["tc_codes", "nokit", str(study), "--limits", str(tmp_path / "limits.toml"), "-o", str(output)]
+    assert plots.main(argv) == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_tc_codes_plot_with_other_corners_fails(tmp_path):
+    study = tc_study_folder(tmp_path)
+    path = study / "tc_mismatch.txt"
+    path.write_text(path.read_text().replace("ss_code", "ff_code").replace("ss_tc", "ff_tc"))
+    with pytest.raises(PlotError, match="corners of tc_codes.txt and tc_mismatch.txt differ"):
+        plots.tc_codes_plot("nokit", study, 400.0, tmp_path / "tc_codes.png")
+
+
+def test_startup_command_line_is_kept(tmp_path):
+    runs = runs_folder(tmp_path / "spec")
+    output = tmp_path / "startup.png"
+    assert plots.main(["sky130", str(runs), "--corner", "tt", "-o", str(output)]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

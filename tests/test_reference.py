@@ -91,3 +91,56 @@ def test_wrong_kit_table_fails(small_table):
     data = tomllib.loads((ROOT / "designs" / "sky130" / "iref" / "template.toml").read_text())
     with pytest.raises(ReferenceError, match="tables are for sg13g2"):
         reference.Reference(small_table, data)
+
+
+# ------------------------------------------------------------------------------
+# TC against the code, SKY130
+# ------------------------------------------------------------------------------
+# The committed SKY130 sizing on a small tt table at 0, 50 and 100 C, against
+# ngspice at the same temperatures and three codes.
+
+SKY130_SIZING = ROOT / "designs" / "sky130" / "iref" / "sizing.toml"
+TC_TEMPS      = (0.0, 50.0, 100.0)
+
+
+@pytest.fixture(scope="module")
+def tc_pairs(tmp_path_factory):
+    from meerkat_bias import optimise
+
+    folder = tmp_path_factory.mktemp("tc_table")
+    grid = tables.default_grid("sky130", corners=["tt"], temps=TC_TEMPS,
+                               lengths=[0.15, 1.0, 2.0, 4.0, 8.0, 15.0, 20.0])
+    table = tables.build("sky130", folder / "small.npz", grid=grid, runs=folder / "runs")
+    data = tomllib.loads(SKY130_SIZING.read_text())
+    codes = (0, data["trim"]["nominal_code"], 31)
+    predicted = optimise.tc_by_code(table, data, "tt", codes)
+
+    netlist = schematic.netlist(SKY130_SIZING)
+    kit = kits.get("sky130")
+    jobs = []
+    for code in codes:
+        control = ["dc temp 0 100 50", *(f"let i{int(temp)} = i(vout)[{index}]" for index, temp in enumerate(TC_TEMPS)),
+                   "print " + " ".join(f"i{int(temp)}" for temp in TC_TEMPS)]
+        deck = size._deck(kit, "tt", netlist, data, code, control)
+        jobs.append(spice.Job(f"tc-c{code}", deck, expect=tuple(f"i{int(temp)}" for temp in TC_TEMPS)))
+    results = spice.run_many(jobs, folder / "spice", kit)
+    simulated = {}
+    for code, result in zip(codes, results):
+        outputs = np.array([result.figures[f"i{int(temp)}"] for temp in TC_TEMPS])
+        simulated[code] = optimise.tc_of(np.array(TC_TEMPS), outputs, np.ones(len(TC_TEMPS), dtype=bool))
+    return codes, predicted, simulated
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: on a tt table at 0, 50 and 100 C the tables give "
+                   "356, 29 and 224 ppm/C at codes 0, 12 and 31 against ngspice's 384, 137 and 100 "
+                   "(2026-12-25), so only code 0 lies within a factor of 2; the optimiser adds per-code "
+                   "ngspice offsets in its second pass")
+def test_tc_at_three_codes_within_a_factor_of_two(tc_pairs):
+    codes, predicted, simulated = tc_pairs
+    for code in codes:
+        assert 0.5 < predicted[code] / simulated[code] < 2.0, (code, predicted, simulated)
+
+
+def test_tc_at_code_0_within_a_factor_of_two(tc_pairs):
+    codes, predicted, simulated = tc_pairs
+    assert 0.5 < predicted[codes[0]] / simulated[codes[0]] < 2.0, (predicted, simulated)

@@ -113,6 +113,13 @@ the trim law and the corner library that the testbenches include.
 `make cace-study` compares the two at every corner of both kits and writes
 the tables to `study/KIT/iref/cace_compare.txt`.
 
+Two studies run outside CI, on the extracted layouts. `study/tc/run` gives
+the box TC at every trim code and over 60 mismatch samples at each corner
+(`study/KIT/iref/tc_codes.txt`, `tc_mismatch.txt`, and the plots
+`doc/tc_codes_KIT.png`). `study/crossings/run` gives the trim, TC and supply
+figures of every MOS corner against every resistor corner at the nominal
+supply and 10% either side (`study/KIT/iref/crossings.txt`).
+
 Each reference configuration also plants the faults of its datasheet
 (`tests/faults/trim_segment_KIT.patch` and `startup_open_KIT.patch`), which
 `signoff run` applies to a copy of the project and must see caught by the
