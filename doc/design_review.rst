@@ -130,6 +130,54 @@ The findings are listed below, most severe first within each severity.
      - Clamp cases in ``tests/test_trim.py`` and ``tests/test_bench.py``;
        ``tests/test_calibrate_include.py`` feeds the Python routine and the
        ngspice lines the same cases, both clamps included.
+   * - R9
+     - A 2 uA sg13_lv_nmos cascode sink at vload_lo (0.3 V) with the best
+       fixed cascode gate reaches 11 to 12 MOhm at 100 C against 50 MOhm.
+       On SKY130 a gm/ID floor of 15 gives 11.5 to 17 MOhm at 100 C.
+     - high
+     - SG13G2 loads become regulated cascodes (an auxiliary amplifier of
+       gain 10 or more drives the cascode gate). On SKY130 the rout
+       constraint at 0.3 V, 100 C and every corner sets the load devices'
+       gm/ID.
+     - The rout row of mirrors_sky130 at vload_lo, 100 C, five corners,
+       on the schematic. The table relation that the sizing uses,
+       ``meerkat_bias.mirrors.cascode_resistance``, is checked by hand in
+       ``tests/test_mirrors.py``. The SG13G2 bank is not built yet.
+   * - R10
+     - The 30-sample mc rows read mean +-3 s, and s scatters by about 13%,
+       so a design sized for sigma 1% and a 0.9% mean misses 3%.
+     - high
+     - Size for abs(mean) + 1.2 x 3 sigma <= 3% per output, from a
+       mismatch table of device pairs fitted to the kit's own models.
+     - mc_tail and mc_load of mirrors_sky130 on the schematic; the
+       mismatch table's comparison with a 200-sample pair run. The
+       200-sample run of the whole bank is not made yet.
+   * - R11
+     - A low-voltage cascode input sits at 0.47 to 0.71 V on SKY130 and
+       0.20 to 0.34 V on SG13G2, against the reference bench's vout
+       +-0.1 V.
+     - high
+     - A self-biased cascode input, a kit resistor between iin and the
+       input unit's gate, held within vout +-0.1 V at five corners and
+       0, 27 and 100 C.
+     - The input voltage printed by the dc bench of mirrors_sky130; the
+       joined configuration's row, which is not built yet
+       (``brief:joined_bench``).
+   * - R12
+     - The joined rows spend the 2% twice: the trimmed reference sits at
+       up to -1.01% and the bank may add its full 2%.
+     - medium-high
+     - Sizing constraints: the bank's systematic error at 27 C within 2%
+       less the reference's worst trimmed error, and its ratio drift from
+       0 to 100 C within the reference's TC margin.
+     - Not built yet: the bank's sizing in the tool and the joined
+       configurations (``brief:joined_bench``).
+   * - R13
+     - The joined configurations would not run in CI.
+     - medium
+     - Six configurations in CI.
+     - Not built yet (``brief:joined_bench``); ``.ci/run`` runs every
+       configuration under ``signoff/``.
 
 3 Cases of the second review
 ============================
