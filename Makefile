@@ -15,7 +15,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 IREF_SKY := build/sky130/iref
 GDS      := build/gds
 
-.PHONY: all venv netlists layouts checks tables extracts bench signoff test cace-compare cace-study clean
+.PHONY: all venv netlists layouts checks tables extracts mismatch-extracts bench signoff test cace-compare cace-study clean
 
 all: netlists layouts checks
 
@@ -41,7 +41,7 @@ DECKS      := $(foreach name,trim supply loop tc mc startup restart line noise t
 
 netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl $(IREF_SKY)/corners.lib \
           $(IREF_SG)/sizing.tcl $(IREF_SG)/meerkat_iref.spice $(IREF_SG)/trim_law.ctl $(IREF_SG)/corners.lib \
-          $(DECKS)
+          $(DECKS) build/sky130/mirrors/meerkat_mirrors.spice
 
 build/%/iref/sizing.tcl: designs/%/iref/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
@@ -63,6 +63,21 @@ build/%/iref/corners.lib: meerkat_bias/kits.py $(VENV)/installed
 # the benches read the trim law from here, through calibrate.ctl
 build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.trim include $< -o $@
+
+# ------------------------------------------------------------------------------
+# Mirror bank netlists
+# ------------------------------------------------------------------------------
+# write_schematic.py types the bank's sizes into its schematic, so no
+# sizing.tcl is made. The benches in benches/mirrors are plain decks, which
+# signoff reads as they are.
+
+MIRRORS_SKY := build/sky130/mirrors
+
+$(MIRRORS_SKY)/meerkat_mirrors.spice: designs/sky130/mirrors/meerkat_mirrors.sch designs/sky130/mirrors/meerkat_mirrors.sym designs/sky130/mirrors/xschemrc
+	mkdir -p $(HOME)/.xschem $(@D)
+	PDK=sky130A PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile designs/sky130/mirrors/xschemrc \
+	    --tcl "set top_is_subckt 1" -o $(@D) --netlist_filename meerkat_mirrors.spice $<
+	test -s $@
 
 # ------------------------------------------------------------------------------
 # Bench decks
@@ -133,11 +148,15 @@ KITS := sky130 sg13g2
 tables: $(VENV)/installed
 	for kit in $(KITS); do $(PYTHON) -m meerkat_bias.tables $$kit || exit 1; done
 
-extracts: $(VENV)/installed
+extracts: $(VENV)/installed mismatch-extracts
 	$(PYTHON) -m meerkat_bias.tables sky130 --output tests/cases/tables_sky130.npz \
 	    --corners tt --temps 0 50 100 --lengths 1 2 --vds 0.1 0.45 0.9
 	$(PYTHON) -m meerkat_bias.tables sg13g2 --output tests/cases/tables_sg13g2.npz \
 	    --corners tt --temps 0 50 100 --lengths 1 2 --vds 0.1 0.3 0.6
+
+# pair mismatch fits, cached in build/tables beside the device tables
+mismatch-extracts: $(VENV)/installed
+	for kit in $(KITS); do $(PYTHON) -m meerkat_bias.mismatch $$kit --output tests/cases/mismatch_$$kit.json || exit 1; done
 
 bench: $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.benchmark

@@ -500,3 +500,38 @@ saturation voltage; the output within 1% from 0 V to 0.84 V at 1.2 V; and
 40 mismatch samples at tt within -0.67% to +0.69% after calibration. The
 review's mismatch runs set ``rndseed`` and were not repeatable between
 ngspice runs, so that set of samples is not fixed-seed.
+
+7 The SKY130 mirror bank as built
+=================================
+
+The first hand sizing of the SKY130 bank departs from the plan in two
+places. Both are listed below with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Change or case
+     - Severity
+     - Reason
+     - Cover
+   * - M1
+     - The load cascodes take their gate from a tap on the input's resistor
+       string, not from a separate wide-swing bias branch.
+     - medium
+     - The tap tracks the input unit's VGS over temperature as the branch
+       would, and saves the branch's supply current. Every nMOS unit keeps
+       about 0.15 V of VDS.
+     - ratio and rout rows of mirrors_sky130 on the schematic at five
+       corners and 0, 27 and 100 C; least rout 102.8 MOhm (sf, 100 C).
+   * - M2
+     - Each pMOS cascode of the tail is a wide, short device with its gate
+       on the mirror gate, not a separately biased cascode.
+     - medium
+     - It needs no bias branch. At 1.8 V the tail keeps its rout; at
+       1.62 V, outside the specification, only 0.32 V of headroom is left
+       at vtail_hi and its rout falls to 1.0 to 5.0 MOhm.
+     - rout row on the schematic; the low-supply figure comes from runs in
+       a copy of the project (``doc/mirrors_sky130.rst`` section 4.2).
+

@@ -14,7 +14,10 @@ trim, supply, temperature coefficient, mismatch and start-up rows; its datasheet
 `doc/iref_sky130.rst` and the review of its plan is `doc/design_review.rst`.
 The SG13G2 block (1.2 V) has the same schematic topology, a layout placed
 from the kit's SG13_dev PCells by a KLayout Python generator and the same
-benches (`doc/iref_sg13g2.rst`).
+benches (`doc/iref_sg13g2.rst`). The SKY130 mirror bank `meerkat_mirrors`,
+which copies the reference's 1 uA into a 4 uA tail and two 2 uA loads, has
+a first hand sizing, its schematic and benches, and is held to its rows on
+the schematic until its layout exists (`doc/mirrors_sky130.rst`).
 
 Each block also has a CACE datasheet (`designs/KIT/iref/cace/meerkat_iref.yaml`)
 with xschem testbenches beside it, which CACE runs and which `meerkat-bias
@@ -28,8 +31,11 @@ ngspice from the kits' own models (`meerkat-bias tables KIT`, described in
 `doc/tables.rst`). It solves the reference on those tables and picks the
 I1 stack, the resistor units and the nominal trim code for the least
 worst-corner drift (`meerkat-bias size KIT`, reports in
-`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). The mirror bank is
-not built yet; `signoff/pending` lists every row and item that is still open.
+`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). Its bank model
+(`meerkat_bias.mirrors`) and the kits' mismatch tables
+(`meerkat_bias.mismatch`, `make mismatch-extracts`) are in place, but it does
+not size the bank yet; `signoff/pending` lists every row and item that is
+still open.
 
 ## 1 Sign-off
 
