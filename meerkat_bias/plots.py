@@ -66,6 +66,14 @@ def wave_paths(runs, corner):
 # Plot
 # ------------------------------------------------------------------------------
 
+def _save(pyplot, figure, output):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+    pyplot.close(figure)
+    return output
+
+
 def plot(kit, runs, corner, output):
     waves = {key: read_wave(path) for key, path in wave_paths(runs, corner).items()}
 
@@ -92,11 +100,7 @@ def plot(kit, runs, corner, output):
     figure.suptitle(f"meerkat_iref start-up, {kit}, extracted layout", fontsize=10)
     figure.tight_layout()
 
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
-    pyplot.close(figure)
-    return output
+    return _save(pyplot, figure, output)
 
 
 # ------------------------------------------------------------------------------
@@ -143,11 +147,7 @@ def tc_codes_plot(kit, study, limit, output):
     figure.suptitle(f"meerkat_iref TC against trim code, {kit}, extracted layout", fontsize=10)
     figure.tight_layout()
 
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
-    pyplot.close(figure)
-    return output
+    return _save(pyplot, figure, output)
 
 
 # ------------------------------------------------------------------------------
