@@ -80,3 +80,91 @@ def cascode_resistance(table, lower, lower_vds, upper, upper_vds, current):
     gm_upper = table.mos(upper.device, "gm_id", upper.corner, upper.temp, upper.length, upper.vgs, upper_vds,
                          upper.vsb) * current
     return ro_upper + ro_lower * (1 + gm_upper * ro_upper)
+
+
+# ------------------------------------------------------------------------------
+# Bank on the tables
+# ------------------------------------------------------------------------------
+# The input current runs down the resistor string from iin through the
+# cascode tap cg to the mirror gate ng, then through the input cascode and
+# unit. Each nMOS output is units of the input's size under cascodes whose
+# gates share cg, so its source node settles where both carry one current.
+
+@dataclass(frozen=True)
+class InputBranch:
+    vng: float
+    vcg: float
+    vni: float
+    vin: float
+
+
+def _unit(sizing, name):
+    if name not in sizing.get("device", {}):
+        raise MirrorError(f"bank sizing has no [device.{name}]")
+    device = sizing["device"][name]
+    return device["model"], float(device["w"]), float(device["l"]), int(device["fingers"])
+
+
+def _current(table, model, corner, temp, w, l, vgs, vds, vsb=0.0):
+    return w * table.mos(model, "id_w", corner, temp, l, vgs, vds, vsb)
+
+
+def _root(function, low, high, what):
+    from scipy.optimize import brentq
+
+    if function(low) * function(high) > 0:
+        raise MirrorError(f"{what}: no solution between {low:g} and {high:g} V")
+    return brentq(function, low, high, xtol=1e-7)
+
+
+def unit_resistance(table, sizing, corner, temp):
+    resistor = sizing["resistor"]
+    name = {"res_high_po_0p35": "res_high_po"}.get(resistor["model"], resistor["model"])
+    return float(table.resistance(name, corner, temp, resistor["unit_l"]))
+
+
+def input_branch(table, sizing, corner, temp):
+    current = sizing["block"]["iin_ua"] * 1e-6
+    model, w, l, _ = _unit(sizing, "mi")
+    cascode, cw, cl, _ = _unit(sizing, "mci")
+    drop = current * unit_resistance(table, sizing, corner, temp)
+    lower = drop * sizing["resistor"]["lower_units"]
+
+    def gate(vni):
+        return float(table.vgs_for(model, corner, temp, l, current / w, vni))
+
+    def balance(vni):
+        vng = gate(vni)
+        return _current(table, cascode, corner, temp, cw, cl, vng + lower - vni, vng - vni, vni) - current
+
+    vni = _root(balance, 0.02, float(table.vsb[-1]) - 0.01, "input branch")
+    vng = gate(vni)
+    return InputBranch(vng, vng + lower, vni, vng + drop * (lower / drop + sizing["resistor"]["upper_units"]))
+
+
+def output_current(table, sizing, corner, temp, branch, unit, cascode, v_out):
+    model, w, l, units = _unit(sizing, unit)
+    cmodel, cw, cl, _ = _unit(sizing, cascode)
+
+    def balance(node):
+        return (_current(table, model, corner, temp, w, l, branch.vng, node)
+                - _current(table, cmodel, corner, temp, cw, cl, branch.vcg - node, v_out - node, node))
+
+    # the cascode's source stays within the tables' body-bias axis
+    high = min(branch.vcg, v_out, float(table.vsb[-1])) - 0.01
+    node = _root(balance, 0.01, high, f"output {unit} at {v_out:g} V")
+    return units * _current(table, model, corner, temp, w, l, branch.vng, node)
+
+
+def load_figures(table, sizing, corner, temp, unit, cascode, v_low, v_high, step=0.01):
+    """Error against units times iin at both ends of the range, and the least rout between them."""
+    branch = input_branch(table, sizing, corner, temp)
+    ideal = _unit(sizing, unit)[3] * sizing["block"]["iin_ua"] * 1e-6
+    figures = {"vin_v": branch.vin}
+    for end, v_out in (("low", v_low), ("high", v_high)):
+        current = output_current(table, sizing, corner, temp, branch, unit, cascode, v_out)
+        inner = v_out + step if end == "low" else v_out - step
+        other = output_current(table, sizing, corner, temp, branch, unit, cascode, inner)
+        figures[f"err_{end}_pct"] = (current / ideal - 1) * 100
+        figures[f"rout_{end}_mohm"] = abs(inner - v_out) / abs(other - current) / 1e6
+    return figures

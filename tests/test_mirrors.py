@@ -114,3 +114,53 @@ def test_ratio_error_matches_a_simulated_mirror(table, tmp_path):
     predicted = mirrors.ratio_error(table, bias(table, vgs), vgs, 0.9)
     assert simulated > 0
     assert predicted == pytest.approx(simulated, rel=0.2)
+
+
+# ------------------------------------------------------------------------------
+# The SKY130 bank on the tables against ngspice
+# ------------------------------------------------------------------------------
+# The committed hand sizing on a small tt table at 100 C: the input voltage
+# and load_a's error at both ends of its range, against the bank's netlist
+# with an ideal 1 uA into iin and load_a held at each end.
+
+BANK_SIZING  = Path(__file__).resolve().parent.parent / "designs" / "sky130" / "mirrors" / "sizing.toml"
+BANK_NETLIST = Path(__file__).resolve().parent.parent / "build" / "sky130" / "mirrors" / "meerkat_mirrors.spice"
+
+
+@pytest.fixture(scope="module")
+def bank_pair(tmp_path_factory):
+    import tomllib
+
+    if not BANK_NETLIST.is_file():
+        pytest.fail(f"{BANK_NETLIST} not built; run make netlists")
+    folder = tmp_path_factory.mktemp("bank")
+    grid = tables.default_grid("sky130", corners=["tt"], temps=[100.0], lengths=[1.0, 2.0, 7.5, 20.0])
+    table = tables.build("sky130", folder / "small.npz", grid=grid, runs=folder / "runs")
+    sizing = tomllib.loads(BANK_SIZING.read_text())
+    predicted = mirrors.load_figures(table, sizing, "tt", 100.0, "ma", "mca", 0.3, 1.4)
+
+    kit = kits.get("sky130")
+    simulated = {}
+    for end, v_out in (("low", 0.3), ("high", 1.4)):
+        deck = "\n".join([
+            "* bank at one load voltage", *kits.model_lines(kit, "tt"), ".temp 100", f".include {BANK_NETLIST}",
+            "X1 vdd 0 iin tail load_a load_b meerkat_mirrors", "Vdd vdd 0 1.8", "Iin vdd iin 1u",
+            "Vtail tail 0 0.8", f"Va load_a 0 {v_out}", "Vb load_b 0 0.85",
+            ".control", "set num_threads=1", "op", "let vin = v(iin)", "let iload = -i(va)",
+            "print vin iload", ".endc", ".end", ""])
+        result = spice.run(spice.Job(f"bank_{end}", deck, expect=("vin", "iload")), folder / end, kit="sky130")
+        simulated["vin_v"] = result.figures["vin"]
+        simulated[f"err_{end}_pct"] = (result.figures["iload"] / 2e-6 - 1) * 100
+    return predicted, simulated
+
+
+def test_bank_input_voltage_on_the_tables(bank_pair):
+    predicted, simulated = bank_pair
+    assert predicted["vin_v"] == pytest.approx(simulated["vin_v"], abs=0.02)
+
+
+def test_bank_load_error_on_the_tables(bank_pair):
+    # the errors are near 0.1%, so a bound of 0.03 points catches a factor of 2 or a swapped sign
+    predicted, simulated = bank_pair
+    for end in ("low", "high"):
+        assert predicted[f"err_{end}_pct"] == pytest.approx(simulated[f"err_{end}_pct"], abs=0.03), end
