@@ -67,8 +67,12 @@ The first sizing was made by hand calculation and ngspice and is kept in
 types the schematic out of it, and a test holds the two together. The
 sizing tool's bank model (``meerkat_bias.mirrors``) holds the current-mirror
 paper's relations on the device tables (Effect of MOSFET aspect ratio on
-current mirror using different current sources, section 2, equations 1 to 5),
-but it does not yet size the bank. The sizes are listed in the table below.
+current mirror using different current sources, section 2, equations 1 to 5)
+and solves the input branch and the nMOS outputs of this sizing on them. At
+tt and 100 C it gives iin at 0.676 V against ngspice's 0.664 V, and load_a's
+error at 0.3 V and 1.4 V as -0.040% and +0.099% against -0.039% and +0.103%
+(full tables, 2026-12-25), but it does not yet size the bank. The sizes are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
