@@ -11,6 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from meerkat_bias import kits
+
 
 class MirrorError(Exception):
     pass
@@ -98,11 +100,21 @@ class InputBranch:
     vin: float
 
 
+def _kit(sizing):
+    try:
+        return kits.get(sizing["block"]["kit"])
+    except (KeyError, kits.KitError) as error:
+        raise MirrorError(f"bank sizing: no known [block] kit ({error})") from None
+
+
 def _unit(sizing, name):
     if name not in sizing.get("device", {}):
         raise MirrorError(f"bank sizing has no [device.{name}]")
     device = sizing["device"][name]
-    return device["model"], float(device["w"]), float(device["l"]), int(device["fingers"])
+    kit, w = _kit(sizing), float(device["w"])
+    if device["model"] not in kit.drawn:
+        raise MirrorError(f"[device.{name}]: {device['model']} is not a {kit.name} device")
+    return kit.table_device(kit.drawn[device["model"]], w), w, float(device["l"]), int(device["fingers"])
 
 
 def _current(table, model, corner, temp, w, l, vgs, vds, vsb=0.0):
@@ -118,9 +130,10 @@ def _root(function, low, high, what):
 
 
 def unit_resistance(table, sizing, corner, temp):
-    resistor = sizing["resistor"]
-    name = {"res_high_po_0p35": "res_high_po"}.get(resistor["model"], resistor["model"])
-    return float(table.resistance(name, corner, temp, resistor["unit_l"]))
+    resistor, kit = sizing["resistor"], _kit(sizing)
+    if resistor["model"] not in kit.drawn:
+        raise MirrorError(f"[resistor]: {resistor['model']} is not a {kit.name} device")
+    return float(table.resistance(kit.drawn[resistor["model"]], corner, temp, resistor["unit_l"]))
 
 
 def input_branch(table, sizing, corner, temp):

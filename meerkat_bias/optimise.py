@@ -275,13 +275,12 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
         figures = model.solve(corner, grid_rows.ravel(), grid_codes.ravel())
         figures = {name: value.reshape(grid_rows.shape) for name, value in figures.items()}
         trimmed = figures["iout"][:, 0]
-        output_27 = np.interp(TRIM_TEMP, model.temps, trimmed)
         window_tc = {code: tc_of(model.temps, figures["iout"][:, 3 + index], in_span)
                      for index, code in enumerate(window)}
         figures = {name: value[:, :3] for name, value in figures.items()}
         entry.update(
             code=calibration.code, clamped=calibration.clamped, temps=model.temps, trimmed=trimmed,
-            tc_own=box_tc(model.temps[in_span], trimmed[in_span], output_27),
+            tc_own=tc_of(model.temps, trimmed, in_span),
             tc=max(window_tc.values()), tc_window=window_tc,
             supply=float(np.max(figures["supply"][[0, -1]])),
             exponent=float(np.min(local_exponents(entry["law"], entry["resistance"]))),

@@ -152,10 +152,8 @@ def check(sizing_path, corners, workers=None, folder="build/size", root=None):
     by_code = {corner: {} for corner in corners}
     for job, result in zip(code_jobs, spice.run_many(code_jobs, folder, kit, workers, root=root)):
         _, corner, code = job.name.rsplit("-", 2)
-        sweep = result.data["temp_code.txt"]
-        outputs = sweep["i(vout)"]
-        by_code[corner][int(code)] = optimise.box_tc(sweep["temp-sweep"], outputs,
-                                                     float(np.interp(TRIM_TEMP, sweep["temp-sweep"], outputs)))
+        temps, outputs = result.data["temp_code.txt"]["temp-sweep"], result.data["temp_code.txt"]["i(vout)"]
+        by_code[corner][int(code)] = optimise.tc_of(temps, outputs, np.ones(len(temps), dtype=bool))
 
     simulated = {}
     for corner, result in zip(corners, spice.run_many(jobs, folder, kit, workers, root=root)):

@@ -164,3 +164,20 @@ def test_bank_load_error_on_the_tables(bank_pair):
     predicted, simulated = bank_pair
     for end in ("low", "high"):
         assert predicted[f"err_{end}_pct"] == pytest.approx(simulated[f"err_{end}_pct"], abs=0.03), end
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("device", "model", "nokit_nfet", "not a sky130 device"),
+    ("resistor", "model", "nokit_res", "not a sky130 device"),
+    ("block", "kit", "nokit", "no known \\[block\\] kit"),
+])
+def test_bank_sizing_with_an_unknown_part_fails(table, section, key, value, message):
+    import tomllib
+
+    sizing = tomllib.loads(BANK_SIZING.read_text())
+    if section == "device":
+        sizing["device"]["mi"][key] = value
+    else:
+        sizing[section][key] = value
+    with pytest.raises(MirrorError, match=message):
+        mirrors.input_branch(table, sizing, "tt", 50.0)
