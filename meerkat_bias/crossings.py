@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from meerkat_bias.kits import KITS
+from meerkat_bias.trim import write_whole
 
 SUPPLY_SCALES = (0.9, 1.0, 1.1)
 IDD_TEMPS     = (0, 100)
@@ -717,11 +718,7 @@ def main(argv=None):
         command = f"python3 -m meerkat_bias.crossings config {args.kit} {args.signoff} -o {args.output}"
         output = Path(args.output)
         try:
-            text = config_text(args.kit, args.signoff, output, command)
-            partial = output.with_name(output.name + ".new")
-            output.parent.mkdir(parents=True, exist_ok=True)
-            partial.write_text(text)
-            partial.replace(output)
+            write_whole(output, config_text(args.kit, args.signoff, output, command))
         except CrossingError as error:
             print(f"crossings config: {error}", file=sys.stderr)
             return 1

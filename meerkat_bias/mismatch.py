@@ -18,6 +18,7 @@ import numpy as np
 from scipy import optimize, stats
 
 from meerkat_bias import kits, spice
+from meerkat_bias.trim import write_whole
 
 FORMAT       = 1
 WIDTHS       = (1.0, 4.0, 16.0)
@@ -472,11 +473,7 @@ def build(kit, output, grid=Grid(), workers=None, progress=None, root=None, runs
 
 
 def _write(output, meta):
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(json.dumps(meta, indent=1, sort_keys=True) + "\n")
-    partial.replace(output)
+    write_whole(Path(output), json.dumps(meta, indent=1, sort_keys=True) + "\n")
 
 
 def cache_path(kit, cache=CACHE, root=None, grid=Grid()):
