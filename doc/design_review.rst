@@ -140,9 +140,13 @@ The findings are listed below, most severe first within each severity.
        constraint at 0.3 V, 100 C and every corner sets the load devices'
        gm/ID.
      - The rout row of mirrors_sky130 at vload_lo, 100 C, five corners,
-       on the schematic. The table relation that the sizing uses,
-       ``meerkat_bias.mirrors.cascode_resistance``, is checked by hand in
-       ``tests/test_mirrors.py``. The SG13G2 bank is not built yet.
+       on the schematic (100.7 to 107.0 MOhm, ``doc/mirrors_sky130.rst``
+       section 4.1). The sizing holds rout at both ends of every range,
+       five corners and three temperatures (``meerkat_bias.bank``, with
+       the limit cases of ``tests/test_bank.py``). On SG13G2 the sizing
+       report (``doc/sizing_mirrors_sg13g2.rst`` section 5) gives the
+       plain cascode's rout and the gain that the regulating stage needs
+       and reaches; the SG13G2 bank is not built yet.
    * - R10
      - The 30-sample mc rows read mean +-3 s, and s scatters by about 13%,
        so a design sized for sigma 1% and a 0.9% mean misses 3%.
@@ -150,8 +154,11 @@ The findings are listed below, most severe first within each severity.
      - Size for abs(mean) + 1.2 x 3 sigma <= 3% per output, from a
        mismatch table of device pairs fitted to the kit's own models.
      - mc_tail and mc_load of mirrors_sky130 on the schematic; the
-       mismatch table's comparison with a 200-sample pair run. The
-       200-sample run of the whole bank is not made yet.
+       sizing's band constraint (``tests/test_bank.py``); the mismatch
+       fit against 200-sample pair runs inside and past its grid
+       (``tests/test_mismatch.py``, ``tests/cases/mismatch_reach.json``);
+       the 200-sample run of the whole bank in each sizing report
+       (section 4).
    * - R11
      - A low-voltage cascode input sits at 0.47 to 0.71 V on SKY130 and
        0.20 to 0.34 V on SG13G2, against the reference bench's vout
@@ -160,9 +167,10 @@ The findings are listed below, most severe first within each severity.
      - A self-biased cascode input, a kit resistor between iin and the
        input unit's gate, held within vout +-0.1 V at five corners and
        0, 27 and 100 C.
-     - The input voltage printed by the dc bench of mirrors_sky130; the
-       joined configuration's row, which is not built yet
-       (``brief:joined_bench``).
+     - The vin row of mirrors_sky130 (0.643 to 0.758 V on the
+       schematic); the sizing's vin constraint at every corner and
+       temperature (``tests/test_bank.py``); the joined configuration's
+       row, which is not built yet (``brief:joined_bench``).
    * - R12
      - The joined rows spend the 2% twice: the trimmed reference sits at
        up to -1.01% and the bank may add its full 2%.
@@ -170,8 +178,11 @@ The findings are listed below, most severe first within each severity.
      - Sizing constraints: the bank's systematic error at 27 C within 2%
        less the reference's worst trimmed error, and its ratio drift from
        0 to 100 C within the reference's TC margin.
-     - Not built yet: the bank's sizing in the tool and the joined
-       configurations (``brief:joined_bench``).
+     - The sizing's joined and drift constraints, from the reference's
+       own ngspice check (``meerkat_bias.bank.reference_budget``, hand
+       case in ``tests/test_bank.py``, figures in each sizing report's
+       section 5). The joined configurations are not built yet
+       (``brief:joined_bench``).
    * - R13
      - The joined configurations would not run in CI.
      - medium

@@ -221,7 +221,7 @@ def simulate(sizing, limits, folder):
 
     path = folder / "sizing.toml"
     path.write_text(size.dump(sizing, COMMAND, "template.toml"))
-    simulated, _ = size.check(path, optimise.CORNERS[kit.name], workers=1, folder=folder)
+    simulated, _ = size.check(kit, path, optimise.CORNERS[kit.name], workers=1, folder=folder)
     for entry in simulated.values():
         entry["exponent"] = law_exponent(entry["law"], sizing["resistor"]["r0_units"])
 
@@ -344,7 +344,7 @@ def optimiser_benchmark(output, workers, generations, population):
     path = folder / "tables-best" / "sizing.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(size.dump(table_best.sizing, COMMAND, template.name))
-    simulated, _ = size.check(path, list(table_best.corners), workers, folder=path.parent)
+    simulated, _ = size.check(kit, path, list(table_best.corners), workers, folder=path.parent)
     rows, largest = tc_differences({corner: entry["tc"] for corner, entry in table_best.corners.items()},
                                    {corner: entry["tc"] for corner, entry in simulated.items()})
 

@@ -120,8 +120,10 @@ def apply_command(argv):
 
 
 def size_command(argv):
-    from meerkat_bias import size
-    from meerkat_bias.kits import KitError
+    from meerkat_bias import bank, size
+    from meerkat_bias.kits import KitError, get
+    from meerkat_bias.mirrors import MirrorError
+    from meerkat_bias.mismatch import MismatchError
     from meerkat_bias.optimise import OptimiseError
     from meerkat_bias.reference import ReferenceError
     from meerkat_bias.schematic import SchematicError
@@ -130,8 +132,10 @@ def size_command(argv):
 
     parser = argparse.ArgumentParser(
         prog="meerkat-bias size",
-        description="Size the reference on the tables, check it in ngspice and write the sizing and its report.")
+        description="Size a block on the tables, check it in ngspice and write the sizing and its report.")
     parser.add_argument("kit", metavar="KIT", help="sky130 or sg13g2")
+    parser.add_argument("block", metavar="BLOCK", choices=("iref", "mirrors"),
+                        help="iref (the reference) or mirrors (the mirror bank)")
     parser.add_argument("--generations", type=int, default=8, help="optimiser generations, default 8")
     parser.add_argument("--population", type=int, default=5, help="population per variable, default 5")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs, default the cores")
@@ -141,19 +145,38 @@ def size_command(argv):
         return stop.status
 
     def progress(count, key, cost):
-        print(f"size {args.kit}: {count} sizings, {key} cost {cost:.4g}", file=sys.stderr)
+        print(f"size {args.kit} {args.block}: {count} sizings, {key} cost {cost:.4g}", file=sys.stderr)
 
     try:
-        evaluation, simulated, sizing, report = size.run(args.kit, args.generations, args.population,
-                                                         args.workers, progress)
-    except (size.SizeError, OptimiseError, ReferenceError, SchematicError, SpiceError, TableError,
-            KitError, TrimError) as error:
+        kit = get(args.kit)
+        if args.block == "iref":
+            _, simulated, sizing, report = size.run(kit, args.generations, args.population, args.workers, progress)
+            failed = []
+        else:
+            evaluation, simulated, sizing, report = bank.run(kit, args.generations, args.population, args.workers,
+                                                             progress)
+            failed = evaluation.failed
+    except (size.SizeError, bank.BankError, OptimiseError, ReferenceError, SchematicError, SpiceError, TableError,
+            KitError, TrimError, MirrorError, MismatchError) as error:
         print(f"meerkat-bias size: {error}", file=sys.stderr)
         return 1
     for corner, entry in simulated.items():
-        print(f"{corner:<9} code {entry['code']:>2}  tc {entry['tc']:7.1f} ppm/C  "
-              f"supply {entry['supply'] * 1e6:5.2f} uA  step {entry['trim']['step_max_pct']:.3f} %")
+        if args.block == "iref":
+            print(f"{corner:<9} code {entry['code']:>2}  tc {entry['tc']:7.1f} ppm/C  "
+                  f"supply {entry['supply'] * 1e6:5.2f} uA  step {entry['trim']['step_max_pct']:.3f} %")
+        elif "error" in entry:
+            print(f"{corner[0]:<4} {corner[1]:5.0f} C  dc bench failed: {entry['error']}")
+        else:
+            name, temp = corner
+            errors = [entry[f"{output}_err_{end}_pct"] for output in ("tail", "load_a", "load_b")
+                      for end in ("min", "max")]
+            routs = [entry[f"{output}_rout_min_mohm"] for output in ("tail", "load_a", "load_b")]
+            print(f"{name:<4} {temp:5.0f} C  error {min(errors):+.3f} to {max(errors):+.3f} %  "
+                  f"rout {min(routs):7.1f} MOhm  vin {entry['vin_v']:.3f} V")
     print(f"wrote {sizing} and {report}")
+    if failed:
+        print(f"meerkat-bias size: {len(failed)} ngspice check runs failed, see {report}", file=sys.stderr)
+        return 1
     return 0
 
 

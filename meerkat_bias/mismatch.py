@@ -34,6 +34,12 @@ GRID_TOL     = 1e-9
 CONFIDENCE   = 0.95
 CACHE        = Path("build/tables")
 
+# The Pelgrom form holds past the grid, so extend=True lets the fit answer up
+# to these sizes (um) and gm/ID (/V), below the SKY130 nFET's weak-inversion
+# peak of about 26.2 /V. Pair checks there are kept in tests/cases/mismatch_reach.json.
+REACH_SIZE   = 40.0
+REACH_GM_ID  = 26.0
+
 # the bank's devices on each kit
 DEVICES = {
     "sky130": ("nfet_01v8", "pfet_01v8"),
@@ -587,12 +593,15 @@ class Mismatch:
                 raise MismatchError(f"{self.path}: {device} fit does not give the stored sample/fit ratios")
             check_fit(ratio, count, f"{self.path}: {device}")
 
-    def _inside(self, axis, value, name):
+    def _inside(self, axis, value, name, reach=None):
         value = float(value)
         low, high = axis[0], axis[-1]
+        where = "the table's"
+        if reach is not None:
+            high, where = max(high, reach), "the fit's reach of"
         span = max(high - low, abs(high)) * GRID_TOL
         if not math.isfinite(value) or value < low - span or value > high + span:
-            raise MismatchError(f"{self.path}: {name} {value:g} is outside the table's {low:g} to {high:g}")
+            raise MismatchError(f"{self.path}: {name} {value:g} is outside {where} {low:g} to {high:g}")
         return value
 
     def coefficients(self, device):
@@ -600,11 +609,12 @@ class Mismatch:
             raise MismatchError(f"{self.path}: no device {device!r}, the table has {', '.join(self.devices)}")
         return Fit(*(float(self.devices[device][key]) for key in FIT_KEYS))
 
-    def sigma_pair(self, device, w, l, gm_id):
+    def sigma_pair(self, device, w, l, gm_id, extend=False):
         fitted = self.coefficients(device)
-        width = self._inside(self.widths, w, "width")
-        length = self._inside(self.lengths, l, "length")
-        ratio = self._inside(self.gm_id, gm_id, "gm/ID")
+        size, bias = (REACH_SIZE, REACH_GM_ID) if extend else (None, None)
+        width = self._inside(self.widths, w, "width", size)
+        length = self._inside(self.lengths, l, "length", size)
+        ratio = self._inside(self.gm_id, gm_id, "gm/ID", bias)
         return float(pelgrom(fitted, width, length, ratio))
 
     def point(self, device, key, w, l, gm_id):
@@ -640,8 +650,8 @@ def table(kit, path=None, cache=CACHE):
     return loaded
 
 
-def sigma_pair(kit, device, w, l, gm_id, path=None, cache=CACHE):
-    return table(kit, path, cache).sigma_pair(device, w, l, gm_id)
+def sigma_pair(kit, device, w, l, gm_id, path=None, cache=CACHE, extend=False):
+    return table(kit, path, cache).sigma_pair(device, w, l, gm_id, extend)
 
 
 # ------------------------------------------------------------------------------
@@ -699,13 +709,13 @@ def pair_deck(kit, device, width, length, vgs, seed, pairs=1, root=None, temp=TE
 
 
 def pair_check(kit, device, width, length, gm_id, folder, table=None, samples=PAIR_SAMPLES, per_run=1,
-               workers=None, progress=None, root=None, temp=TEMP):
+               workers=None, progress=None, root=None, temp=TEMP, extend=False):
     kit = kits.get(kit)
     if samples < 3 or per_run < 1 or samples % per_run:
         raise MismatchError(f"{samples} pairs cannot be split into runs of {per_run}, "
                             f"and at least 3 are needed")
     table = table if table is not None else load_or_build(kit, root=root)
-    fitted = table.sigma_pair(device, width, length, gm_id)
+    fitted = table.sigma_pair(device, width, length, gm_id, extend)
     folder = Path(folder)
 
     grid = Grid(widths=(width,), lengths=(length,), gm_id=(gm_id,), temp=temp)
@@ -741,7 +751,57 @@ def _parser():
     parser.add_argument("--force", action="store_true", help="simulate again even if the cache holds the fit")
     parser.add_argument("--pair", nargs=4, metavar=("DEVICE", "W", "L", "GM_ID"),
                         help="compare the fit at one point with a run of actual pairs")
+    parser.add_argument("--extend", action="store_true",
+                        help=f"let --pair reach past the grid, up to {REACH_SIZE:g} um and {REACH_GM_ID:g} /V")
+    parser.add_argument("--table", metavar="FILE", help="take the fit from this extract, simulating no grid")
+    parser.add_argument("--record", metavar="FILE", help="add the --pair figures to this record of pair checks")
     return parser
+
+
+RECORD_NOTE = ("Pair checks of the fit, each entry made by its own command: "
+               "python -m meerkat_bias.mismatch KIT --table EXTRACT --pair DEVICE W L GM_ID [--extend] "
+               "--record FILE")
+
+
+def record_pair(output, kit, check, table, extend, command, per_run=1):
+    # the entry of the same kit, device and point is replaced, the others kept
+    output = Path(output)
+    try:
+        record = json.loads(output.read_text()) if output.exists() else {"note": RECORD_NOTE, "checks": []}
+        checks = record["checks"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MismatchError(f"{output}: not a readable record of pair checks ({type(error).__name__}: {error})") \
+            from None
+    entry = {
+        "kit":       kits.get(kit).name,
+        "device":    check.device,
+        "w":         check.width,
+        "l":         check.length,
+        "gm_id":     check.gm_id,
+        "extend":    bool(extend),
+        "vgs":       check.vgs,
+        "fit":       check.fit,
+        "sigma":     check.sigma,
+        "low":       check.low,
+        "high":      check.high,
+        "ratio":     check.sigma / check.fit,
+        "pairs":     check.samples,
+        "per_run":   per_run,
+        "seed":      PAIR_SEED,
+        "table":     str(table.path),
+        "table_key": table.meta["key"],
+        "date":      datetime.now(timezone.utc).strftime("%Y-%m-%d"),
+        "command":   command,
+    }
+    point = [entry[key] for key in ("kit", "device", "w", "l", "gm_id")]
+    for index, other in enumerate(checks):
+        if [other.get(key) for key in ("kit", "device", "w", "l", "gm_id")] == point:
+            checks[index] = entry
+            break
+    else:
+        checks.append(entry)
+    record["note"] = RECORD_NOTE
+    write_whole(output, json.dumps(record, indent=1) + "\n")
 
 
 def _progress(label):
@@ -752,13 +812,23 @@ def _progress(label):
 
 
 def main(argv=None):
-    args = _parser().parse_args(argv)
+    parser = _parser()
+    args = parser.parse_args(argv)
+    if (args.extend or args.record) and not args.pair:
+        parser.error("--extend and --record go with --pair")
+    if args.table and (args.output or args.force):
+        parser.error("--table reads an extract, so --output and --force have nothing to make")
     started = time.monotonic()
     try:
         kit = kits.get(args.kit)
         grid = Grid(samples=args.samples) if args.samples is not None and not args.pair else Grid()
-        table = load_or_build(kit, args.cache, args.workers, _progress(f"mismatch {kit.name}"),
-                              force=args.force, grid=grid)
+        if args.table:
+            table = Mismatch.load(args.table)
+            if table.kit != kit.name:
+                raise MismatchError(f"{table.path}: fit of kit {table.kit}, where {kit.name} was asked")
+        else:
+            table = load_or_build(kit, args.cache, args.workers, _progress(f"mismatch {kit.name}"),
+                                  force=args.force, grid=grid)
         if args.output:
             words = [f"python -m meerkat_bias.mismatch {kit.name} --output {args.output}"]
             if grid.samples != SAMPLES:
@@ -777,14 +847,25 @@ def main(argv=None):
             folder = Path(args.cache) / "runs" / f"pair-{kit.name}-{os.getpid()}"
             check = pair_check(kit, device, width, length, gm_id, folder, table,
                                samples=args.samples or PAIR_SAMPLES, workers=args.workers,
-                               progress=_progress(f"pair {kit.name}"))
+                               progress=_progress(f"pair {kit.name}"), extend=args.extend)
             shutil.rmtree(folder, ignore_errors=True)
+            if args.record:
+                words = [f"python -m meerkat_bias.mismatch {kit.name}"]
+                words += [f"--table {args.table}"] if args.table else []
+                words += [f"--pair {device} {width:g} {length:g} {gm_id:g}"]
+                words += [f"--samples {check.samples}"] if check.samples != PAIR_SAMPLES else []
+                words += ["--extend"] if args.extend else []
+                words += [f"--record {args.record}"]
+                record_pair(args.record, kit, check, table, args.extend, " ".join(words))
             print(f"  pair {device} w={width:g} l={length:g} gm/ID={gm_id:g} (VGS {check.vgs:.4f} V): "
                   f"fit {check.fit:.4%}, {check.samples} pairs {check.sigma:.4%} "
                   f"({CONFIDENCE:.0%} interval {check.low:.4%} to {check.high:.4%}), "
                   f"ratio {check.sigma / check.fit:.3f}")
     except (kits.KitError, MismatchError, spice.SpiceError, ValueError) as error:
         print(f"meerkat-bias mismatch: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"meerkat-bias mismatch: {error.filename}: {error.strerror or error}", file=sys.stderr)
         return 1
     print(f"mismatch {kit.name}: done in {time.monotonic() - started:.1f} s")
     return 0

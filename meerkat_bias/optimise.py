@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from meerkat_bias import reference, trim
+from meerkat_bias import reference, spec, trim
 from meerkat_bias.reference import CODES, TRIM_TEMP
 
 SEED        = 1
@@ -25,10 +25,9 @@ SPAN_HIGH   = 100.0
 UNTRIMMED_SIGMA_PCT = {"sky130": 3.2, "sg13g2": 3.6}
 WINDOW_SIGMAS       = 3.0
 
-CORNERS = {
-    "sky130": ("tt", "ss", "ff", "res_low", "res_high"),
-    "sg13g2": ("tt", "ss", "ff", "res_bcs", "res_wcs"),
-}
+# the reference's corners, as its specification lists them
+CORNERS = {name: spec.corner_names(*reversed(spec.read(name, signoff_kit, "iref")))
+           for name, signoff_kit in (("sky130", "sky130"), ("sg13g2", "ihp-sg13g2"))}
 LOW_R = {"sky130": "res_low", "sg13g2": "res_bcs"}
 
 
@@ -129,22 +128,27 @@ VARIABLES = {
 }
 
 
+class Penalised:
+    """Constraint margins by name (kind@place), each positive where met."""
+
+    @property
+    def feasible(self):
+        return all(margin >= 0 for margin in self.constraints.values())
+
+    def shortfall(self, scales):
+        return sum(max(0.0, -margin) / scales[name.partition("@")[0]] for name, margin in self.constraints.items())
+
+
 @dataclass
-class Evaluation:
+class Evaluation(Penalised):
     sizing:      dict
     corners:     dict = field(default_factory=dict)
     constraints: dict = field(default_factory=dict)
     worst_tc:    float = math.inf
     worst_tc_at: str = ""
 
-    @property
-    def feasible(self):
-        return all(margin >= 0 for margin in self.constraints.values())
-
     def cost(self):
-        shortfall = sum(max(0.0, -margin) / SCALES[name.partition("@")[0]]
-                        for name, margin in self.constraints.items())
-        return self.worst_tc + PENALTY * shortfall
+        return self.worst_tc + PENALTY * self.shortfall(SCALES)
 
 
 # ------------------------------------------------------------------------------
@@ -246,7 +250,7 @@ def fit_unit(model, target_a):
 
 def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, corrections=None, area=None,
              all_codes=False):
-    kit = sizing["block"]["kit"]
+    kit = tables.kit.name
     corners = corners or CORNERS[kit]
     sizing = copy.deepcopy(sizing)
     model = reference.Reference(tables, sizing)
@@ -402,28 +406,42 @@ def search(variables, costs_of, generations, population):
     return key_of(variables, result.x), len(cache)
 
 
-def optimise(tables, sizing, variables=None, limits=Limits(), generations=8, population=5, workers=1,
-             progress=None, corrections=None, area=None):
-    kit = sizing["block"]["kit"]
-    variables = variables or VARIABLES[kit]
-    _SEARCH["state"] = (tables, sizing, variables, limits, corrections, area)
-    seen = []
+def parallel_search(cost, state, variables, generations, population, workers, progress=None, warm=None):
+    """Search with each generation's new sizings costed at once on forked workers.
 
-    # each generation's new sizings are evaluated at once, on forked workers
-    # that share the loaded tables
+    cost takes a key and reads state from _SEARCH, which the workers inherit
+    with whatever it holds (loaded tables above all). warm, if given, runs
+    first on a pool of its own, so that what it caches is inherited too.
+    """
+    _SEARCH["state"], _SEARCH["cost"] = state, cost
     context = multiprocessing.get_context("fork")
-    with context.Pool(workers) as pool:
-        prewarm(pool, tables, sizing, variables, CORNERS[kit])
+    if warm is not None:
+        with context.Pool(workers) as pool:
+            warm(pool)
+    seen = []
     with context.Pool(workers) as pool:
         def costs_of(keys):
-            costs = pool.map(_cost, keys)
-            for key, cost in zip(keys, costs):
+            costs = pool.map(_call, keys)
+            for key, cost_value in zip(keys, costs):
                 seen.append(key)
                 if progress is not None:
-                    progress(len(seen), key, cost)
+                    progress(len(seen), key, cost_value)
             return costs
 
-        best, count = search(variables, costs_of, generations, population)
+        return search(variables, costs_of, generations, population)
+
+
+def _call(key):
+    return _SEARCH["cost"](key)
+
+
+def optimise(tables, sizing, variables=None, limits=Limits(), generations=8, population=5, workers=1,
+             progress=None, corrections=None, area=None):
+    kit = tables.kit.name
+    variables = variables or VARIABLES[kit]
+    state = (tables, sizing, variables, limits, corrections, area)
+    best, count = parallel_search(_cost, state, variables, generations, population, workers, progress,
+                                  lambda pool: prewarm(pool, tables, sizing, variables, CORNERS[kit]))
     return evaluate(tables, apply(sizing, variables, best), limits, corrections=corrections, area=area), count
 
 

@@ -338,9 +338,9 @@ class Reference:
     def __init__(self, tables, sizing, vdd=None, vout=None):
         self.tables = tables
         self.sizing = sizing
-        self.kit = kits.get(sizing["block"]["kit"])
-        if tables.kit != self.kit.name:
-            raise ReferenceError(f"tables are for {tables.kit}, the sizing for {self.kit.name}")
+        self.kit = tables.kit
+        if sizing["block"]["kit"] != self.kit.name:
+            raise ReferenceError(f"tables are for {self.kit.name}, the sizing for {sizing['block']['kit']}")
         self.models = self.kit.drawn
         self.vdd = float(vdd if vdd is not None else sizing["block"]["vdd"])
         self.vout = float(vout if vout is not None else sizing["block"].get("vout", VOUT[self.kit.name]))

@@ -39,6 +39,37 @@ class Sizing:
 
 
 # ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        text = f"{value:.6f}".rstrip("0")
+        return text + "0" if text.endswith(".") else text
+    return str(value)
+
+
+def toml_table(name, entries):
+    width = max(len(key) for key in entries)
+    lines = [f"[{name}]"]
+    for key, value in entries.items():
+        if isinstance(value, list) and all(isinstance(item, int) for item in value):
+            lines.append(f"{key:<{width}} = [{', '.join(toml_value(item) for item in value)}]")
+        elif isinstance(value, list):
+            lines.append(f"{key:<{width}} = [")
+            for start in range(0, len(value), 8):
+                lines.append("  " + ", ".join(f"{item:.6f}" for item in value[start:start + 8]) + ",")
+            lines.append("]")
+        else:
+            lines.append(f"{key:<{width}} = {toml_value(value)}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
 

@@ -50,6 +50,7 @@ class Result:
     figures: dict = field(default_factory=dict)
     data:    dict = field(default_factory=dict)
     log:     str = ""
+    error:   str = ""
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +189,15 @@ def run(job, folder, kit=None, root=None):
     return Result(job.name, folder, figures, data, log)
 
 
-def run_many(jobs, root_folder, kit=None, workers=None, progress=None, root=None):
+def _kept(job, folder, kit, root):
+    try:
+        return run(job, folder, kit, root)
+    except SpiceError as error:
+        return Result(job.name, Path(folder), error=str(error))
+
+
+def run_many(jobs, root_folder, kit=None, workers=None, progress=None, root=None, keep_going=False):
+    """Run jobs in parallel; with keep_going a failed run gives a result holding its error."""
     jobs = list(jobs)
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
@@ -199,7 +208,8 @@ def run_many(jobs, root_folder, kit=None, workers=None, progress=None, root=None
 
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job, Path(root_folder) / job.name, kit, root): job for job in jobs}
+        runner = _kept if keep_going else run
+        futures = {pool.submit(runner, job, Path(root_folder) / job.name, kit, root): job for job in jobs}
         try:
             for future in as_completed(futures):
                 result = future.result()

@@ -365,7 +365,7 @@ class Tables:
     def __init__(self, path, meta, arrays):
         self.path = Path(path)
         self.meta = meta
-        self.kit = meta["kit"]
+        self.kit = kits.get(meta["kit"])
         grid = meta["grid"]
         self.corners = tuple(grid["corners"])
         self.temps = np.array(grid["temps"], dtype=float)
@@ -403,7 +403,6 @@ class Tables:
         if self.meta.get("format") != FORMAT:
             raise TableError(f"{self.path}: table format {self.meta.get('format')!r}, "
                              f"this tool reads format {FORMAT}")
-        kits.get(self.kit)
         for device in self.meta["mos"]:
             shape = (len(self.corners), self.temps.size, self.lengths.size, self.vds.size,
                      self.vsb.size, self.vgs.size, len(QUANTITIES))

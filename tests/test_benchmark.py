@@ -181,7 +181,7 @@ def test_optimiser_section_writes_its_report(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "load_or_build", lambda kit, workers=None: Table())
     monkeypatch.setattr(optimise, "optimise", lambda *args, **kwargs: (evaluation(100.0), 4))
     monkeypatch.setattr(benchmark, "spice_search", lambda *args, **kwargs: (evaluation(120.0), 4, []))
-    monkeypatch.setattr(size, "check", lambda path, corners, workers, folder: (
+    monkeypatch.setattr(size, "check", lambda kit, path, corners, workers, folder: (
         {corner: {"tc": 130.0} for corner in corners}, None))
 
     lines = benchmark.optimiser_benchmark(tmp_path, 1, 1, 1)

@@ -119,12 +119,23 @@ def test_ratio_error_matches_a_simulated_mirror(table, tmp_path):
 # ------------------------------------------------------------------------------
 # The SKY130 bank on the tables against ngspice
 # ------------------------------------------------------------------------------
-# The committed hand sizing on a small tt table at 100 C: the input voltage
-# and load_a's error at both ends of its range, against the bank's netlist
-# with an ideal 1 uA into iin and load_a held at each end.
+# The committed sizing on a small tt table at 100 C, holding its own lengths:
+# the input voltage and the errors of load_a and the tail at both ends of
+# their ranges, against the bank's netlist with an ideal 1 uA into iin.
 
 BANK_SIZING  = Path(__file__).resolve().parent.parent / "designs" / "sky130" / "mirrors" / "sizing.toml"
 BANK_NETLIST = Path(__file__).resolve().parent.parent / "build" / "sky130" / "mirrors" / "meerkat_mirrors.spice"
+RANGES       = {"tail": (0.3, 1.3), "load_a": (0.3, 1.4), "load_b": (0.3, 1.4)}
+
+
+def _bank_lengths():
+    import tomllib
+
+    sizing = tomllib.loads(BANK_SIZING.read_text())
+    return {float(device["l"]) for device in sizing["device"].values()}
+
+
+BANK_LENGTHS = _bank_lengths()
 
 
 @pytest.fixture(scope="module")
@@ -134,23 +145,25 @@ def bank_pair(tmp_path_factory):
     if not BANK_NETLIST.is_file():
         pytest.fail(f"{BANK_NETLIST} not built; run make netlists")
     folder = tmp_path_factory.mktemp("bank")
-    grid = tables.default_grid("sky130", corners=["tt"], temps=[100.0], lengths=[1.0, 2.0, 7.5, 20.0])
+    grid = tables.default_grid("sky130", corners=["tt"], temps=[100.0], lengths=sorted(BANK_LENGTHS))
     table = tables.build("sky130", folder / "small.npz", grid=grid, runs=folder / "runs")
     sizing = tomllib.loads(BANK_SIZING.read_text())
-    predicted = mirrors.load_figures(table, sizing, "tt", 100.0, "ma", "mca", 0.3, 1.4)
+    predicted = mirrors.Bank(table, sizing, kits.get("sky130")).figures("tt", 100.0, RANGES)
 
     kit = kits.get("sky130")
     simulated = {}
-    for end, v_out in (("low", 0.3), ("high", 1.4)):
+    for end, index in (("low", 0), ("high", 1)):
         deck = "\n".join([
-            "* bank at one load voltage", *kits.model_lines(kit, "tt"), ".temp 100", f".include {BANK_NETLIST}",
+            "* bank at one end of each range", *kits.model_lines(kit, "tt"), ".temp 100", f".include {BANK_NETLIST}",
             "X1 vdd 0 iin tail load_a load_b meerkat_mirrors", "Vdd vdd 0 1.8", "Iin vdd iin 1u",
-            "Vtail tail 0 0.8", f"Va load_a 0 {v_out}", "Vb load_b 0 0.85",
-            ".control", "set num_threads=1", "op", "let vin = v(iin)", "let iload = -i(va)",
-            "print vin iload", ".endc", ".end", ""])
-        result = spice.run(spice.Job(f"bank_{end}", deck, expect=("vin", "iload")), folder / end, kit="sky130")
+            f"Vtail tail 0 {RANGES['tail'][index]}", f"Va load_a 0 {RANGES['load_a'][index]}", "Vb load_b 0 0.85",
+            ".control", "set num_threads=1", "op", "let vin = v(iin)", "let iload = -i(va)", "let itail = i(vtail)",
+            "print vin iload itail", ".endc", ".end", ""])
+        result = spice.run(spice.Job(f"bank_{end}", deck, expect=("vin", "iload", "itail")), folder / end,
+                           kit="sky130")
         simulated["vin_v"] = result.figures["vin"]
-        simulated[f"err_{end}_pct"] = (result.figures["iload"] / 2e-6 - 1) * 100
+        simulated[f"load_a_err_{end}_pct"] = (result.figures["iload"] / 2e-6 - 1) * 100
+        simulated[f"tail_err_{end}_pct"] = (result.figures["itail"] / 4e-6 - 1) * 100
     return predicted, simulated
 
 
@@ -159,17 +172,19 @@ def test_bank_input_voltage_on_the_tables(bank_pair):
     assert predicted["vin_v"] == pytest.approx(simulated["vin_v"], abs=0.02)
 
 
-def test_bank_load_error_on_the_tables(bank_pair):
+@pytest.mark.parametrize("output", ["load_a", "tail"])
+def test_bank_error_on_the_tables(bank_pair, output):
     # the errors are near 0.1%, so a bound of 0.03 points catches a factor of 2 or a swapped sign
     predicted, simulated = bank_pair
     for end in ("low", "high"):
-        assert predicted[f"err_{end}_pct"] == pytest.approx(simulated[f"err_{end}_pct"], abs=0.03), end
+        key = f"{output}_err_{end}_pct"
+        assert predicted[key] == pytest.approx(simulated[key], abs=0.03), (key, predicted[key], simulated[key])
 
 
 @pytest.mark.parametrize("section, key, value, message", [
     ("device", "model", "nokit_nfet", "not a sky130 device"),
     ("resistor", "model", "nokit_res", "not a sky130 device"),
-    ("block", "kit", "nokit", "no known \\[block\\] kit"),
+    ("block", "kit", "nokit", "kit is not sky130"),
 ])
 def test_bank_sizing_with_an_unknown_part_fails(table, section, key, value, message):
     import tomllib
@@ -180,4 +195,13 @@ def test_bank_sizing_with_an_unknown_part_fails(table, section, key, value, mess
     else:
         sizing[section][key] = value
     with pytest.raises(MirrorError, match=message):
-        mirrors.input_branch(table, sizing, "tt", 50.0)
+        mirrors.Bank(table, sizing, kits.get("sky130"))
+
+
+def test_bank_sizing_without_a_device_fails(table):
+    import tomllib
+
+    sizing = tomllib.loads(BANK_SIZING.read_text())
+    del sizing["device"]["mpco"]
+    with pytest.raises(MirrorError, match=r"no \[device.mpco\]"):
+        mirrors.Bank(table, sizing, kits.get("sky130"))

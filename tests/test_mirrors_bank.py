@@ -538,10 +538,10 @@ def test_netlist_ratios(netlist_text):
 
 
 NETLIST_EDITS = {
-    "width":    ("XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 L=7.5 W=30",
-                 "XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 L=7.5 W=31"),
+    "width":    ("XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 L=7 W=26",
+                 "XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 L=7 W=27"),
     "net":      ("XMCB[0] load_b cg nb vss", "XMCB[0] load_b ng nb vss"),
-    "tap":      ("XRU cg iin vss", "XRU rl[1] iin vss"),
+    "tap":      ("XRU[0] cg ru[1] vss", "XRU[0] rl[1] ru[1] vss"),
 }
 
 
@@ -573,7 +573,7 @@ def test_missing_instance_is_found(netlist_text):
 
 def test_edited_sizing_is_found(netlist_text, tmp_path):
     text = SIZING.read_text()
-    old = "[device.mpo]\nmodel   = \"pfet_01v8\"\nw       = 8\nl       = 20\nfingers = 4"
+    old = "[device.mpo]\nmodel   = \"pfet_01v8\"\nw       = 8.5\nl       = 16.0\nfingers = 4"
     assert text.count(old) == 1
     edited = tmp_path / "sizing.toml"
     edited.write_text(text.replace(old, old[:-1] + "5"))

@@ -478,3 +478,133 @@ def test_pairs_agree_with_the_fit(extract, tmp_path, kit_name, device, per_run):
                                 samples=200, per_run=per_run)
     assert check.low < check.sigma < check.high
     assert check.sigma / check.fit == pytest.approx(1, abs=0.25), check
+
+
+# ------------------------------------------------------------------------------
+# Reach past the grid
+# ------------------------------------------------------------------------------
+# The bank's units lie past the grid, so the fit answers there with extend,
+# up to REACH_SIZE and REACH_GM_ID. The record holds 200-pair checks of the
+# reach made by the command in each entry.
+
+REACH = CASES / "mismatch_reach.json"
+BANK = [
+    ("sky130", "nfet_01v8", 30.0, 7.5, 21.0),
+    ("sky130", "pfet_01v8", 8.0, 20.0, 10.0),
+    ("sg13g2", "sg13_lv_nmos", 20.0, 10.0, 22.0),
+    ("sg13g2", "sg13_lv_pmos", 10.0, 15.0, 12.0),
+]
+EDGE = 0.01
+
+
+@pytest.mark.parametrize("w, l, gm_id", [
+    (mismatch.REACH_SIZE - EDGE, 2.0, 12.0),
+    (4.0, mismatch.REACH_SIZE - EDGE, 12.0),
+    (4.0, 2.0, mismatch.REACH_GM_ID - EDGE),
+    (mismatch.REACH_SIZE, mismatch.REACH_SIZE, mismatch.REACH_GM_ID),
+])
+def test_reach_inside_needs_extend(extract, w, l, gm_id):
+    table = extract["sg13g2"]
+    assert table.sigma_pair("sg13_lv_nmos", w, l, gm_id, extend=True) > 0
+    with pytest.raises(mismatch.MismatchError, match="outside the table"):
+        table.sigma_pair("sg13_lv_nmos", w, l, gm_id)
+
+
+@pytest.mark.parametrize("w, l, gm_id", [
+    (mismatch.REACH_SIZE + EDGE, 2.0, 12.0),
+    (4.0, mismatch.REACH_SIZE + EDGE, 12.0),
+    (4.0, 2.0, mismatch.REACH_GM_ID + EDGE),
+    (0.99, 2.0, 12.0), (4.0, 0.49, 12.0), (4.0, 2.0, 5.99),
+    (4.0, 2.0, float("nan")), (float("inf"), 2.0, 12.0),
+])
+def test_reach_outside_fails(extract, w, l, gm_id):
+    table = extract["sg13g2"]
+    with pytest.raises(mismatch.MismatchError, match="outside the fit's reach"):
+        table.sigma_pair("sg13_lv_nmos", w, l, gm_id, extend=True)
+    with pytest.raises(mismatch.MismatchError, match="outside the table"):
+        table.sigma_pair("sg13_lv_nmos", w, l, gm_id)
+
+
+def test_reach_keeps_the_grid_and_the_law(extract):
+    table = extract["sky130"]
+    fitted = table.coefficients("nfet_01v8")
+    # the law written out, with the fit's own dW and dL
+    w, l, gm_id = 30.0, 7.5, 21.0
+    area = (w - fitted.delta_w) * (l - fitted.delta_l)
+    by_hand = math.sqrt(((gm_id * fitted.a_vt) ** 2 + fitted.a_beta ** 2) / area
+                        + (fitted.a_w / w) ** 2 + (fitted.a_l / l) ** 2)
+    extended = table.sigma_pair("nfet_01v8", w, l, gm_id, extend=True)
+    assert extended == pytest.approx(by_hand, rel=1e-12)
+    assert extended == pytest.approx(float(mismatch.pelgrom(fitted, w, l, gm_id)), rel=1e-12)
+    assert mismatch.sigma_pair("sky130", "nfet_01v8", w, l, gm_id, path=EXTRACT["sky130"], extend=True) == extended
+    with pytest.raises(mismatch.MismatchError, match="outside the table"):
+        mismatch.sigma_pair("sky130", "nfet_01v8", w, l, gm_id, path=EXTRACT["sky130"])
+    # on the grid, extend changes nothing
+    assert table.sigma_pair("nfet_01v8", *POINT, extend=True) == table.sigma_pair("nfet_01v8", *POINT)
+
+
+def test_pair_check_refuses_the_reach_without_extend(extract, tmp_path, monkeypatch):
+    def no_runs(*args, **kwargs):
+        raise AssertionError("a point off the table was simulated")
+
+    monkeypatch.setattr(spice, "run_many", no_runs)
+    with pytest.raises(mismatch.MismatchError, match="outside the table"):
+        mismatch.pair_check("sg13g2", "sg13_lv_nmos", 20.0, 10.0, 22.0, tmp_path, extract["sg13g2"])
+    with pytest.raises(mismatch.MismatchError, match="outside the fit's reach"):
+        mismatch.pair_check("sg13g2", "sg13_lv_nmos", 20.0, 10.0, mismatch.REACH_GM_ID + EDGE, tmp_path,
+                            extract["sg13g2"], extend=True)
+
+
+def test_reach_record_follows_the_extracts(extract):
+    record = json.loads(REACH.read_text())
+    assert record["note"] == mismatch.RECORD_NOTE
+    points = [(check["kit"], check["device"], check["w"], check["l"], check["gm_id"]) for check in record["checks"]]
+    assert set(BANK) <= set(points)
+    for check in record["checks"]:
+        table = extract[check["kit"]]
+        where = f"{check['device']} {check['w']:g} {check['l']:g} {check['gm_id']:g}"
+        assert check["table"] == str(EXTRACT[check["kit"]].relative_to(CASES.parent.parent)), where
+        assert check["table_key"] == table.meta["key"], where
+        assert check["fit"] == pytest.approx(table.sigma_pair(check["device"], check["w"], check["l"],
+                                                              check["gm_id"], extend=True), rel=1e-12), where
+        assert check["ratio"] == pytest.approx(check["sigma"] / check["fit"], rel=1e-12), where
+        low, high = mismatch.sigma_interval(check["sigma"], check["pairs"])
+        assert (check["low"], check["high"]) == pytest.approx((low, high), rel=1e-12), where
+        assert check["pairs"] == 200 and check["extend"], where
+        assert f"--pair {check['device']} {check['w']:g} {check['l']:g} {check['gm_id']:g}" in check["command"]
+        assert check["ratio"] == pytest.approx(1, abs=0.25), where
+
+
+def test_cli_records_a_pair_check(tmp_path, capsys):
+    record = tmp_path / "reach.json"
+    words = ["sg13g2", "--table", str(EXTRACT["sg13g2"]), "--cache", str(tmp_path), "--samples", "20",
+             "--pair", "sg13_lv_nmos", "20", "10", "22", "--record", str(record)]
+    assert mismatch.main(words) == 1
+    assert "outside the table" in capsys.readouterr().err
+    assert not record.exists()
+    for _ in range(2):
+        assert mismatch.main(words + ["--extend"]) == 0
+    checks = json.loads(record.read_text())["checks"]
+    assert len(checks) == 1
+    assert checks[0]["pairs"] == 20 and checks[0]["extend"]
+    assert checks[0]["command"] == (f"python -m meerkat_bias.mismatch sg13g2 --table {EXTRACT['sg13g2']} "
+                                    f"--pair sg13_lv_nmos 20 10 22 --samples 20 --extend --record {record}")
+    assert not list((tmp_path / "runs").glob("*"))
+    with pytest.raises(SystemExit):
+        mismatch.main(["sg13g2", "--extend"])
+
+
+# SG13G2 takes one pair a run, as the record's commands do, and so gives the
+# record's figures again. SKY130 takes 8 runs of 25 pairs to stay short.
+
+@pytest.mark.parametrize("kit_name, device, w, l, gm_id", BANK)
+def test_pairs_agree_with_the_fit_past_the_grid(extract, tmp_path, kit_name, device, w, l, gm_id):
+    per_run = 25 if kit_name == "sky130" else 1
+    check = mismatch.pair_check(kit_name, device, w, l, gm_id, tmp_path, extract[kit_name],
+                                samples=200, per_run=per_run, extend=True)
+    assert check.low < check.sigma < check.high
+    assert check.sigma / check.fit == pytest.approx(1, abs=0.25), check
+    if per_run == 1:
+        recorded = {(entry["kit"], entry["device"], entry["w"], entry["l"], entry["gm_id"]): entry
+                    for entry in json.loads(REACH.read_text())["checks"]}[kit_name, device, w, l, gm_id]
+        assert (check.vgs, check.sigma) == pytest.approx((recorded["vgs"], recorded["sigma"]), rel=1e-6)

@@ -70,13 +70,13 @@ def test_template_with_bad_segments_fails(tmp_path, old, new, message):
     assert text.count(old) == 1, old
     (folder / "template.toml").write_text(text.replace(old, new))
     with pytest.raises(size.SizeError, match=message):
-        size.run("sky130", design=tmp_path, doc=tmp_path)
+        size.run(kits.get("sky130"), design=tmp_path, doc=tmp_path)
     assert not (folder / "sizing.toml").exists()
 
 
 def test_missing_template_fails(tmp_path):
     with pytest.raises(size.SizeError, match="no such sizing template"):
-        size.run("sky130", design=tmp_path, doc=tmp_path)
+        size.run(kits.get("sky130"), design=tmp_path, doc=tmp_path)
 
 
 def test_garbled_template_fails(tmp_path):
@@ -84,7 +84,7 @@ def test_garbled_template_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "template.toml").write_text("[block\nkit = 'sky130'\n")
     with pytest.raises(size.SizeError, match="unreadable sizing template"):
-        size.run("sky130", design=tmp_path, doc=tmp_path)
+        size.run(kits.get("sky130"), design=tmp_path, doc=tmp_path)
 
 
 def test_template_of_another_kit_fails(tmp_path):
@@ -92,11 +92,11 @@ def test_template_of_another_kit_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "template.toml").write_text((ROOT / "designs" / "sg13g2" / "iref" / "template.toml").read_text())
     with pytest.raises(size.SizeError, match="kit is not sky130"):
-        size.run("sky130", design=tmp_path, doc=tmp_path)
+        size.run(kits.get("sky130"), design=tmp_path, doc=tmp_path)
 
 
 def test_command_rejects_unknown_kit(capsys):
-    assert cli.main(["size", "nokit"]) == 1
+    assert cli.main(["size", "nokit", "iref"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
 
 
@@ -110,7 +110,7 @@ def test_check_needs_tt(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text(size.dump(data, "test", TEMPLATE.name))
     with pytest.raises(size.SizeError, match="needs the tt corner"):
-        size.check(path, ["ff"], workers=1, folder=tmp_path / "runs")
+        size.check(kits.get("sky130"), path, ["ff"], workers=1, folder=tmp_path / "runs")
 
 
 # ------------------------------------------------------------------------------

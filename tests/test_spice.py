@@ -180,3 +180,10 @@ def test_run_many_raises_the_failure(tmp_path):
     jobs = [job("good", DIVIDER, expect=("v(b)",)), job("bad", DIVIDER, expect=("gain",))]
     with pytest.raises(spice.SpiceError, match="no value printed for gain"):
         spice.run_many(jobs, tmp_path, workers=2)
+
+
+def test_run_many_keeps_going_with_the_failure_recorded(tmp_path):
+    jobs = [job("bad", DIVIDER, expect=("gain",)), job("good", DIVIDER, expect=("v(b)",))]
+    bad, good = spice.run_many(jobs, tmp_path, workers=2, keep_going=True)
+    assert "no value printed for gain" in bad.error and bad.figures == {}
+    assert good.error == "" and "v(b)" in good.figures

@@ -17,25 +17,25 @@ C {ipin.sym} 0 -240 0 0 {name=p3 lab=iin}
 C {opin.sym} 0 -210 0 0 {name=p4 lab=tail}
 C {opin.sym} 0 -180 0 0 {name=p5 lab=load_a}
 C {opin.sym} 0 -150 0 0 {name=p6 lab=load_b}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -200 0 0 {name=RU
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -200 0 0 {name=RU[1:0]
 L=18.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 -230 0 0 {name=l1 lab=iin}
-C {lab_pin.sym} 100 -170 0 0 {name=l2 lab=cg}
+C {lab_pin.sym} 100 -230 0 0 {name=l1 lab=iin,ru[1:1]}
+C {lab_pin.sym} 100 -170 0 0 {name=l2 lab=ru[1:1],cg}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -50 0 0 {name=RL[7:0]
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -50 0 0 {name=RL[6:0]
 L=18.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 -80 0 0 {name=l4 lab=cg,rl[1:7]}
-C {lab_pin.sym} 100 -20 0 0 {name=l5 lab=rl[1:7],ng}
+C {lab_pin.sym} 100 -80 0 0 {name=l4 lab=cg,rl[1:6]}
+C {lab_pin.sym} 100 -20 0 0 {name=l5 lab=rl[1:6],ng}
 C {lab_pin.sym} 80 -50 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MCI
-W=30
-L=2
+W=26
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -46,8 +46,8 @@ C {lab_pin.sym} 280 100 0 0 {name=l8 lab=cg}
 C {lab_pin.sym} 320 130 0 1 {name=l9 lab=ni}
 C {lab_pin.sym} 320 100 0 1 {name=l10 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MI
-W=30
-L=7.5
+W=26
+L=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -58,8 +58,8 @@ C {lab_pin.sym} 280 260 0 0 {name=l12 lab=ng}
 C {lab_pin.sym} 320 290 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 320 260 0 1 {name=l14 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MCT[1:0]
-W=30
-L=2
+W=26
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -70,8 +70,8 @@ C {lab_pin.sym} 580 100 0 0 {name=l16 lab=cg}
 C {lab_pin.sym} 620 130 0 1 {name=l17 lab=nt}
 C {lab_pin.sym} 620 100 0 1 {name=l18 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MT[1:0]
-W=30
-L=7.5
+W=26
+L=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -82,8 +82,8 @@ C {lab_pin.sym} 580 260 0 0 {name=l20 lab=ng}
 C {lab_pin.sym} 620 290 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 620 260 0 1 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MCA[1:0]
-W=30
-L=2
+W=26
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -94,8 +94,8 @@ C {lab_pin.sym} 980 100 0 0 {name=l24 lab=cg}
 C {lab_pin.sym} 1020 130 0 1 {name=l25 lab=na}
 C {lab_pin.sym} 1020 100 0 1 {name=l26 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MA[1:0]
-W=30
-L=7.5
+W=26
+L=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -106,8 +106,8 @@ C {lab_pin.sym} 980 260 0 0 {name=l28 lab=ng}
 C {lab_pin.sym} 1020 290 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1020 260 0 1 {name=l30 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MCB[1:0]
-W=30
-L=2
+W=26
+L=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -118,8 +118,8 @@ C {lab_pin.sym} 1280 100 0 0 {name=l32 lab=cg}
 C {lab_pin.sym} 1320 130 0 1 {name=l33 lab=nb}
 C {lab_pin.sym} 1320 100 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MB[1:0]
-W=30
-L=7.5
+W=26
+L=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -130,8 +130,8 @@ C {lab_pin.sym} 1280 260 0 0 {name=l36 lab=ng}
 C {lab_pin.sym} 1320 290 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1320 260 0 1 {name=l38 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPD[1:0]
-W=8
-L=20
+W=8.5
+L=16
 nf=1
 mult=1
 model=pfet_01v8
@@ -142,8 +142,8 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 1820 -170 0 1 {name=l41 lab=pd}
 C {lab_pin.sym} 1820 -200 0 1 {name=l42 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -40 0 0 {name=MPCD[1:0]
-W=20
-L=1
+W=22
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8
@@ -154,8 +154,8 @@ C {lab_pin.sym} 1780 -40 0 0 {name=l44 lab=pg}
 C {lab_pin.sym} 1820 -10 0 1 {name=l45 lab=pg}
 C {lab_pin.sym} 1820 -40 0 1 {name=l46 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPO[3:0]
-W=8
-L=20
+W=8.5
+L=16
 nf=1
 mult=1
 model=pfet_01v8
@@ -166,8 +166,8 @@ C {lab_pin.sym} 2080 -200 0 0 {name=l48 lab=pg}
 C {lab_pin.sym} 2120 -170 0 1 {name=l49 lab=po}
 C {lab_pin.sym} 2120 -200 0 1 {name=l50 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -40 0 0 {name=MPCO[3:0]
-W=20
-L=1
+W=22
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8
@@ -178,8 +178,8 @@ C {lab_pin.sym} 2080 -40 0 0 {name=l52 lab=pg}
 C {lab_pin.sym} 2120 -10 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 2120 -40 0 1 {name=l54 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 260 0 0 {name=MDN[1:0]
-W=30
-L=7.5
+W=26
+L=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -190,8 +190,8 @@ C {lab_pin.sym} 2580 260 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 2620 290 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 2620 260 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=MDP[1:0]
-W=8
-L=20
+W=8.5
+L=16
 nf=1
 mult=1
 model=pfet_01v8

@@ -30,12 +30,15 @@ mobility cancels in its output (`meerkat-bias prove`, report in
 ngspice from the kits' own models (`meerkat-bias tables KIT`, described in
 `doc/tables.rst`). It solves the reference on those tables and picks the
 I1 stack, the resistor units and the nominal trim code for the least
-worst-corner drift (`meerkat-bias size KIT`, reports in
-`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). Its bank model
-(`meerkat_bias.mirrors`) and the kits' mismatch tables
-(`meerkat_bias.mismatch`, `make mismatch-extracts`) are in place, but it does
-not size the bank yet; `signoff/pending` lists every row and item that is
-still open.
+worst-corner drift (`meerkat-bias size KIT iref`, reports in
+`doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). It sizes the mirror
+bank for the least area that meets the bank's rows at both ends of every
+compliance range, at every corner and temperature, and its mismatch band
+(`meerkat-bias size KIT mirrors`, reports in `doc/sizing_mirrors_sky130.rst`
+and `doc/sizing_mirrors_sg13g2.rst`), on the bank model of
+`meerkat_bias.mirrors` and the kits' mismatch fits (`meerkat_bias.mismatch`,
+`make mismatch-extracts`). `signoff/pending` lists every row and item that
+is still open.
 
 ## 1 Sign-off
 
@@ -97,7 +100,7 @@ that `PYTHON_EXE` names. `meerkat-bias apply` then sets the bus
 widths of the schematic that follow the sizing's device and unit counts;
 the layout generator reads the sizing file directly.
 
-    meerkat-bias size sky130
+    meerkat-bias size sky130 iref
     meerkat-bias apply designs/sky130/iref/sizing.toml
 
 The SG13G2 schematic is written by `designs/sg13g2/iref/draw.py` from the
@@ -107,6 +110,17 @@ apply` would, and it also draws a source degeneration that the sizing adds,
 removes or cuts to one unit, which apply refuses.
 
     build/venv/bin/python designs/sg13g2/iref/draw.py
+
+The mirror bank is sized from `designs/KIT/mirrors/template.toml` with
+the command below, which writes `designs/KIT/mirrors/sizing.toml` and the
+sizing report. It first simulates the reference's own sizing for the share
+of the 2% and of the TC limit that the reference leaves the bank, and after
+the search it runs the bank's dc bench at every corner and temperature and
+200 mismatch samples of its mc bench. On SKY130 the schematic is then typed
+out from the sizing.
+
+    meerkat-bias size sky130 mirrors
+    build/venv/bin/python designs/sky130/mirrors/write_schematic.py
 
 A datasheet runs in CACE or in the project's plain-ngspice runner, which
 reads the same file and prints each figure with its limit, its worst
