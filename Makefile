@@ -73,6 +73,9 @@ build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VEN
 
 MIRRORS_SKY := build/sky130/mirrors
 
+build/%/mirrors/sizing.tcl: designs/%/mirrors/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
+	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
+
 $(MIRRORS_SKY)/meerkat_mirrors.spice: designs/sky130/mirrors/meerkat_mirrors.sch designs/sky130/mirrors/meerkat_mirrors.sym designs/sky130/mirrors/xschemrc
 	mkdir -p $(HOME)/.xschem $(@D)
 	PDK=sky130A PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile designs/sky130/mirrors/xschemrc \
@@ -98,13 +101,20 @@ build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp
 # Layouts
 # ------------------------------------------------------------------------------
 
-layouts: $(GDS)/meerkat_iref.gds $(GDS)/sg13g2/meerkat_iref.gds
+layouts: $(GDS)/meerkat_iref.gds $(GDS)/sg13g2/meerkat_iref.gds $(GDS)/meerkat_mirrors.gds
 
 $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(IREF_SKY)/sizing.tcl
 	mkdir -p $(GDS)
 	SIZING_TCL=$(IREF_SKY)/sizing.tcl OUT_DIR=$(GDS) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(GDS)/meerkat_iref.log 2>&1 \
 	    || (tail -40 $(GDS)/meerkat_iref.log; exit 1)
+	test -s $@
+
+$(GDS)/meerkat_mirrors.gds: layout/sky130/mirrors.tcl layout/sky130/primitives.tcl $(MIRRORS_SKY)/sizing.tcl
+	mkdir -p $(GDS)
+	SIZING_TCL=$(MIRRORS_SKY)/sizing.tcl OUT_DIR=$(GDS) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(GDS)/meerkat_mirrors.log 2>&1 \
+	    || (tail -40 $(GDS)/meerkat_mirrors.log; exit 1)
 	test -s $@
 
 $(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing.toml meerkat_bias/schematic.py meerkat_bias/sizing.py meerkat_bias/kits.py
@@ -116,7 +126,30 @@ $(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing
 # Own checks
 # ------------------------------------------------------------------------------
 
-checks: $(IREF_SKY)/guard_ring.txt $(IREF_SG)/guard_ring.txt $(IREF_SG)/sg13g2_rules.txt
+checks: $(IREF_SKY)/guard_ring.txt $(IREF_SG)/guard_ring.txt $(IREF_SG)/sg13g2_rules.txt \
+        $(IREF_SKY)/centroid.txt $(MIRRORS_SKY)/guard_ring.txt $(MIRRORS_SKY)/centroid.txt
+
+# the generators write each matched array's gate boxes beside the GDS
+CENTROID := $(PYTHON) -m meerkat_bias.checks.centroid
+
+$(IREF_SKY)/centroid.txt: $(GDS)/meerkat_iref.gds meerkat_bias/checks/centroid.py meerkat_bias/checks/gds.py
+	$(CENTROID) $< $(GDS)/meerkat_iref_quad.gates --dummies dummy_h,dummy_g --kit sky130 > $@.new \
+	    || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	tail -1 $@
+
+$(MIRRORS_SKY)/centroid.txt: $(GDS)/meerkat_mirrors.gds meerkat_bias/checks/centroid.py meerkat_bias/checks/gds.py
+	( $(CENTROID) $< $(GDS)/meerkat_mirrors_n.gates --dummies mdn --kit sky130 && \
+	  $(CENTROID) $< $(GDS)/meerkat_mirrors_p.gates --dummies mdp --kit sky130 ) > $@.new \
+	    || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	grep "^centroid:" $@
+
+$(MIRRORS_SKY)/guard_ring.txt: $(GDS)/meerkat_mirrors.gds meerkat_bias/checks/guard_ring.py meerkat_bias/checks/gds.py
+	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sky130 --top meerkat_mirrors --cell meerkat_mirrors_n > $@.new \
+	    || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	tail -1 $@
 
 $(IREF_SKY)/guard_ring.txt: $(GDS)/meerkat_iref.gds meerkat_bias/checks/guard_ring.py meerkat_bias/checks/gds.py
 	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sky130 > $@.new || (cat $@.new; rm -f $@.new; exit 1)
@@ -200,7 +233,7 @@ signoff: all
 
 # the bench deck tests simulate the schematic netlist with the built trim law,
 # and the floorplan tests measure the built SG13G2 layout
-test: $(VENV)/installed netlists $(GDS)/sg13g2/meerkat_iref.gds
+test: $(VENV)/installed netlists layouts
 	$(PYTHON) -m pytest -q
 
 clean:

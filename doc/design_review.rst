@@ -140,8 +140,8 @@ The findings are listed below, most severe first within each severity.
        constraint at 0.3 V, 100 C and every corner sets the load devices'
        gm/ID.
      - The rout row of mirrors_sky130 at vload_lo, 100 C, five corners,
-       on the schematic (100.7 to 107.0 MOhm, ``doc/mirrors_sky130.rst``
-       section 4.1). The sizing holds rout at both ends of every range,
+       on the extracted layout (98.3 to 107.6 MOhm, ``doc/mirrors_sky130.rst``
+       section 5.1). The sizing holds rout at both ends of every range,
        five corners and three temperatures (``meerkat_bias.bank``, with
        the limit cases of ``tests/test_bank.py``). On SG13G2 the sizing
        report (``doc/sizing_mirrors_sg13g2.rst`` section 5) gives the
@@ -153,8 +153,9 @@ The findings are listed below, most severe first within each severity.
      - high
      - Size for abs(mean) + 1.2 x 3 sigma <= 3% per output, from a
        mismatch table of device pairs fitted to the kit's own models.
-     - mc_tail and mc_load of mirrors_sky130 on the schematic; the
-       sizing's band constraint (``tests/test_bank.py``); the mismatch
+     - mc_tail and mc_load of mirrors_sky130 on the extracted layout, with
+       a 200-sample draw beside them (``doc/mirrors_sky130.rst`` section
+       5.1); the sizing's band constraint (``tests/test_bank.py``); the mismatch
        fit against 200-sample pair runs inside and past its grid
        (``tests/test_mismatch.py``, ``tests/cases/mismatch_reach.json``);
        the 200-sample run of the whole bank in each sizing report
@@ -167,8 +168,8 @@ The findings are listed below, most severe first within each severity.
      - A self-biased cascode input, a kit resistor between iin and the
        input unit's gate, held within vout +-0.1 V at five corners and
        0, 27 and 100 C.
-     - The vin row of mirrors_sky130 (0.643 to 0.758 V on the
-       schematic); the sizing's vin constraint at every corner and
+     - The vin row of mirrors_sky130 (0.625 to 0.742 V on the extracted
+       layout); the sizing's vin constraint at every corner and
        temperature (``tests/test_bank.py``); the joined configuration's
        row, which is not built yet (``brief:joined_bench``).
    * - R12

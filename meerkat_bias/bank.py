@@ -141,12 +141,16 @@ def reference_budget(kit, workers=None, root=None, design=PROJECT / "designs", f
 # ------------------------------------------------------------------------------
 # Units share one size in each polarity, and so do the cascodes, so that
 # every ratio is a count of equal fingers. The pMOS cascode keeps off the
-# 2 um bin of SKY130, whose ss model warns of a negative Eta0.
+# 2 um bin of SKY130, whose ss model warns of a negative Eta0, and every
+# SKY130 pMOS stays above 7 um wide, because the ff model of the bin from 5 to
+# 7 um wide and 8 to 20 um long stops on a negative Pclm. No finger is wider
+# than 28 um, so the tap strips on both sides of a row keep every point of
+# its diffusion within the 15 um of the latch-up rules.
 
 N_UNITS    = ("mi", "mt", "ma", "mb", "mdn")
-N_CASCODES = ("mci", "mct", "mca", "mcb")
+N_CASCODES = ("mci", "mct", "mca", "mcb", "mdc")
 P_UNITS    = ("mpd", "mpo", "mdp")
-P_CASCODES = ("mpcd", "mpco")
+P_CASCODES = ("mpcd", "mpco", "mdpc")
 
 
 def _shared(name, group, key, low, high, grid):
@@ -157,18 +161,18 @@ def _shared(name, group, key, low, high, grid):
 VARIABLES = {
     "sky130": (
         _shared("n_length", N_UNITS, "l", 3.0, 12.0, 0.5),
-        _shared("n_width", N_UNITS + N_CASCODES, "w", 8.0, 40.0, 0.5),
+        _shared("n_width", N_UNITS + N_CASCODES, "w", 4.0, 20.0, 0.5),
         _shared("n_cascode_length", N_CASCODES, "l", 0.5, 4.0, 0.5),
         _shared("p_length", P_UNITS, "l", 6.0, 20.0, 0.5),
-        _shared("p_width", P_UNITS, "w", 2.0, 16.0, 0.5),
+        _shared("p_width", P_UNITS, "w", 7.5, 16.0, 0.5),
         _shared("p_cascode_length", P_CASCODES, "l", 0.5, 1.5, 0.25),
-        _shared("p_cascode_width", P_CASCODES, "w", 5.0, 40.0, 0.5),
+        _shared("p_cascode_width", P_CASCODES, "w", 7.5, 28.0, 0.5),
         Variable("lower_units", ("resistor", "lower_units"), 3, 14),
         Variable("upper_units", ("resistor", "upper_units"), 1, 4),
     ),
     "sg13g2": (
         _shared("n_length", N_UNITS, "l", 3.0, 15.0, 0.5),
-        _shared("n_width", N_UNITS + N_CASCODES, "w", 4.0, 40.0, 0.5),
+        _shared("n_width", N_UNITS + N_CASCODES, "w", 2.0, 20.0, 0.5),
         _shared("n_cascode_length", N_CASCODES, "l", 0.5, 4.0, 0.5),
         _shared("p_length", P_UNITS, "l", 4.0, 20.0, 0.5),
         _shared("p_width", P_UNITS, "w", 2.0, 20.0, 0.5),

@@ -97,8 +97,8 @@ def cascode_resistance(table, lower, lower_vds, upper, upper_vds, current):
 # magnitudes from the device's own rail.
 
 OUTPUTS = ("tail", "load_a", "load_b")
-NMOS    = ("mi", "mci", "mt", "mct", "ma", "mca", "mb", "mcb", "mdn")
-PMOS    = ("mpd", "mpcd", "mpo", "mpco", "mdp")
+NMOS    = ("mi", "mci", "mt", "mct", "ma", "mca", "mb", "mcb", "mdn", "mdc")
+PMOS    = ("mpd", "mpcd", "mpo", "mpco", "mdp", "mdpc")
 GROUPS  = {"load_a": ("ma", "mca"), "load_b": ("mb", "mcb"), "copy": ("mt", "mct")}
 RATIOS  = {"tail": ("mt", "mpo", "mpd"), "load_a": ("ma",), "load_b": ("mb",)}
 NODE_TOL = 1e-9
@@ -331,8 +331,10 @@ TOPOLOGY = {
     "mpcd": ("pg", "pg", "pd", "vdd"),
     "mpo":  ("po", "pg", "vdd", "vdd"),
     "mpco": ("tail", "pg", "po", "vdd"),
-    "mdn":  ("vss", "vss", "vss", "vss"),
-    "mdp":  ("vdd", "vdd", "vdd", "vdd"),
+    "mdn":  ("vss", "ng", "vss", "vss"),
+    "mdc":  ("vss", "vss", "vss", "vss"),
+    "mdp":  ("vdd", "pg", "vdd", "vdd"),
+    "mdpc": ("vdd", "vdd", "vdd", "vdd"),
 }
 PORTS = ("vdd", "vss", "iin", "tail", "load_a", "load_b")
 CELL  = "meerkat_mirrors"

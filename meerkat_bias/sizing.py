@@ -21,6 +21,9 @@ FIXED_WIDTHS = {"res_high_po_0p35": 0.35}
 # trim segments, LSB first
 SEGMENTS = 5
 
+# the mirror bank's sizing holds a resistor string and no trim
+BANK = "meerkat_mirrors"
+
 
 class SizingError(Exception):
     pass
@@ -165,6 +168,13 @@ def load(path):
     if model not in MODELS[kit]:
         raise SizingError(f"{path}: [resistor] model {model!r} is not a {kit} device")
     where = f"{path}: [resistor]"
+    if block["name"] == BANK:
+        resistor = {"model": model, "unit_l": _positive(f"{where} unit_l", table.get("unit_l")),
+                    "unit_w": _unit_width(where, kit, model, table.get("unit_w"))}
+        for key in ("upper_units", "lower_units", "dummies"):
+            resistor[key] = _positive(f"{where} {key}", table.get(key), integer=True)
+        return Sizing(path, block["name"], kit, vdd, devices, resistor, {}, vout)
+
     resistor = {
         "model":              model,
         "unit_l":             _positive(f"{where} unit_l", table.get("unit_l")),

@@ -198,9 +198,9 @@ def test_worst_of_both_ends_in_both_orders(spec, low, high):
 # ------------------------------------------------------------------------------
 # Mismatch of the outputs by hand
 # ------------------------------------------------------------------------------
-# With the units' gm/ID fixed, each output's sigma is the single device's,
-# sigma_pair / sqrt 2, times sqrt(1/N_in + 1/N_out), and the tail adds the pMOS
-# pair of its own mirror.
+# With the units' gm/ID fixed, each output's sigma is the single finger's,
+# sigma_pair / sqrt 2, times sqrt(1/N_in + 1/N_out) over the finger counts, and
+# the tail adds the pMOS pair of its own mirror.
 
 def test_output_sigmas_by_hand(monkeypatch):
     table = tables.Tables.load(CASES / "tables_sky130.npz")
@@ -210,11 +210,13 @@ def test_output_sigmas_by_hand(monkeypatch):
     monkeypatch.setattr(model, "gm_id", lambda corner, temp: {"n": 20.0, "p": 8.0})
     sigmas = model.sigmas(fit, "tt", 27.0)
 
-    n_single = mismatch.pelgrom(fit.coefficients("nfet_01v8"), 30.0, 7.5, 20.0) / math.sqrt(2)
+    # the template's nMOS fingers are 15 by 7.5 um, two for the input and four
+    # for each output; its pMOS fingers 8 by 20 um, two against four
+    n_single = mismatch.pelgrom(fit.coefficients("nfet_01v8"), 15.0, 7.5, 20.0) / math.sqrt(2)
     p_single = mismatch.pelgrom(fit.coefficients("pfet_01v8"), 8.0, 20.0, 8.0) / math.sqrt(2)
-    assert sigmas["load_a"] == pytest.approx(100 * n_single * math.sqrt(1 + 1 / 2))
+    assert sigmas["load_a"] == pytest.approx(100 * n_single * math.sqrt(1 / 2 + 1 / 4))
     assert sigmas["load_b"] == pytest.approx(sigmas["load_a"])
-    assert sigmas["tail"] == pytest.approx(100 * math.sqrt(n_single ** 2 * 1.5 + p_single ** 2 * (1 / 2 + 1 / 4)))
+    assert sigmas["tail"] == pytest.approx(100 * math.sqrt((n_single ** 2 + p_single ** 2) * (1 / 2 + 1 / 4)))
 
 
 # ------------------------------------------------------------------------------

@@ -127,3 +127,77 @@ def test_sg13g2_quad_is_common_centroid(tmp_path):
     for name, centre in loop.items():
         assert centre == pytest.approx(first, abs=0.003), name
     assert len(centres["XM6"]) == 4 and len(centres["XM17"]) == 16
+
+
+# ------------------------------------------------------------------------------
+# SKY130 mirror bank
+# ------------------------------------------------------------------------------
+
+BANK_SIZING = ROOT / "designs/sky130/mirrors/sizing.toml"
+
+
+def build_bank_copy(tmp_path, patch=None, edit=None):
+    copy = copy_layout(tmp_path, patch)
+    text = sizing.tcl(sizing.load(BANK_SIZING))
+    if edit is not None:
+        old, new = edit
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    sizing_tcl = copy / "build" / "sizing.tcl"
+    sizing_tcl.parent.mkdir(parents=True)
+    sizing_tcl.write_text(text)
+
+    out = copy / "build" / "gds"
+    environment = dict(os.environ, SIZING_TCL=str(sizing_tcl), OUT_DIR=str(out))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/sky130/mirrors.tcl"],
+        cwd=copy, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+        timeout=600)
+    return result, out
+
+
+def centroid(out, cell, dummies):
+    from meerkat_bias.checks.centroid import check_centroid
+
+    return check_centroid(out / "meerkat_mirrors.gds", out / f"{cell}.gates", kit="sky130", dummies=dummies)
+
+
+@pytest.fixture(scope="module")
+def bank(tmp_path_factory):
+    result, out = build_bank_copy(tmp_path_factory.mktemp("bank"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return out
+
+
+def test_bank_nmos_cell_has_a_closed_guard_ring(bank):
+    result = check_guard_ring(bank / "meerkat_mirrors.gds", top="meerkat_mirrors", cell="meerkat_mirrors_n",
+                              kit="sky130")
+    assert result.ok, result.lines()
+
+
+@pytest.mark.parametrize("cell, dummies", [("meerkat_mirrors_n", ["mdn"]), ("meerkat_mirrors_p", ["mdp"])])
+def test_bank_unit_rows_are_common_centroid(bank, cell, dummies):
+    result = centroid(bank, cell, dummies)
+    assert result.ok, result.lines()
+
+
+def test_unmirrored_unit_row_fault_fails(tmp_path):
+    patch = FAULTS / "centroid_order_sky130.patch"
+    assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")
+    result, out = build_bank_copy(tmp_path, patch)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    nmos = centroid(out, "meerkat_mirrors_n", ["mdn"])
+    assert not nmos.ok and nmos.judged, nmos.lines()
+    assert centroid(out, "meerkat_mirrors_p", ["mdp"]).ok
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("    mi.fingers            2", "    mi.fingers            3"), "mi needs an even finger count"),
+    (("    ma.fingers            4", "    ma.fingers            6"), "ma needs an even count of pairs"),
+    (("    mca.fingers           4", "    mca.fingers           6"), "mca needs a finger count that is a multiple of 4"),
+])
+def test_bank_generator_refuses_counts_it_cannot_centre(tmp_path, edit, message):
+    result, out = build_bank_copy(tmp_path, edit=edit)
+    assert result.returncode != 0
+    assert message in result.stderr, result.stderr[-2000:]
+    assert not (out / "meerkat_mirrors.gds").exists()

@@ -364,8 +364,10 @@ TOPOLOGY = {
     "mpcd": ("pg", "pg", "pd", "vdd"),
     "mpo":  ("po", "pg", "vdd", "vdd"),
     "mpco": ("tail", "pg", "po", "vdd"),
-    "mdn":  ("vss", "vss", "vss", "vss"),
-    "mdp":  ("vdd", "vdd", "vdd", "vdd"),
+    "mdn":  ("vss", "ng", "vss", "vss"),
+    "mdc":  ("vss", "vss", "vss", "vss"),
+    "mdp":  ("vdd", "pg", "vdd", "vdd"),
+    "mdpc": ("vdd", "vdd", "vdd", "vdd"),
 }
 RESISTORS = {"ru": "upper_units", "rl": "lower_units", "rd": "dummies"}
 PREFIX    = "sky130_fd_pr__"
@@ -532,17 +534,26 @@ def test_netlist_ratios(netlist_text):
     # every ratio device is a unit of its input's size
     mos, _ = load_sizing(SIZING)
     for copy, unit in (("mt", "mi"), ("ma", "mi"), ("mb", "mi"), ("mdn", "mi"), ("mct", "mci"),
-                       ("mca", "mci"), ("mcb", "mci"), ("mpo", "mpd"), ("mdp", "mpd"), ("mpco", "mpcd")):
+                       ("mca", "mci"), ("mcb", "mci"), ("mdc", "mci"), ("mpo", "mpd"), ("mdp", "mpd"),
+                       ("mpco", "mpcd"), ("mdpc", "mpcd")):
         assert (mos[copy]["w"], mos[copy]["l"], mos[copy]["model"]) == \
                (mos[unit]["w"], mos[unit]["l"], mos[unit]["model"]), copy
 
 
-NETLIST_EDITS = {
-    "width":    ("XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 L=7 W=26",
-                 "XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 L=7 W=27"),
-    "net":      ("XMCB[0] load_b cg nb vss", "XMCB[0] load_b ng nb vss"),
-    "tap":      ("XRU[0] cg ru[1] vss", "XRU[0] rl[1] ru[1] vss"),
-}
+def netlist_edits():
+    # one wrong width, one wrong net and one moved tap, written from the sizing
+    mos, _ = load_sizing(SIZING)
+    unit = f"L={mos['ma']['l']:g} W={mos['ma']['w']:g}"
+    wider = f"L={mos['ma']['l']:g} W={mos['ma']['w'] + 1:g}"
+    prefix = "XMA[1] na ng vss vss sky130_fd_pr__nfet_01v8 "
+    return {
+        "width": (prefix + unit, prefix + wider),
+        "net":   ("XMCB[0] load_b cg nb vss", "XMCB[0] load_b ng nb vss"),
+        "tap":   (" cg iin vss sky130_fd_pr__res_high_po_0p35", " rl[1] iin vss sky130_fd_pr__res_high_po_0p35"),
+    }
+
+
+NETLIST_EDITS = netlist_edits()
 
 
 @pytest.mark.parametrize("case", list(NETLIST_EDITS))
@@ -567,16 +578,19 @@ def test_missing_instance_is_found(netlist_text):
     index = next(number for number, line in enumerate(lines) if line.startswith("XMT[1] "))
     del lines[index:index + 2]
     devices = parse_netlist("\n".join(lines))
+    mos, _ = load_sizing(SIZING)
     assert any(problem.startswith("mt:") for problem in compare(load_sizing(SIZING), devices))
-    assert ratios(devices)["tail"] == 2
+    expected = (mos["mt"]["fingers"] - 1) / mos["mi"]["fingers"] * mos["mpo"]["fingers"] / mos["mpd"]["fingers"]
+    assert ratios(devices)["tail"] == expected != RATIO["tail"]
 
 
 def test_edited_sizing_is_found(netlist_text, tmp_path):
     text = SIZING.read_text()
-    old = "[device.mpo]\nmodel   = \"pfet_01v8\"\nw       = 8.5\nl       = 16.0\nfingers = 4"
-    assert text.count(old) == 1
+    old = "[device.mpo]\n"
+    start = text.index(old)
+    fingers = text.index("fingers = 4", start)
     edited = tmp_path / "sizing.toml"
-    edited.write_text(text.replace(old, old[:-1] + "5"))
+    edited.write_text(text[:fingers] + "fingers = 5" + text[fingers + len("fingers = 4"):])
     assert compare(load_sizing(edited), parse_netlist(netlist_text)) != []
 
 

@@ -273,3 +273,37 @@ def test_command_line_fails_on_bad_file(tmp_path):
     assert result.returncode == 1
     assert "unknown kit 'nokit'" in result.stderr
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Mirror bank sizing
+# ------------------------------------------------------------------------------
+# The bank's resistor is a string, upper and lower units about the cascode
+# tap with a dummy at each end, and the bank has no trim.
+
+BANK = ROOT / "designs" / "sky130" / "mirrors" / "sizing.toml"
+
+
+def test_bank_sizing_reads_and_writes_its_string():
+    result = sizing.load(BANK)
+    assert result.trim == {}
+    assert {key: result.resistor[key] for key in ("upper_units", "lower_units", "dummies")} == \
+        {"upper_units": 1, "lower_units": 7, "dummies": 2}
+    text = sizing.tcl(result)
+    assert re.search(r"^\s+resistor\.lower_units\s+7$", text, re.M)
+    assert re.search(r"^\s+mi\.fingers\s+2$", text, re.M)
+    assert "trim." not in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("lower_units = 7\n", "", "lower_units must be a number"),
+    ("upper_units = 1\n", "upper_units = 0\n", "upper_units must be above zero"),
+    ("dummies     = 2\n", "dummies     = 2.5\n", "dummies must be a whole number"),
+])
+def test_garbled_bank_string_fails(tmp_path, old, new, message):
+    text = BANK.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SizingError, match=message):
+        sizing.load(path)

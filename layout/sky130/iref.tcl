@@ -195,6 +195,8 @@ proc quad_build {} {
         }
     }
 
+    gates_write [file join $::out_dir meerkat_iref_quad.gates] meerkat_iref_quad \
+        [dict create quad {m6 m17 m10 m18 dummy_h dummy_g}]
     cell_save meerkat_iref_quad
     return [dict create width $width height $height strap_x $strap_x]
 }

@@ -632,3 +632,21 @@ proc centroid {device} {
     }
     return [list [expr {$sum_x / $sum_area}] [expr {$sum_y / $sum_area}]]
 }
+
+# Gate boxes of the listed arrays, one line a finger, for the centroid check:
+#   cell NAME / array NAME / device NAME x0 y0 x1 y1 (um, in the cell)
+proc gates_write {path cell arrays} {
+    set channel [open $path w]
+    puts $channel "# gates of $cell, written by the layout generator"
+    puts $channel "cell $cell"
+    dict for {array devices} $arrays {
+        puts $channel "array $array"
+        foreach device $devices {
+            foreach box $::gate_boxes($device) {
+                puts $channel "device $device $box"
+            }
+        }
+    }
+    close $channel
+}
+

@@ -23,8 +23,10 @@ MOS = (
     ("mpcd", "MPCD", 1800, -40,  ("pg", "pg", "pd", "vdd")),
     ("mpo",  "MPO",  2100, -200, ("po", "pg", "vdd", "vdd")),
     ("mpco", "MPCO", 2100, -40,  ("tail", "pg", "po", "vdd")),
-    ("mdn",  "MDN",  2600, 260,  ("vss", "vss", "vss", "vss")),
-    ("mdp",  "MDP",  2600, -200, ("vdd", "vdd", "vdd", "vdd")),
+    ("mdc",  "MDC",  2600, 100,  ("vss", "vss", "vss", "vss")),
+    ("mdn",  "MDN",  2600, 260,  ("vss", "ng", "vss", "vss")),
+    ("mdp",  "MDP",  2600, -200, ("vdd", "pg", "vdd", "vdd")),
+    ("mdpc", "MDPC", 2600, -40,  ("vdd", "vdd", "vdd", "vdd")),
 )
 
 TITLES = (("Input", 0), ("Tail copy", 500), ("Loads", 900), ("pMOS tail mirror", 1700), ("Dummies", 2500))

@@ -15,9 +15,9 @@ trim, supply, temperature coefficient, mismatch and start-up rows; its datasheet
 The SG13G2 block (1.2 V) has the same schematic topology, a layout placed
 from the kit's SG13_dev PCells by a KLayout Python generator and the same
 benches (`doc/iref_sg13g2.rst`). The SKY130 mirror bank `meerkat_mirrors`,
-which copies the reference's 1 uA into a 4 uA tail and two 2 uA loads, has
-a first hand sizing, its schematic and benches, and is held to its rows on
-the schematic until its layout exists (`doc/mirrors_sky130.rst`).
+which copies the reference's 1 uA into a 4 uA tail and two 2 uA loads, is
+sized by the tool and has its schematic, a Magic layout with common-centroid
+unit rows and its benches (`doc/mirrors_sky130.rst`).
 
 Each block also has a CACE datasheet (`designs/KIT/iref/cace/meerkat_iref.yaml`)
 with xschem testbenches beside it, which CACE runs and which `meerkat-bias
@@ -60,8 +60,10 @@ SG13G2 layout generator runs the kit's PCells in the Python that
 klayout module.
 
 The main job builds every netlist and layout, runs the project's own layout
-checks (the guard ring of both quads, and on SG13G2 the LU.b and wide-metal
-spacing measurements of `doc/sg13g2_rules.rst`) and signs off:
+checks (the guard ring of both quads and of the SKY130 bank's nMOS cell, the
+common centroid of the SKY130 quad and of the bank's unit rows, and on SG13G2
+the LU.b and wide-metal spacing measurements of `doc/sg13g2_rules.rst`) and
+signs off:
 
     make signoff
 
@@ -163,7 +165,7 @@ The folders are listed in the table below.
 | `designs/sky130/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic and its `xschemrc` |
 | `designs/sg13g2/iref/` | `template.toml`, the generated `sizing.toml`, the xschem schematic, its `xschemrc` and `draw.py`, which writes the schematic |
 | `designs/KIT/iref/cace/` | the CACE datasheet and its xschem testbenches |
-| `layout/sky130/` | the Magic Tcl layout generator |
+| `layout/sky130/` | the Magic Tcl layout generators of the reference and the bank |
 | `layout/sg13g2/` | the KLayout Python layout generator, which places SG13_dev PCells |
 | `benches/iref/` | templates of the ngspice benches that `signoff` runs, filled in for each kit by `make netlists` into `build/KIT/iref/benches/` |
 | `benches/KIT/iref/` | the on-state `.nodeset` line and the zero-current `.ic` line of each kit, which the benches take |
