@@ -41,7 +41,8 @@ DECKS      := $(foreach name,trim supply loop tc mc startup restart line noise t
 
 netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl $(IREF_SKY)/corners.lib \
           $(IREF_SG)/sizing.tcl $(IREF_SG)/meerkat_iref.spice $(IREF_SG)/trim_law.ctl $(IREF_SG)/corners.lib \
-          $(DECKS) build/sky130/mirrors/meerkat_mirrors.spice
+          $(DECKS) build/sky130/mirrors/meerkat_mirrors.spice build/sg13g2/mirrors/meerkat_mirrors.spice \
+          build/sg13g2/mirrors/benches/dc.sp build/sg13g2/mirrors/benches/mc.sp
 
 build/%/iref/sizing.tcl: designs/%/iref/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
@@ -67,18 +68,23 @@ build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VEN
 # ------------------------------------------------------------------------------
 # Mirror bank netlists
 # ------------------------------------------------------------------------------
-# write_schematic.py types the bank's sizes into its schematic, so no
-# sizing.tcl is made. The benches in benches/mirrors are plain decks, which
+# meerkat_bias.bank_schematic types the bank's sizes into its schematic, so
+# the netlist needs no sizing.tcl. The benches in benches/mirrors are plain decks, which
 # signoff reads as they are.
 
 MIRRORS_SKY := build/sky130/mirrors
 
+# the SG13G2 decks are the plain decks with the kit's node sets after the title
+build/sg13g2/mirrors/benches/%.sp: benches/mirrors/%.sp benches/sg13g2/mirrors/nodeset.sp
+	mkdir -p $(@D)
+	sed '1r benches/sg13g2/mirrors/nodeset.sp' $< > $@
+
 build/%/mirrors/sizing.tcl: designs/%/mirrors/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
 
-$(MIRRORS_SKY)/meerkat_mirrors.spice: designs/sky130/mirrors/meerkat_mirrors.sch designs/sky130/mirrors/meerkat_mirrors.sym designs/sky130/mirrors/xschemrc
+build/%/mirrors/meerkat_mirrors.spice: designs/%/mirrors/meerkat_mirrors.sch designs/%/mirrors/meerkat_mirrors.sym designs/%/mirrors/xschemrc
 	mkdir -p $(HOME)/.xschem $(@D)
-	PDK=sky130A PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile designs/sky130/mirrors/xschemrc \
+	PDK=$(PDK_$*) PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile designs/$*/mirrors/xschemrc \
 	    --tcl "set top_is_subckt 1" -o $(@D) --netlist_filename meerkat_mirrors.spice $<
 	test -s $@
 

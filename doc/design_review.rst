@@ -145,8 +145,12 @@ The findings are listed below, most severe first within each severity.
        five corners and three temperatures (``meerkat_bias.bank``, with
        the limit cases of ``tests/test_bank.py``). On SG13G2 the sizing
        report (``doc/sizing_mirrors_sg13g2.rst`` section 5) gives the
-       plain cascode's rout and the gain that the regulating stage needs
-       and reaches; the SG13G2 bank is not built yet.
+       plain cascode's rout and the gain that a regulating stage needs.
+       The SG13G2 bank regulates its loads, its tail copy and its tail;
+       its rout row is met on the schematic (least 165.6 MOhm, loads at
+       0.3 V and 100 C 215.6 to 291.2 MOhm, ``doc/mirrors_sg13g2.rst``
+       section 4.1) with every regulation loop at 76 degrees of phase
+       margin or more (section 4.2). Its layout is not drawn yet.
    * - R10
      - The 30-sample mc rows read mean +-3 s, and s scatters by about 13%,
        so a design sized for sigma 1% and a 0.9% mean misses 3%.
@@ -159,7 +163,9 @@ The findings are listed below, most severe first within each severity.
        fit against 200-sample pair runs inside and past its grid
        (``tests/test_mismatch.py``, ``tests/cases/mismatch_reach.json``);
        the 200-sample run of the whole bank in each sizing report
-       (section 4).
+       (section 4). On SG13G2 the mc rows are met on the schematic
+       (mean +-3 sigma within -2.70% and 1.85%, ``doc/mirrors_sg13g2.rst``
+       section 4.1).
    * - R11
      - A low-voltage cascode input sits at 0.47 to 0.71 V on SKY130 and
        0.20 to 0.34 V on SG13G2, against the reference bench's vout

@@ -66,7 +66,7 @@ The sizing is written by ``meerkat-bias size sky130 mirrors`` from
 ``designs/sky130/mirrors/template.toml`` into
 ``designs/sky130/mirrors/sizing.toml``, with its report in
 ``doc/sizing_mirrors_sky130.rst``.
-``designs/sky130/mirrors/write_schematic.py`` types the schematic out of it,
+``meerkat_bias.bank_schematic`` types the schematic and its symbol out of it,
 and a test holds the two together. The tool solves the bank on the device
 tables under the current-mirror paper's relations (Effect of MOSFET aspect
 ratio on current mirror using different current sources, section 2,

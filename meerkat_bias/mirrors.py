@@ -336,6 +336,46 @@ TOPOLOGY = {
     "mdp":  ("vdd", "pg", "vdd", "vdd"),
     "mdpc": ("vdd", "vdd", "vdd", "vdd"),
 }
+# Regulated loads: each load cascode's gate is driven by a five-transistor
+# amplifier of its own, whose pMOS pair compares the load unit's drain with the
+# input unit's drain ni, so that every nMOS unit works at ni's VDS. A pMOS gate
+# capacitor on the amplifier's output sets the loop's dominant pole.
+def _regulator(side, unit_drain, gate):
+    internal, tail = f"x{side}", f"s{side}"
+    return {
+        f"mi{side}": (internal, "ni", tail, "vdd"),
+        f"mf{side}": (gate, unit_drain, tail, "vdd"),
+        f"ml{side}": (internal, internal, "vss", "vss"),
+        f"mo{side}": (gate, internal, "vss", "vss"),
+        f"ms{side}": (tail, "pg", "vdd", "vdd"),
+        f"mq{side}": ("vdd", gate, "vdd", "vdd"),
+    }
+
+
+REGULATED = {
+    "mct": ("pg", "gc", "nt", "vss"),
+    "mca": ("load_a", "ga", "na", "vss"),
+    "mcb": ("load_b", "gb", "nb", "vss"),
+    **_regulator("c", "nt", "gc"),
+    **_regulator("a", "na", "ga"),
+    **_regulator("b", "nb", "gb"),
+    # the pMOS cascodes' gates come from one-transistor amplifiers on their sources
+    "mpcd": ("pg", "gd", "pd", "vdd"),
+    "mpco": ("tail", "gt", "po", "vdd"),
+    "mxd":  ("gd", "pd", "vdd", "vdd"),
+    "mxt":  ("gt", "po", "vdd", "vdd"),
+    "mkd":  ("gd", "ng", "vss", "vss"),
+    "mkt":  ("gt", "ng", "vss", "vss"),
+}
+
+
+def topology(sizing):
+    """Nets of every device group; a sizing with the regulators' devices has regulated loads."""
+    if all(name in sizing["device"] for name in REGULATED if name not in TOPOLOGY):
+        return {**TOPOLOGY, **REGULATED}
+    return TOPOLOGY
+
+
 PORTS = ("vdd", "vss", "iin", "tail", "load_a", "load_b")
 CELL  = "meerkat_mirrors"
 
@@ -366,7 +406,7 @@ def netlist(sizing, kit):
         lines.append(syntax.resistor.format(name=name, nodes=" ".join(nodes[pin] for pin in syntax.pins),
                                             model=resistor["model"], w=number(width), l=number(resistor["unit_l"])))
 
-    for group, nets in TOPOLOGY.items():
+    for group, nets in topology(sizing).items():
         device = sizing["device"][group]
         for index in range(device["fingers"]):
             lines.append(syntax.mos.format(name=_name(group.upper(), index, device["fingers"]), nodes=" ".join(nets),

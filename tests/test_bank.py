@@ -313,8 +313,44 @@ def test_garbled_corner_list_fails(data, message):
         limits.corner_names(data, "test.toml")
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+# The SG13G2 bank's regulated sizing is made by hand, so only the SKY130 one
+# is the tool's.
+@pytest.mark.parametrize("kit_name", ["sky130"])
 def test_committed_sizing_is_the_tools_output(kit_name):
     committed = (ROOT / "designs" / kit_name / "mirrors" / "sizing.toml").read_text()
     command = f"meerkat-bias size {kit_name} mirrors"
     assert bank.dump(tomllib.loads(committed), command, "template.toml") == committed
+
+
+def sg13g2_devices(text):
+    # group, nets, model, w and l of every MOS line of an SG13G2 netlist
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("XM"):
+            continue
+        model = next(index for index, word in enumerate(words) if word.startswith("sg13_lv_"))
+        params = dict(word.split("=", 1) for word in words[model + 1:])
+        rows.append((words[0][1:].split("[")[0].lower(), tuple(words[1:model]), words[model],
+                     params["w"], params["l"], params["m"]))
+    return sorted(rows)
+
+
+def test_sg13g2_schematic_matches_the_typed_netlist():
+    netlist = ROOT / "build" / "sg13g2" / "mirrors" / "meerkat_mirrors.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist.relative_to(ROOT)} not built; run make netlists")
+    sizing = tomllib.loads((ROOT / "designs" / "sg13g2" / "mirrors" / "sizing.toml").read_text())
+    typed = sg13g2_devices(mirrors.netlist(sizing, SG13G2))
+    drawn = sg13g2_devices(netlist.read_text())
+    assert len(typed) == sum(device["fingers"] for device in sizing["device"].values())
+    assert drawn == typed
+
+
+def test_sg13g2_schematic_is_typed_out_from_sizing():
+    from meerkat_bias import bank_schematic
+
+    design = ROOT / "designs" / "sg13g2" / "mirrors"
+    sizing = tomllib.loads((design / "sizing.toml").read_text())
+    assert bank_schematic.schematic(sizing) == (design / "meerkat_mirrors.sch").read_text()
+    assert bank_schematic.SYMBOL == (design / "meerkat_mirrors.sym").read_text()

@@ -2,7 +2,6 @@
 # test_mirrors_bank.py    mirror bank benches, netlist and sizing
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import shlex
 import tomllib
 from dataclasses import dataclass, replace
@@ -498,10 +497,9 @@ def ratios(devices):
 
 
 def writer():
-    spec = importlib.util.spec_from_file_location("write_schematic", DESIGN / "write_schematic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from meerkat_bias import bank_schematic
+
+    return bank_schematic
 
 
 def test_schematic_is_typed_out_from_sizing():

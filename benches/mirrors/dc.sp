@@ -20,8 +20,11 @@ Vllo  load_lo 0    {vload_lo}
 Vlhi  load_hi 0    {vload_hi}
 
 * The default reltol would let each output move by about 0.1%, a twentieth
-* of the error limit, so the tolerances are tightened.
-.options reltol=1e-7 abstol=1e-15 vntol=1e-9
+* of the error limit, so the tolerances are tightened. Every operating point
+* goes straight to gmin stepping (noopiter), because on SG13G2 a first
+* Newton pass from the node sets drives the rppd units' inner nodes past the
+* model's vmax and leaves the matrix singular.
+.options reltol=1e-7 abstol=1e-15 vntol=1e-9 noopiter
 
 .control
 set num_threads=1

@@ -12,8 +12,8 @@ Vtail tail    0    {(vtail_lo + vtail_hi) / 2}
 Vla   load_a  0    {(vload_lo + vload_hi) / 2}
 Vlb   load_b  0    {(vload_lo + vload_hi) / 2}
 
-* tolerances as in dc.sp
-.options reltol=1e-7 abstol=1e-15 vntol=1e-9
+* tolerances and the start of each operating point as in dc.sp
+.options reltol=1e-7 abstol=1e-15 vntol=1e-9 noopiter
 
 .control
 set num_threads=1

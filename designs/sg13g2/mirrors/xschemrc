@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# xschemrc    xschem start-up for meerkat_mirrors, SG13G2
+# ------------------------------------------------------------------------------
+# The device sizes are written in the schematic itself, typed out from
+# sizing.toml by meerkat_bias.bank_schematic.
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+set undo_type memory

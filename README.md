@@ -17,7 +17,11 @@ from the kit's SG13_dev PCells by a KLayout Python generator and the same
 benches (`doc/iref_sg13g2.rst`). The SKY130 mirror bank `meerkat_mirrors`,
 which copies the reference's 1 uA into a 4 uA tail and two 2 uA loads, is
 sized by the tool and has its schematic, a Magic layout with common-centroid
-unit rows and its benches (`doc/mirrors_sky130.rst`).
+unit rows and its benches (`doc/mirrors_sky130.rst`). The SG13G2 bank
+regulates its cascodes, has its schematic and benches, and is held to its
+rows on the schematic until its layout exists (`doc/mirrors_sg13g2.rst`);
+`python3 -m meerkat_bias.regulation sg13g2 -o study/sg13g2/mirrors/regulation.txt`
+gives the phase margin of its regulation loops.
 
 Each block also has a CACE datasheet (`designs/KIT/iref/cace/meerkat_iref.yaml`)
 with xschem testbenches beside it, which CACE runs and which `meerkat-bias
@@ -122,7 +126,7 @@ the search it runs the bank's dc bench at every corner and temperature and
 out from the sizing.
 
     meerkat-bias size sky130 mirrors
-    build/venv/bin/python designs/sky130/mirrors/write_schematic.py
+    build/venv/bin/python -m meerkat_bias.bank_schematic designs/sky130/mirrors/sizing.toml
 
 A datasheet runs in CACE or in the project's plain-ngspice runner, which
 reads the same file and prints each figure with its limit, its worst
