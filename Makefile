@@ -37,12 +37,14 @@ $(VENV)/installed: pyproject.toml
 IREF_SG    := build/sg13g2/iref
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
-DECKS      := $(foreach name,trim supply loop tc mc startup restart line noise tc_codes,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
+DECKS      := $(foreach name,trim supply loop tc mc startup restart line noise tc_codes joined joined_startup,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
+JOINED_SG  := build/sg13g2/mirrors/benches/joined.sp build/sg13g2/mirrors/benches/joined_startup.sp
 
 netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl $(IREF_SKY)/corners.lib \
           $(IREF_SG)/sizing.tcl $(IREF_SG)/meerkat_iref.spice $(IREF_SG)/trim_law.ctl $(IREF_SG)/corners.lib \
           $(DECKS) build/sky130/mirrors/meerkat_mirrors.spice build/sg13g2/mirrors/meerkat_mirrors.spice \
-          build/sg13g2/mirrors/benches/dc.sp build/sg13g2/mirrors/benches/mc.sp
+          build/sg13g2/mirrors/benches/dc.sp build/sg13g2/mirrors/benches/mc.sp \
+          $(JOINED_SG)
 
 build/%/iref/sizing.tcl: designs/%/iref/sizing.toml meerkat_bias/sizing.py $(VENV)/installed
 	$(PYTHON) -m meerkat_bias.sizing tcl $< -o $@
@@ -73,6 +75,13 @@ build/%/iref/trim_law.ctl: designs/%/iref/sizing.toml meerkat_bias/trim.py $(VEN
 # signoff reads as they are.
 
 MIRRORS_SKY := build/sky130/mirrors
+
+# the SG13G2 joined decks take the bank's node sets as the bank's instance X2
+$(JOINED_SG): build/sg13g2/mirrors/benches/%.sp: build/sg13g2/iref/benches/%.sp benches/sg13g2/mirrors/nodeset.sp
+	mkdir -p $(@D)
+	sed 's/v(x1\./v(x2./g' benches/sg13g2/mirrors/nodeset.sp > $@.nodeset
+	sed '1r $@.nodeset' $< > $@
+	rm $@.nodeset
 
 # the SG13G2 decks are the plain decks with the kit's node sets after the title
 build/sg13g2/mirrors/benches/%.sp: benches/mirrors/%.sp benches/sg13g2/mirrors/nodeset.sp

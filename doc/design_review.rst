@@ -176,8 +176,9 @@ The findings are listed below, most severe first within each severity.
        0, 27 and 100 C.
      - The vin row of mirrors_sky130 (0.625 to 0.742 V on the extracted
        layout); the sizing's vin constraint at every corner and
-       temperature (``tests/test_bank.py``); the joined configuration's
-       row, which is not built yet (``brief:joined_bench``).
+       temperature (``tests/test_bank.py``); the joined configurations'
+       vin rows (SKY130 0.629 to 0.733 V with the reference's output on
+       the bank's extracted input, ``doc/mirrors_sky130.rst`` section 6).
    * - R12
      - The joined rows spend the 2% twice: the trimmed reference sits at
        up to -1.01% and the bank may add its full 2%.
@@ -188,14 +189,16 @@ The findings are listed below, most severe first within each severity.
      - The sizing's joined and drift constraints, from the reference's
        own ngspice check (``meerkat_bias.bank.reference_budget``, hand
        case in ``tests/test_bank.py``, figures in each sizing report's
-       section 5). The joined configurations are not built yet
-       (``brief:joined_bench``).
+       section 5); the joined configurations' rows (SKY130: trimmed tail
+       3.958 to 4.028 uA and loads 1.980 to 2.015 uA at 27 C, box TC at
+       most 289 ppm/C, ``doc/mirrors_sky130.rst`` section 6).
    * - R13
      - The joined configurations would not run in CI.
      - medium
      - Six configurations in CI.
-     - Not built yet (``brief:joined_bench``); ``.ci/run`` runs every
-       configuration under ``signoff/``.
+     - ``.ci/run`` runs every configuration under ``signoff/`` in
+       parallel, the joined_sky130 and joined_sg13g2 configurations with
+       the four of the specification.
 
 3 Cases of the second review
 ============================

@@ -279,11 +279,72 @@ to speak of, so the regulators settle without ringing. No transient step
 was run. Without the gate capacitors the five-transistor loops had 31 to
 34 degrees.
 
-4.3 Not measured yet
+4.3 Driven by the reference
+---------------------------
+
+``signoff run signoff/joined_sg13g2.toml``, the project's own configuration,
+runs meerkat_iref's extracted layout into the bank's schematic at the five
+corners of the reference's specification, as on SKY130
+(``doc/mirrors_sky130.rst`` section 6). The run of 2026-12-25 met every row
+with the bank's schematic standing in for its layout; the rows stand on
+``signoff/pending`` until the layout exists. Its figures are listed below;
+load_b reads as load_a at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail at 27 C (uA)
+     - Loads at 27 C (uA)
+     - Tail TC (ppm/C)
+     - Load TC (ppm/C)
+     - iin, 0 to 100 C (V)
+   * - tt
+     - 11
+     - 4.023
+     - 2.012
+     - 127
+     - 128
+     - 0.402 to 0.443
+   * - ss
+     - 6
+     - 4.005
+     - 2.003
+     - 188
+     - 189
+     - 0.432 to 0.474
+   * - ff
+     - 14
+     - 3.993
+     - 1.998
+     - 285
+     - 284
+     - 0.373 to 0.413
+   * - res_bcs
+     - 16
+     - 4.008
+     - 2.005
+     - 119
+     - 120
+     - 0.389 to 0.430
+   * - res_wcs
+     - 7
+     - 4.034
+     - 2.017
+     - 135
+     - 136
+     - 0.415 to 0.456
+
+The same run ramps the supply from 0 to 1.2 V in 1 us and in 10 us at 0 C
+and 100 C, and the tail current settles within 10% of its final value in
+8.3 to 27.6 us at every corner, so the pair leaves the zero state with its
+regulators in their loops.
+
+4.4 Not measured yet
 --------------------
 
 The layout, and with it every row on the extracted netlist and the area
-row, do not exist yet. The start-up of the regulators from zero supply was
-not simulated; the dc bench needs its node sets to find the intended
-operating point at every step, which leaves open whether a second operating
-point exists.
+row, do not exist yet. The bank alone was not started from zero supply; the
+joined start-up of section 4.3 is the only start-up run, and the dc bench
+needs its node sets to find the intended operating point at every step.

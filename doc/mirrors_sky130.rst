@@ -315,3 +315,68 @@ project on the first, hand-made sizing and not committed, iin spanned
 at vtail_hi, because only 0.32 V of headroom is left, while its error stayed
 within -1%. Those runs were not repeated on this sizing. Wire resistance is
 not extracted.
+
+6 Driven by the reference
+=========================
+
+``signoff run signoff/joined_sky130.toml``, the project's own configuration,
+runs meerkat_iref's output into the bank's input on both extracted layouts,
+at the five corners of the reference's specification with the bank's outputs
+at mid compliance. The pair is calibrated at 27 C from the tail current over
+its ratio of 4 at the nominal code (the reference's one-point calibration),
+then swept from 0 C to 100 C at the code it was given. Its rows hold each
+output within 2% of its ideal at 27 C, each output's box TC within 400
+ppm/C, and the reference's output, the bank's input, within 0.1 V of 0.7 V.
+The run of 2026-12-25 met every row and ended in SIGNOFF PASS. Its figures
+are listed below; load_b reads as load_a at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tail at 27 C (uA)
+     - Loads at 27 C (uA)
+     - Tail TC (ppm/C)
+     - Load TC (ppm/C)
+     - iin, 0 to 100 C (V)
+   * - tt
+     - 12
+     - 4.028
+     - 2.015
+     - 138
+     - 134
+     - 0.655 to 0.715
+   * - ss
+     - 12
+     - 4.012
+     - 2.008
+     - 289
+     - 284
+     - 0.667 to 0.724
+   * - ff
+     - 13
+     - 3.997
+     - 2.000
+     - 17
+     - 21
+     - 0.642 to 0.705
+   * - res_low
+     - 23
+     - 3.978
+     - 1.991
+     - 128
+     - 122
+     - 0.629 to 0.691
+   * - res_high
+     - 6
+     - 3.958
+     - 1.980
+     - 116
+     - 112
+     - 0.673 to 0.733
+
+The same run ramps the supply from 0 to 1.8 V in 1 us and in 10 us at 0 C
+and 100 C at the nominal code, and times the tail current's entry into 10%
+of its final value by the t90 rule of the reference's start-up rows: 10.2
+to 22.6 us at every corner, against the reference's own limit of 50 us.

@@ -21,7 +21,10 @@ unit rows and its benches (`doc/mirrors_sky130.rst`). The SG13G2 bank
 regulates its cascodes, has its schematic and benches, and is held to its
 rows on the schematic until its layout exists (`doc/mirrors_sg13g2.rst`);
 `python3 -m meerkat_bias.regulation sg13g2 -o study/sg13g2/mirrors/regulation.txt`
-gives the phase margin of its regulation loops.
+gives the phase margin of its regulation loops. The project's own
+configurations `signoff/joined_sky130.toml` and `signoff/joined_sg13g2.toml`
+run the reference's output into the bank's input and hold the trimmed
+outputs, their TC, the bank's input voltage and the pair's start-up.
 
 Each block also has a CACE datasheet (`designs/KIT/iref/cace/meerkat_iref.yaml`)
 with xschem testbenches beside it, which CACE runs and which `meerkat-bias
