@@ -116,7 +116,8 @@ build/sg13g2/iref/benches/%.sp: benches/iref/%.sp benches/sg13g2/iref/nodeset.sp
 # Layouts
 # ------------------------------------------------------------------------------
 
-layouts: $(GDS)/meerkat_iref.gds $(GDS)/sg13g2/meerkat_iref.gds $(GDS)/meerkat_mirrors.gds
+layouts: $(GDS)/meerkat_iref.gds $(GDS)/sg13g2/meerkat_iref.gds $(GDS)/meerkat_mirrors.gds \
+         $(GDS)/sg13g2/meerkat_mirrors.gds
 
 $(GDS)/meerkat_iref.gds: layout/sky130/iref.tcl layout/sky130/primitives.tcl $(IREF_SKY)/sizing.tcl
 	mkdir -p $(GDS)
@@ -137,12 +138,22 @@ $(GDS)/sg13g2/meerkat_iref.gds: layout/sg13g2/iref.py designs/sg13g2/iref/sizing
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) $< designs/sg13g2/iref/sizing.toml -o $@
 	test -s $@
 
+# the gates files of both unit rows are written beside the GDS
+$(GDS)/sg13g2/meerkat_mirrors.gds: layout/sg13g2/mirrors.py layout/sg13g2/iref.py designs/sg13g2/mirrors/sizing.toml \
+                                   meerkat_bias/mirrors.py meerkat_bias/sizing.py meerkat_bias/kits.py
+	mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) $< designs/sg13g2/mirrors/sizing.toml -o $@
+	test -s $@
+
 # ------------------------------------------------------------------------------
 # Own checks
 # ------------------------------------------------------------------------------
 
+MIRRORS_SG := build/sg13g2/mirrors
+
 checks: $(IREF_SKY)/guard_ring.txt $(IREF_SG)/guard_ring.txt $(IREF_SG)/sg13g2_rules.txt \
-        $(IREF_SKY)/centroid.txt $(MIRRORS_SKY)/guard_ring.txt $(MIRRORS_SKY)/centroid.txt
+        $(IREF_SKY)/centroid.txt $(MIRRORS_SKY)/guard_ring.txt $(MIRRORS_SKY)/centroid.txt \
+        $(MIRRORS_SG)/guard_ring.txt $(MIRRORS_SG)/sg13g2_rules.txt $(MIRRORS_SG)/centroid.txt
 
 # the generators write each matched array's gate boxes beside the GDS
 CENTROID := $(PYTHON) -m meerkat_bias.checks.centroid
@@ -183,6 +194,27 @@ $(IREF_SG)/sg13g2_rules.txt: $(GDS)/sg13g2/meerkat_iref.gds meerkat_bias/checks/
 	$(PYTHON) -m meerkat_bias.checks.sg13g2_rules $< --top meerkat_iref > $@.new || (cat $@.new; rm -f $@.new; exit 1)
 	mv $@.new $@
 	tail -1 $@
+
+$(MIRRORS_SG)/guard_ring.txt: $(GDS)/sg13g2/meerkat_mirrors.gds meerkat_bias/checks/guard_ring.py meerkat_bias/checks/gds.py
+	mkdir -p $(@D)
+	$(PYTHON) -m meerkat_bias.checks.guard_ring $< --kit sg13g2 --top meerkat_mirrors --cell meerkat_mirrors_n > $@.new \
+	    || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	tail -1 $@
+
+$(MIRRORS_SG)/sg13g2_rules.txt: $(GDS)/sg13g2/meerkat_mirrors.gds meerkat_bias/checks/sg13g2_rules.py meerkat_bias/checks/gds.py
+	mkdir -p $(@D)
+	$(PYTHON) -m meerkat_bias.checks.sg13g2_rules $< --top meerkat_mirrors > $@.new || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	tail -1 $@
+
+$(MIRRORS_SG)/centroid.txt: $(GDS)/sg13g2/meerkat_mirrors.gds meerkat_bias/checks/centroid.py meerkat_bias/checks/gds.py
+	mkdir -p $(@D)
+	( $(CENTROID) $< $(GDS)/sg13g2/meerkat_mirrors_n.gates --dummies mdn --kit sg13g2 && \
+	  $(CENTROID) $< $(GDS)/sg13g2/meerkat_mirrors_p.gates --dummies mdp --kit sg13g2 ) > $@.new \
+	    || (cat $@.new; rm -f $@.new; exit 1)
+	mv $@.new $@
+	grep "^centroid:" $@
 
 # ------------------------------------------------------------------------------
 # Device tables

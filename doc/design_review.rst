@@ -147,10 +147,11 @@ The findings are listed below, most severe first within each severity.
        report (``doc/sizing_mirrors_sg13g2.rst`` section 5) gives the
        plain cascode's rout and the gain that a regulating stage needs.
        The SG13G2 bank regulates its loads, its tail copy and its tail;
-       its rout row is met on the schematic (least 165.6 MOhm, loads at
-       0.3 V and 100 C 215.6 to 291.2 MOhm, ``doc/mirrors_sg13g2.rst``
-       section 4.1) with every regulation loop at 76 degrees of phase
-       margin or more (section 4.2). Its layout is not drawn yet.
+       its rout row is met on the extracted layout (least 210.2 MOhm,
+       loads at 0.3 V and 100 C 215.6 to 291.3 MOhm,
+       ``doc/mirrors_sg13g2.rst`` section 5.1) with every regulation loop
+       at 76 degrees of phase margin or more on the schematic (section
+       5.3).
    * - R10
      - The 30-sample mc rows read mean +-3 s, and s scatters by about 13%,
        so a design sized for sigma 1% and a 0.9% mean misses 3%.
@@ -163,9 +164,9 @@ The findings are listed below, most severe first within each severity.
        fit against 200-sample pair runs inside and past its grid
        (``tests/test_mismatch.py``, ``tests/cases/mismatch_reach.json``);
        the 200-sample run of the whole bank in each sizing report
-       (section 4). On SG13G2 the mc rows are met on the schematic
-       (mean +-3 sigma within -2.70% and 1.85%, ``doc/mirrors_sg13g2.rst``
-       section 4.1).
+       (section 4). On SG13G2 the mc rows are met on the extracted
+       layout (mean +-3 sigma within -2.23% and 2.46%,
+       ``doc/mirrors_sg13g2.rst`` section 5.1).
    * - R11
      - A low-voltage cascode input sits at 0.47 to 0.71 V on SKY130 and
        0.20 to 0.34 V on SG13G2, against the reference bench's vout
@@ -177,8 +178,8 @@ The findings are listed below, most severe first within each severity.
      - The vin row of mirrors_sky130 (0.625 to 0.742 V on the extracted
        layout); the sizing's vin constraint at every corner and
        temperature (``tests/test_bank.py``); the joined configurations'
-       vin rows (SKY130 0.629 to 0.733 V with the reference's output on
-       the bank's extracted input, ``doc/mirrors_sky130.rst`` section 6).
+       vin rows with the reference's output on the bank's extracted
+       input (SKY130 0.629 to 0.733 V, SG13G2 0.373 to 0.474 V).
    * - R12
      - The joined rows spend the 2% twice: the trimmed reference sits at
        up to -1.01% and the bank may add its full 2%.
@@ -189,9 +190,12 @@ The findings are listed below, most severe first within each severity.
      - The sizing's joined and drift constraints, from the reference's
        own ngspice check (``meerkat_bias.bank.reference_budget``, hand
        case in ``tests/test_bank.py``, figures in each sizing report's
-       section 5); the joined configurations' rows (SKY130: trimmed tail
-       3.958 to 4.028 uA and loads 1.980 to 2.015 uA at 27 C, box TC at
-       most 289 ppm/C, ``doc/mirrors_sky130.rst`` section 6).
+       section 5); the joined configurations' rows on both extracted
+       layouts (SKY130: trimmed tail 3.958 to 4.028 uA and loads 1.980 to
+       2.015 uA at 27 C, box TC at most 289 ppm/C,
+       ``doc/mirrors_sky130.rst`` section 6; SG13G2: tail 3.993 to
+       4.034 uA, loads 1.998 to 2.017 uA, box TC at most 285 ppm/C,
+       ``doc/mirrors_sg13g2.rst`` section 5.4).
    * - R13
      - The joined configurations would not run in CI.
      - medium

@@ -31,7 +31,7 @@ R9).
   same small VSD, so the tail keeps its cascode's headroom at vtail_hi.
 
 The regulators draw 3.0 to 3.4 uA of supply current beside the tail's nMOS
-copy (section 4.1).
+copy (section 5.1).
 
 2 Ports
 =======
@@ -115,16 +115,42 @@ hand in ngspice on 2026-12-25. The sizes are listed in the table below.
 The units run in strong inversion, so that iin stays within 0.1 V of the
 reference's 0.4 V over every corner and temperature (the vin row).
 
-4 Figures
+4 Layout
+========
+
+``layout/sg13g2/mirrors.py`` places the bank from the kit's SG13_dev PCells
+with the helpers of the reference's generator (``layout/sg13g2/iref.py``)
+and writes ``build/gds/sg13g2/meerkat_mirrors.gds``. Every finger of the
+sizing is a PCell of its own. The nMOS rows sit in a closed p-tap ring: the
+unit row (mdn A B T I T B A mdn, one drain-sharing pair a letter), the
+cascode pairs and a row for the regulators' nMOS devices. The pMOS unit row
+(mdp O D O mdp) has an n-well of its own, and the pMOS cascodes, the
+regulators' pMOS devices and the cascode amplifiers share a second n-well,
+with the rppd string between the two wells. pMOS rows taller than 15 um get
+n-tap columns, to keep every point within the latch-up distance. The nets
+that the benches' node sets name are labelled, so they keep their names in
+the extracted netlist.
+
+The block's bounding box measures 22516 um2 (about 250 um by 90 um) in the
+signoff run of section 5.1, which misses the 10000 um2 stretch row by more
+than twice. The nMOS unit row, 16 fingers 14.5 um long in one line, sets
+the width. The layout's own checks passed in ``make checks`` on 2026-12-25:
+the p-tap ring is closed around the nMOS cell (0.400 um wide), the SG13G2
+rule measurements leave 16.1 um of LU.b margin and 0.36 um of wide-metal
+margin, and both unit rows are common centroid with a largest offset of
+0.0000 um.
+
+5 Figures
 =========
 
-4.1 Schematic
--------------
+5.1 Extracted layout
+--------------------
 
-No layout exists yet, so ``signoff run signoff/mirrors_sg13g2.toml`` holds
-the schematic to every row (its ROW/schematic items) and the rows
-themselves stand on ``signoff/pending``. The run of 2026-12-25 met every
-row on the schematic. The decks are the SKY130 bank's, with the node sets of
+The figures below come from ``signoff run signoff/mirrors_sg13g2.toml`` on
+2026-12-25 on the extracted netlist (capacitance only). The run passed DRC
+(the kit's KLayout deck), LVS with sizes and extraction, met every binding
+row and ended in SIGNOFF PASS, with the area row missed as a stretch row.
+The decks are the SKY130 bank's, with the node sets of
 ``benches/sg13g2/mirrors/nodeset.sp`` after the title. Without them some of
 the dc bench's operating points settled with the regulators off their loop
 and read errors of up to 3.8%. The figures at 0, 27 and 100 C are listed
@@ -139,9 +165,9 @@ below.
      - Least rout (MOhm)
      - iin (V)
    * - tt
-     - -0.159, -0.169, -0.198
-     - -0.115, -0.121, -0.131
-     - 627.0, 537.0, 260.5
+     - -0.159, -0.168, -0.196
+     - -0.116, -0.121, -0.132
+     - 627.0, 537.1, 260.6
      - 0.441, 0.431, 0.402
    * - ss
      - -0.202, -0.212, -0.234
@@ -149,19 +175,19 @@ below.
      - 400.3, 358.2, 222.7
      - 0.473, 0.463, 0.435
    * - ff
-     - -0.187, -0.203, -0.265
-     - -0.119, -0.125, -0.130
-     - 840.6, 704.8, 165.6
+     - -0.186, -0.202, -0.258
+     - -0.119, -0.125, -0.131
+     - 841.0, 705.2, 210.2
      - 0.410, 0.400, 0.371
    * - sf
-     - -0.184, -0.192, -0.220
-     - -0.126, -0.127, -0.110
-     - 451.3, 394.3, 187.5
+     - -0.183, -0.191, -0.213
+     - -0.126, -0.128, -0.111
+     - 451.4, 394.4, 215.6
      - 0.457, 0.447, 0.418
    * - fs
      - -0.150, -0.160, -0.208
-     - -0.116, -0.125, -0.153
-     - 591.3, 673.3, 291.2
+     - -0.117, -0.125, -0.153
+     - 619.9, 673.4, 291.3
      - 0.426, 0.416, 0.387
 
 The loads at vload_lo (0.3 V) and 100 C, where the plain cascode failed
@@ -177,30 +203,30 @@ the same run.
      - Tail least rout (MOhm)
      - Tail error (%)
    * - tt
-     - 260.5
-     - -0.194
-     - 373.7
-     - -0.198 to -0.157
+     - 260.6
+     - -0.195
+     - 397.4
+     - -0.196 to -0.158
    * - ss
      - 222.7
      - -0.234
-     - 470.1
+     - 478.1
      - -0.203 to -0.171
    * - ff
-     - 267.3
+     - 267.5
      - -0.189
-     - 165.6
-     - -0.265 to -0.184
+     - 210.2
+     - -0.258 to -0.192
    * - sf
      - 215.6
      - -0.189
-     - 187.5
-     - -0.220 to -0.147
+     - 233.7
+     - -0.213 to -0.153
    * - fs
-     - 291.2
+     - 291.3
      - -0.208
-     - 456.9
-     - -0.202 to -0.168
+     - 465.9
+     - -0.201 to -0.168
 
 The mc bench ran 30 fixed-seed mismatch samples at tt and 27 C with the
 outputs at mid range (design review R10). Their figures are listed below.
@@ -212,30 +238,40 @@ outputs at mid range (design review R10). Their figures are listed below.
      - Mean +-3 sigma (%)
      - Mean and sigma (%)
    * - tail
-     - -2.70 to 1.83
-     - -0.435, 0.753
+     - -2.23 to 2.46
+     - 0.113, 0.782
    * - load_a
-     - -2.55 to 1.77
-     - -0.391, 0.719
+     - -2.19 to 2.00
+     - -0.095, 0.698
    * - load_b
-     - -2.42 to 1.85
-     - -0.285, 0.713
+     - -1.75 to 1.78
+     - 0.018, 0.589
 
-The bank draws 9.0 to 9.4 uA from vdd, 4 uA of it through the tail, and
-5.04 to 5.41 uA besides it (idd_bias): 2 uA in the tail's nMOS copy and the
-rest in the regulators.
+The bank draws 5.04 to 5.41 uA from vdd besides the tail's 4 uA (idd_bias):
+2 uA in the tail's nMOS copy and the rest in the regulators.
 
-4.2 Regulation loops
+5.2 Schematic against extracted
+-------------------------------
+
+The same benches ran on the schematic on the same date, before the layout
+existed. The errors and iin agree within 0.007 points and 1 mV, the loads'
+rout at vload_lo within 0.2 MOhm, and the tail's least rout rose from 165.6
+to 210.2 MOhm at ff and 100 C, from 187.5 to 233.7 MOhm at sf and 100 C and
+from 591.3 to 619.9 MOhm at fs and 0 C on the extracted netlist. The schematic's 30 mismatch samples gave mean
++-3 sigma from -2.70% to 1.85% over the three outputs; they are other draws
+than the extracted run's.
+
+5.3 Regulation loops
 --------------------
 
 ``python3 -m meerkat_bias.regulation sg13g2 -o
 study/sg13g2/mirrors/regulation.txt`` breaks each of the five loops in turn
 at its amplifier's input with a 1 GH inductor, so the operating point is the
 closed loop's, injects through a 1 F capacitor and reads the loop gain
--v(sensed node)/v(amplifier input) from 1 Hz to 10 GHz. Each load is held at
-vload_lo and the tail at vtail_hi, where their cascodes have the least
-headroom. The least phase margin at every corner, over 0, 27 and 100 C, from
-the run of 2026-12-25 is listed below.
+-v(sensed node)/v(amplifier input) from 1 Hz to 10 GHz on the typed netlist
+of the sizing. Each load is held at vload_lo and the tail at vtail_hi, where
+their cascodes have the least headroom. The least phase margin at every
+corner, over 0, 27 and 100 C, from the run of 2026-12-25 is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -276,19 +312,18 @@ cross over at 1.3 to 1.7 MHz; the pMOS cascode loops have 37.3 to 45.5 dB.
 The least margin over all 75 loops is 76.2 degrees (the diode's loop at ff
 and 100 C). A second-order loop with 76 degrees of margin has no overshoot
 to speak of, so the regulators settle without ringing. No transient step
-was run. Without the gate capacitors the five-transistor loops had 31 to
-34 degrees.
+was run, and the loops were not run on the extracted netlist. Without the
+gate capacitors the five-transistor loops had 31 to 34 degrees.
 
-4.3 Driven by the reference
+5.4 Driven by the reference
 ---------------------------
 
 ``signoff run signoff/joined_sg13g2.toml``, the project's own configuration,
-runs meerkat_iref's extracted layout into the bank's schematic at the five
-corners of the reference's specification, as on SKY130
+runs meerkat_iref's output into the bank's input on both extracted layouts
+at the five corners of the reference's specification, as on SKY130
 (``doc/mirrors_sky130.rst`` section 6). The run of 2026-12-25 met every row
-with the bank's schematic standing in for its layout; the rows stand on
-``signoff/pending`` until the layout exists. Its figures are listed below;
-load_b reads as load_a at every corner.
+and ended in SIGNOFF PASS. Its figures are listed below; load_b reads as
+load_a at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +361,7 @@ load_b reads as load_a at every corner.
      - 4.008
      - 2.005
      - 119
-     - 120
+     - 119
      - 0.389 to 0.430
    * - res_wcs
      - 7
@@ -338,13 +373,13 @@ load_b reads as load_a at every corner.
 
 The same run ramps the supply from 0 to 1.2 V in 1 us and in 10 us at 0 C
 and 100 C, and the tail current settles within 10% of its final value in
-8.3 to 27.6 us at every corner, so the pair leaves the zero state with its
+7.9 to 26.3 us at every corner, so the pair leaves the zero state with its
 regulators in their loops.
 
-4.4 Not measured yet
+5.5 Not measured yet
 --------------------
 
-The layout, and with it every row on the extracted netlist and the area
-row, do not exist yet. The bank alone was not started from zero supply; the
-joined start-up of section 4.3 is the only start-up run, and the dc bench
-needs its node sets to find the intended operating point at every step.
+The bank alone was not started from zero supply; the joined start-up of
+section 5.4 is the only start-up run, and the dc bench needs its node sets
+to find the intended operating point at every step. Wire resistance is not
+extracted.

@@ -33,11 +33,11 @@ FINGERS = listed(CASES / "symmetric.gates")
 # Case writers
 # ------------------------------------------------------------------------------
 
-def draw(path, cells=None):
+def draw(path, cells=None, layers=((66, 20), (65, 20))):
     """GDS with each finger as a placed unit of poly over diff, its cell placed under TOP."""
     layout = kdb.Layout()
     layout.dbu = 0.001
-    poly, diff = layout.layer(66, 20), layout.layer(65, 20)
+    poly, diff = (layout.layer(*layer) for layer in layers)
     top = layout.create_cell(TOP)
     units = {}
     for name, fingers in (cells or {CELL: FINGERS}).items():
@@ -285,7 +285,7 @@ def test_missing_cell(tmp_path):
 def test_unknown_kit(tmp_path):
     gds = draw(tmp_path / "ok.gds")
     cannot(check_centroid(gds, CASES / "symmetric.gates", kit="nokit", dummies=DUMMY),
-           "unknown kit 'nokit' (known: sky130)")
+           "unknown kit 'nokit' (known: sky130, sg13g2)")
 
 
 def test_layer_absent(tmp_path):
@@ -294,6 +294,15 @@ def test_layer_absent(tmp_path):
     layout.write(str(tmp_path / "diff.gds"))
     cannot(check_centroid(tmp_path / "diff.gds", CASES / "symmetric.gates", kit="sky130", dummies=DUMMY),
            "layer poly 66/20 absent from diff.gds")
+
+
+def test_sg13g2_gate_layers(tmp_path):
+    gds = draw(tmp_path / "sg13g2.gds", layers=((5, 0), (1, 0)))
+    res = check_centroid(gds, CASES / "symmetric.gates", kit="sg13g2", dummies=DUMMY)
+    assert res.ok, res.lines()
+    assert "ok   all 12 listed gates match gate regions of meerkat_test_array (poly AND diff)" in res.findings
+    cannot(check_centroid(draw(tmp_path / "sky130.gds"), CASES / "symmetric.gates", kit="sg13g2", dummies=DUMMY),
+           "layer GatPoly 5/0 absent from sky130.gds")
 
 
 def test_missing_gates_file(tmp_path):
@@ -361,7 +370,7 @@ def test_cli_exit_codes(tmp_path):
 
     out = run_cli(gds, moved, "--dummies", "dummy_end", "--kit", "nokit")
     assert out.returncode == 2
-    assert out.stdout.strip() == "centroid: FAIL cannot judge: unknown kit 'nokit' (known: sky130)"
+    assert out.stdout.strip() == "centroid: FAIL cannot judge: unknown kit 'nokit' (known: sky130, sg13g2)"
 
 
 def test_cli_needs_kit(tmp_path):

@@ -21,6 +21,7 @@ TOLERANCE = 0.005  # um, the Magic grid
 # gate = poly AND diffusion, drawn layers by kit
 GATE_LAYERS = {
     "sky130": {"poly": RING_KITS["sky130"].layers["poly"], "diff": RING_KITS["sky130"].layers["diff"]},
+    "sg13g2": {"GatPoly": RING_KITS["sg13g2"].layers["GatPoly"], "Activ": RING_KITS["sg13g2"].layers["Activ"]},
 }
 
 

@@ -18,8 +18,8 @@ benches (`doc/iref_sg13g2.rst`). The SKY130 mirror bank `meerkat_mirrors`,
 which copies the reference's 1 uA into a 4 uA tail and two 2 uA loads, is
 sized by the tool and has its schematic, a Magic layout with common-centroid
 unit rows and its benches (`doc/mirrors_sky130.rst`). The SG13G2 bank
-regulates its cascodes, has its schematic and benches, and is held to its
-rows on the schematic until its layout exists (`doc/mirrors_sg13g2.rst`);
+regulates its cascodes and has its schematic, a layout placed from the kit's
+PCells by a KLayout Python generator and its benches (`doc/mirrors_sg13g2.rst`);
 `python3 -m meerkat_bias.regulation sg13g2 -o study/sg13g2/mirrors/regulation.txt`
 gives the phase margin of its regulation loops. The project's own
 configurations `signoff/joined_sky130.toml` and `signoff/joined_sg13g2.toml`
