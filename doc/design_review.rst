@@ -116,8 +116,12 @@ The findings are listed below, most severe first within each severity.
      - The patch widens M15 alone (case Q4 below). With beta3 raised from
        0.25 to 0.9 the schematic gives 0.27 uA untrimmed, the calibration
        clamps at code 0 and tc_box is 2605 ppm/C at tt.
-     - Not built yet; the tc bench it needs now runs in signoff
-       (``brief:fault_m13_m15``).
+     - The m13_m15 fault of iref_sg13g2 (M15 from 0.5 um to 2.0 um) moves
+       tc_box to 3763 to 8221 ppm/C and is caught
+       (``doc/iref_sg13g2.rst`` section 5.5). On SKY130 the layout
+       generator refuses the widened M15, so the fault stays on
+       ``signoff/pending`` (``brief:fault_m13_m15``), with 5526 ppm/C on
+       the typed netlist (``doc/iref_sky130.rst`` section 4.4).
    * - R8
      - A part outside the trim reach clamps, the bench exits non-zero and
        signoff counts a crash instead of a failing row.

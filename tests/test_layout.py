@@ -201,3 +201,26 @@ def test_bank_generator_refuses_counts_it_cannot_centre(tmp_path, edit, message)
     assert result.returncode != 0
     assert message in result.stderr, result.stderr[-2000:]
     assert not (out / "meerkat_mirrors.gds").exists()
+
+
+# A listed miss of the M13/M15 fault on SKY130: the generator draws M15 in the
+# row of the M13 stacks, which holds one finger width, so it refuses the
+# widened M15 and the fault cannot reach the extracted netlist.
+def test_widened_m15_is_refused_by_the_generator(tmp_path):
+    patch = FAULTS / "m13_m15_sky130.patch"
+    assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    (copy / "designs" / "sky130" / "iref").mkdir(parents=True)
+    shutil.copy(ROOT / "designs/sky130/iref/sizing.toml", copy / "designs/sky130/iref/sizing.toml")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+
+    sizing_tcl = copy / "build" / "sizing.tcl"
+    sizing_tcl.parent.mkdir(parents=True)
+    sizing_tcl.write_text(sizing.tcl(sizing.load(copy / "designs/sky130/iref/sizing.toml")))
+    environment = dict(os.environ, SIZING_TCL=str(sizing_tcl), OUT_DIR=str(copy / "build" / "gds"))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/sky130/iref.tcl"],
+        cwd=copy, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert "m15.w differs from m13.w" in result.stderr

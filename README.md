@@ -150,10 +150,12 @@ figures of every MOS corner against every resistor corner at the nominal
 supply and 10% either side (`study/KIT/iref/crossings.txt`).
 
 Each reference configuration also plants the faults of its datasheet
-(`tests/faults/trim_segment_KIT.patch` and `startup_open_KIT.patch`), which
-`signoff run` applies to a copy of the project and must see caught by the
-trim_step and startup_zero rows. The start-up plots of the datasheets are
-drawn from the waveforms that a signoff run leaves:
+(`tests/faults/trim_segment_KIT.patch` and `startup_open_KIT.patch`, and on
+SG13G2 `m13_m15_sg13g2.patch`), which `signoff run` applies to a copy of the
+project and must see caught by the trim_step, startup_zero and tc_box rows.
+`python3 -m meerkat_bias.m15_study KIT -o study/KIT/iref/m15_width.txt`
+gives the trimmed TC against the width of M15. The start-up plots of the
+datasheets are drawn from the waveforms that a signoff run leaves:
 
     build/venv/bin/python -m meerkat_bias.plots sky130 build/signoff/iref_sky130/spec -o doc/startup_sky130.png
 
