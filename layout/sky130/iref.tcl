@@ -9,28 +9,6 @@ set sizing_file [expr {[info exists env(SIZING_TCL)] ? $env(SIZING_TCL) : "build
 set out_dir     [expr {[info exists env(OUT_DIR)] ? $env(OUT_DIR) : "build/gds"}]
 set mag_dir     [file normalize build/mag]
 
-# Magic renames a cell saved under a path, so save from inside the directory.
-proc cell_save {name} {
-    set back [pwd]
-    cd $::mag_dir
-    save $name
-    cd $back
-}
-
-proc size {key} {
-    return $::sz($key)
-}
-
-proc same_finger {reference devices} {
-    foreach device $devices {
-        foreach field {w l} {
-            if {[size $device.$field] != [size $reference.$field]} {
-                error "$device.$field differs from $reference.$field"
-            }
-        }
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Translinear quad
 # ------------------------------------------------------------------------------

@@ -41,6 +41,33 @@ array set ::rule {
 }
 
 # ------------------------------------------------------------------------------
+# Cells and sizes
+# ------------------------------------------------------------------------------
+# The generator sets mag_dir and sources the sizing into ::sz. Magic renames
+# a cell saved under a path, so cells are saved from inside the directory.
+
+proc cell_save {name} {
+    set back [pwd]
+    cd $::mag_dir
+    save $name
+    cd $back
+}
+
+proc size {key} {
+    return $::sz($key)
+}
+
+proc same_finger {reference devices} {
+    foreach device $devices {
+        foreach field {w l} {
+            if {[size $device.$field] != [size $reference.$field]} {
+                error "$device.$field differs from $reference.$field"
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Painting
 # ------------------------------------------------------------------------------
 
