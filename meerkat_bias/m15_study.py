@@ -2,12 +2,12 @@
 # m15_study.py    trimmed TC against the width of M15
 # ------------------------------------------------------------------------------
 
-import argparse
 import copy
 import sys
 from pathlib import Path
 
 from meerkat_bias import kits, optimise, size
+from meerkat_bias.report import study_parser, write_study
 from meerkat_bias.sizing import read_toml
 
 # fractions of the way from M15's own width to M13's whole width
@@ -58,12 +58,8 @@ def report(rows, command, limit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meerkat_bias.m15_study",
-                                     description="Trimmed box TC at every corner against the width of M15.")
-    parser.add_argument("kit", metavar="KIT")
-    parser.add_argument("-o", "--output", metavar="FILE", required=True)
-    parser.add_argument("--workers", type=int)
-    args = parser.parse_args(argv)
+    args = study_parser("python3 -m meerkat_bias.m15_study",
+                        "Trimmed box TC at every corner against the width of M15.").parse_args(argv)
     try:
         kit = kits.get(args.kit)
         limit = optimise.Limits().tc_ppm
@@ -73,8 +69,7 @@ def main(argv=None):
         print(f"m15_study: {error}", file=sys.stderr)
         return 1
     text = report(rows, f"python3 -m meerkat_bias.m15_study {kit.name} -o {args.output}", limit)
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(text)
+    write_study(args.output, text)
     print("\n".join(line for line in text.splitlines() if line.startswith("# M15")))
     return 0
 

@@ -2,8 +2,8 @@
 # regulation.py    loop gain and phase margin of the bank's regulators
 # ------------------------------------------------------------------------------
 
-import argparse
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from meerkat_bias import bank, kits, mirrors, spice, tables
+from meerkat_bias.report import study_parser, write_study
 
 # regulator: the amplifier input that closes its loop, the node it senses and
 # the output, with the end of the output's range where the cascode has the
@@ -118,11 +119,27 @@ def deck(kit, sizing, spec, corner, temp, loop, nodes, root=None):
     return "\n".join(lines)
 
 
-def regulated_nodes(kit):
-    # starting guesses for the regulators' nodes, from a first ngspice run at tt
-    vdd = kit.vdd
-    return {"ni": 0.16, "nt": 0.16, "na": 0.16, "nb": 0.16, "gc": 0.32, "ga": 0.32, "gb": 0.32,
-            "gd": vdd / 2, "gt": vdd / 2, "pd": vdd - 0.25, "po": vdd - 0.25}
+NODESET = re.compile(r"v\((?:x1\.)?([a-z0-9_]+)\)=(-?\d+(?:\.\d+)?)")
+
+
+def bench_nodes(path):
+    """Node voltages of a bench's .nodeset lines, by net name."""
+    nodes = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RegulationError(f"{path}: unreadable node sets ({error.strerror or error})") from None
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        found = [NODESET.fullmatch(word) for word in words[1:]]
+        if words[0] != ".nodeset" or not found or not all(found):
+            raise RegulationError(f"{path}: unparsed line {line!r}")
+        nodes.update((match.group(1), float(match.group(2))) for match in found)
+    if not nodes:
+        raise RegulationError(f"{path}: no node sets")
+    return nodes
 
 
 def run(kit, sizing, spec, nodes, folder, workers=None, root=None):
@@ -154,27 +171,23 @@ def report(results, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meerkat_bias.regulation",
-                                     description="Loop gain and phase margin of the bank's regulators.")
-    parser.add_argument("kit", metavar="KIT")
-    parser.add_argument("-o", "--output", metavar="FILE", required=True)
-    parser.add_argument("--workers", type=int)
-    args = parser.parse_args(argv)
+    args = study_parser("python3 -m meerkat_bias.regulation",
+                        "Loop gain and phase margin of the bank's regulators.").parse_args(argv)
     try:
         kit = kits.get(args.kit)
         path = Path("designs") / kit.name / "mirrors" / "sizing.toml"
         sizing = tomllib.loads(path.read_text())
         spec = bank.read_spec(kit)
         table = tables.load_or_build(kit, workers=args.workers)
-        nodes = {**mirrors.Bank(table, sizing, kit).nodes("tt", bank.MC_TEMP), **regulated_nodes(kit)}
+        nodes = {**mirrors.Bank(table, sizing, kit).nodes("tt", bank.MC_TEMP),
+                 **bench_nodes(Path("benches") / kit.name / "mirrors" / "nodeset.sp")}
         results = run(kit, sizing, spec, nodes, Path("build/regulation") / kit.name, args.workers)
     except (kits.KitError, bank.BankError, mirrors.MirrorError, RegulationError, spice.SpiceError, tables.TableError,
             OSError, tomllib.TOMLDecodeError) as error:
         print(f"regulation: {error}", file=sys.stderr)
         return 1
     text = report(results, f"python3 -m meerkat_bias.regulation {kit.name} -o {args.output}")
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(text)
+    write_study(args.output, text)
     print(text.splitlines()[-1])
     return 0
 

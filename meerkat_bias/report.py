@@ -2,7 +2,9 @@
 # report.py    reStructuredText pieces of the sizing reports
 # ------------------------------------------------------------------------------
 
+import argparse
 import datetime
+from pathlib import Path
 
 RULE = ".. " + "-" * 76
 
@@ -27,3 +29,20 @@ def heading(number, text):
 
 def today():
     return datetime.date.today().isoformat()
+
+
+# ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+
+def study_parser(prog, description):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("kit", metavar="KIT")
+    parser.add_argument("-o", "--output", metavar="FILE", required=True)
+    parser.add_argument("--workers", type=int)
+    return parser
+
+
+def write_study(output, text):
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)

@@ -96,3 +96,31 @@ def test_plain_sizing_has_no_loop():
     plain = tomllib.loads((ROOT / "designs" / "sky130" / "mirrors" / "sizing.toml").read_text())
     with pytest.raises(RegulationError, match="no regulator"):
         regulation.broken_netlist(plain, kits.get("sky130"), "a")
+
+
+# ------------------------------------------------------------------------------
+# Node sets from the benches' file
+# ------------------------------------------------------------------------------
+
+def test_bench_nodes_read_the_sg13g2_file():
+    nodes = regulation.bench_nodes(ROOT / "benches" / "sg13g2" / "mirrors" / "nodeset.sp")
+    assert nodes["iin"] == 0.42 and nodes["ga"] == 0.32 and nodes["gt"] == 0.6
+    assert len(nodes) == 15
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* comments only\n", "no node sets"),
+    (".nodeset v(x1.ga)=0.32 v(x1.gb)\n", "unparsed line"),
+    (".ic v(x1.ga)=0.32\n", "unparsed line"),
+    (".nodeset\n", "unparsed line"),
+])
+def test_garbled_node_sets_fail(tmp_path, text, message):
+    path = tmp_path / "nodeset.sp"
+    path.write_text(text)
+    with pytest.raises(RegulationError, match=message):
+        regulation.bench_nodes(path)
+
+
+def test_missing_node_sets_fail(tmp_path):
+    with pytest.raises(RegulationError, match="unreadable"):
+        regulation.bench_nodes(tmp_path / "nodeset.sp")
