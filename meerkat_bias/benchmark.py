@@ -35,7 +35,7 @@ COMMAND         = "python3 -m meerkat_bias.benchmark"
 
 # optimiser constraints that need node voltages or loop currents
 LEFT_OUT        = ("inversion", "law_spread", "headroom", "saturation")
-SIMULATED       = ("supply", "exponent", "trim")
+SIMULATED       = ("supply", "trim", "trim_edges")
 PLACEHOLDERS    = {"inversion": math.nan, "law_spread": math.nan, "vgs_sum": math.nan, "margin": math.nan}
 
 FIT_CONTROL     = [f"option temp={TRIM_TEMP:g}", "op", "let iout_ua = i(vout) * 1e6", "print iout_ua"]
@@ -169,16 +169,6 @@ def tc_differences(predicted, simulated):
     return rows, (corner, differences[corner])
 
 
-def law_exponent(law, r0_units):
-    # least local exponent p of Io ~ R^-p, R counted in units as R0 + code Ru
-    values = np.asarray(law, dtype=float)
-    if values.shape != (CODES,):
-        raise BenchmarkError(f"trim law holds {values.size} values, {CODES} are needed")
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise BenchmarkError("trim law holds a value that is not a positive current")
-    return float(np.min(optimise.local_exponents(values, r0_units + np.arange(CODES))))
-
-
 def spice_constraints(corners, sizing, limits):
     # the optimiser's own margins, without those that ngspice does not give here
     for corner, entry in corners.items():
@@ -222,8 +212,6 @@ def simulate(sizing, limits, folder):
     path = folder / "sizing.toml"
     path.write_text(size.dump(sizing, COMMAND, "template.toml"))
     simulated, _ = size.check(kit, path, optimise.CORNERS[kit.name], workers=1, folder=folder)
-    for entry in simulated.values():
-        entry["exponent"] = law_exponent(entry["law"], sizing["resistor"]["r0_units"])
 
     evaluation = optimise.Evaluation(sizing, simulated, spice_constraints(simulated, sizing, limits))
     evaluation.worst_tc_at, evaluation.worst_tc = optimise.worst({corner: entry["tc"]

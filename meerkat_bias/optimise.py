@@ -13,6 +13,9 @@ from scipy.optimize import differential_evolution
 from meerkat_bias import reference, spec, trim
 from meerkat_bias.reference import CODES, TRIM_TEMP
 
+# the trim rows are held again at both ends of the temperature range
+EDGE_TEMPS = (0.0, 100.0)
+
 SEED        = 1
 PENALTY     = 100.0
 FIT_STEPS   = 4
@@ -38,14 +41,14 @@ class OptimiseError(Exception):
 # a shortfall of one scale unit costs as much as PENALTY ppm/C of drift
 # The rows of the specification weigh heavily, 100 ppm/C for a miss of 0.01%
 # of reach, step or supply, so that the TC over the code window, which reaches
-# some hundred ppm/C, never buys a binding miss. The exponent, inversion and
-# product-law guides weigh as about 100 ppm/C for a miss of 0.05, 0.1 and 5%.
+# some hundred ppm/C, never buys a binding miss. The inversion and product-law
+# guides weigh as about 100 ppm/C for a miss of 0.1 and 5%.
 # The block area is a stretch row. 1000 um2 over it weighs as 100 ppm/C, as
 # much as a 0.01% step miss, which sets it above the guides' scatter.
 SCALES = {
     "supply": 0.01, "reach_low": 0.01, "reach_high": 0.01, "step": 0.01,
     "headroom": 0.01, "saturation": 0.01, "quad_area": 100.0, "block_area": 1000.0,
-    "exponent": 0.05, "inversion": 0.1, "law_spread": 5.0,
+    "inversion": 0.1, "law_spread": 5.0,
 }
 
 
@@ -77,7 +80,6 @@ class Variable:
 class Limits:
     tc_ppm:         float = 400.0
     supply_ua:      float = 5.0
-    exponent:       float = 0.9
     reach_pct:      float = 20.0
     step_pct:       float = 2.0
     inversion:      float = 0.3
@@ -93,7 +95,9 @@ class Limits:
 # with it the drain voltage that the pMOS diode leaves; SG13G2 lowers the
 # overdrive by source degeneration. The I1 finger length takes table lengths
 # only, because the SKY130 models are binned by length and a length between
-# 15 um and 20 um interpolates 2.5% off.
+# 15 um and 20 um interpolates 2.5% off. The beta multiplier's length may sit
+# between them, since it moves the trim law, which the second pass takes from
+# ngspice, more than the TC.
 #
 # The SG13G2 tables read the ff TC of the template's loop about 600 ppm/C
 # high, because M18 and MN2S sit at a VDS near 2 UT. The I1 stack, which
@@ -111,9 +115,9 @@ VARIABLES = {
     "sky130": (
         Variable("mi1_series",   ("device", "mi1", "series"), 8, 20),
         Variable("mi1_length",   ("device", "mi1", "l"), 0, 2, choices=(8.0, 15.0, 20.0)),
-        Variable("beta_length",  ("device", "m13", "l"), 0, 1, choices=(15.0, 20.0),
+        Variable("beta_length",  ("device", "m13", "l"), 0, 2, choices=(15.0, 18.0, 20.0),
                  also=(("device", "m15", "l"),)),
-        Variable("r0_units",     ("resistor", "r0_units"), 40, 60),
+        Variable("r0_units",     ("resistor", "r0_units"), 30, 50),
         Variable("nominal_code", ("trim", "nominal_code"), 11, 13),
     ),
     "sg13g2": (
@@ -218,13 +222,6 @@ def code_window(untrimmed_ua, target_ua, law, kit):
     return list(range(min(low, high), max(low, high) + 1))
 
 
-def local_exponents(outputs, resistance):
-    # p of Io ~ R^-p between adjacent codes
-    outputs = np.asarray(outputs)
-    resistance = np.asarray(resistance)
-    return -np.diff(np.log(outputs)) / np.diff(np.log(resistance))
-
-
 def _at_trim_temp(model, corner, codes):
     rows = model.rows([20.0, 30.0])
     grid_rows, grid_codes = np.meshgrid(rows, codes, indexing="ij")
@@ -263,7 +260,10 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
     codes = np.arange(CODES)
     for corner in corners:
         at27 = _at_trim_temp(model, corner, codes)
-        evaluation.corners[corner] = {"law": at27["iout"], "resistance": at27["resistance"], "at27": at27}
+        edges = {temp: model.solve(corner, np.repeat(model.rows([temp]), CODES), codes)["iout"]
+                 for temp in EDGE_TEMPS}
+        evaluation.corners[corner] = {"law": at27["iout"], "resistance": at27["resistance"], "at27": at27,
+                                      "edge_laws": edges}
 
     law = evaluation.corners["tt"]["law"] / evaluation.corners["tt"]["law"][nominal]
     rows = np.arange(model.temps.size)
@@ -287,8 +287,8 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
             tc_own=tc_of(model.temps, trimmed, in_span),
             tc=max(window_tc.values()), tc_window=window_tc,
             supply=float(np.max(figures["supply"][[0, -1]])),
-            exponent=float(np.min(local_exponents(entry["law"], entry["resistance"]))),
             trim=trim.trim_figures(list(entry["law"]), nominal),
+            trim_edges={temp: trim.trim_figures(list(law), nominal) for temp, law in entry["edge_laws"].items()},
             inversion=float(np.max(entry["at27"]["inversion"])),
             law_spread=float(100 * (np.max(figures["law_error"]) - np.min(figures["law_error"]))),
             vgs_sum=float(np.max(figures["vgs_sum"])),
@@ -305,13 +305,19 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
                               for code, value in entry["tc_window"].items()}
         entry["tc"] = max(entry["tc_window"].values())
         entry["supply"] += offsets.get("supply", 0.0)
-        entry["trim"] = {name: value + offsets.get(name, 0.0) if isinstance(value, float) else value
-                         for name, value in entry["trim"].items()}
+        entry["trim"] = _shifted(entry["trim"], offsets)
+        entry["trim_edges"] = {temp: _shifted(figures, offsets.get("edges", {}).get(temp, {}))
+                               for temp, figures in entry["trim_edges"].items()}
 
     evaluation.constraints = constraints(evaluation.corners, sizing, limits, kit, area)
     evaluation.worst_tc_at, evaluation.worst_tc = worst({corner: entry["tc"] for corner, entry in
                                                          evaluation.corners.items()})
     return evaluation
+
+
+def _shifted(figures, offsets):
+    return {name: value + offsets.get(name, 0.0) if isinstance(value, float) else value
+            for name, value in figures.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -329,10 +335,12 @@ def constraints(corners, sizing, limits, kit, area=None):
     margins = {}
     for corner, entry in corners.items():
         margins[f"supply@{corner}"] = limits.supply_ua - entry["supply"] * 1e6
-        margins[f"exponent@{corner}"] = entry["exponent"] - limits.exponent
-        margins[f"reach_low@{corner}"] = -limits.reach_pct - limits.reach_guard - entry["trim"]["reach_low_pct"]
-        margins[f"reach_high@{corner}"] = entry["trim"]["reach_high_pct"] - limits.reach_pct - limits.reach_guard
-        margins[f"step@{corner}"] = limits.step_pct - limits.step_guard - entry["trim"]["step_max_pct"]
+        places = {corner: entry["trim"]}
+        places.update({f"{corner}/{temp:g}C": figures for temp, figures in entry.get("trim_edges", {}).items()})
+        for place, figures in places.items():
+            margins[f"reach_low@{place}"] = -limits.reach_pct - limits.reach_guard - figures["reach_low_pct"]
+            margins[f"reach_high@{place}"] = figures["reach_high_pct"] - limits.reach_pct - limits.reach_guard
+            margins[f"step@{place}"] = limits.step_pct - limits.step_guard - figures["step_max_pct"]
         margins[f"law_spread@{corner}"] = limits.law_spread_pct - entry["law_spread"]
         margins[f"headroom@{corner}"] = vdd - entry["vgs_sum"]
         margins[f"saturation@{corner}"] = entry["margin"] - limits.margin_v
@@ -445,6 +453,9 @@ def optimise(tables, sizing, variables=None, limits=Limits(), generations=8, pop
     return evaluate(tables, apply(sizing, variables, best), limits, corrections=corrections, area=area), count
 
 
+TRIM_FIGURES = ("reach_low_pct", "reach_high_pct", "step_max_pct")
+
+
 def corrections_from(evaluation, simulated):
     # ngspice minus tables, corner by corner, for the figures the rows judge
     offsets = {}
@@ -456,6 +467,12 @@ def corrections_from(evaluation, simulated):
         if "tc_by_code" in sim and "tc_window" in entry:
             offsets[corner]["tc_by_code"] = {code: sim["tc_by_code"][code] - entry["tc_window"][code]
                                              for code in entry["tc_window"] if code in sim["tc_by_code"]}
-        for name in ("reach_low_pct", "reach_high_pct", "step_max_pct"):
+        for name in TRIM_FIGURES:
             offsets[corner][name] = sim["trim"][name] - entry["trim"][name]
+        if "trim_edges" in entry:
+            if "trim_edges" not in sim:
+                raise OptimiseError(f"no simulated trim figures at 0 and 100 C at corner {corner}")
+            offsets[corner]["edges"] = {temp: {name: sim["trim_edges"][temp][name] - figures[name]
+                                               for name in TRIM_FIGURES}
+                                        for temp, figures in entry["trim_edges"].items()}
     return offsets

@@ -42,11 +42,13 @@ class Solution:
 # ------------------------------------------------------------------------------
 # The table slice is interpolated once at the device length, leaving a grid of
 # temperature, VDS, VSB and VGS. Points carry their temperature as a row index
-# of that grid, so every lookup is a trilinear gather. A series stack is taken
-# as one device of the finger length and 1/series of the width, which holds
-# for long channels.
+# of that grid, so every lookup is a trilinear gather. Strings of two and four
+# fingers are solved pairwise, a pair of pairs for four, so the upper fingers'
+# body effect is kept; any other series stack is taken as one device of the
+# finger length and 1/series of the width, which holds for long channels.
 
-GRIDS = {}
+GRIDS   = {}
+STACKED = (2, 4)
 
 
 def device(tables, corner, model, size):
@@ -55,10 +57,13 @@ def device(tables, corner, model, size):
         GRIDS[key] = Device(tables, corner, model, size["l"])
     series = size.get("series", 1)
     width = size["w"] * size["fingers"] * size.get("stacks", 1)
-    if series == 2:
-        if key + (2,) not in GRIDS:
-            GRIDS[key + (2,)] = GRIDS[key].stacked()
-        return GRIDS[key + (2,)].sized(width)
+    if series in STACKED:
+        grid = GRIDS[key]
+        for count in (2, 4)[:STACKED.index(series) + 1]:
+            if key + (count,) not in GRIDS:
+                GRIDS[key + (count,)] = grid.stacked()
+            grid = GRIDS[key + (count,)]
+        return grid.sized(width)
     return GRIDS[key].sized(width / series)
 
 
@@ -492,7 +497,8 @@ class Reference:
         iout = dev["mpout"].current(rows, vsgo, vdd - self.vout)
         supply = (i1 + i6 + i_start + i2 + i15 + i10 + i2d + i17 + iout)
 
-        # loop figures
+        # loop figures; M18 carries the loop current and whatever of the I2
+        # copy MN2S leaves, so the product law holds I17 I18 against I6 I10
         ratio = {name: dev[name].width / dev[name].length for name in LOOP}
         ideal = np.sqrt(i6 * i10 * ratio["m17"] * ratio["m18"] / (ratio["m6"] * ratio["m10"]))
         inversion = np.max([
@@ -517,7 +523,7 @@ class Reference:
             "supply": supply, "resistance": resistance, "i1_drain": i1_drain,
             "la": la, "lb": lb, "lc": lc, "ld": ld, "bma": bma, "bmb": bmb,
             "vgs_sum": la + lc - lb, "inversion": inversion,
-            "law_error": i17 / ideal - 1.0,
+            "law_error": np.sqrt(i17 * i18) / ideal - 1.0,
             "margin": np.min(list(margins.values()), axis=0),
         }
         figures.update({f"margin_{name}": value for name, value in margins.items()})

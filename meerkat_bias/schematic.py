@@ -145,10 +145,7 @@ def _segment_bottom(bit):
 
 
 def segment_inner(bit, count):
-    # two units have one inner net, drawn without an index (r1n)
-    if count == 2:
-        return [SEGMENT_INNER[bit]]
-    return _bus(SEGMENT_INNER[bit], count)
+    return _inner(SEGMENT_INNER[bit], count)
 
 
 def segment_drawing(bit, count):
@@ -275,12 +272,32 @@ P_DEVICES = {"mp1", "mp6", "msp", "mpb1", "mpb2", "mp10", "mp2d", "mpo", "mpout"
 N_DEVICES = {"mi1", "m15", "m13", "mn2d", "mn2s", "m6", "m17", "m10", "m18", "mdum",
              "msd", "msu", "min"} | {f"msw{bit}" for bit in range(BITS)}
 
-# series and stacks drawn in the schematic; mi1 series follows the sizing
-DRAWN_COUNTS = {"m15": (2, 1), "m13": (2, 4)}
+# series and stacks drawn in each kit's schematic; mi1 series follows the sizing
+DRAWN_COUNTS = {
+    "sky130": {"m15": (4, 1), "m13": (4, 4)},
+    "sg13g2": {"m15": (2, 1), "m13": (2, 4)},
+}
+
+# M13 rows from bma down to bms, and the nets between them
+M13_ROWS = ("XM13A", "XM13B", "XM13C", "XM13D")
+M13_NETS = ("m13s", "m13t", "m13u")
+
+
+def drawn_counts(sizing):
+    if sizing.kit not in DRAWN_COUNTS:
+        raise SchematicError(f"{sizing.path}: no {SUBCKT} schematic is drawn for kit {sizing.kit!r}")
+    return DRAWN_COUNTS[sizing.kit]
 
 
 def _bus(net, count):
     return [f"{net}[{index}]" for index in range(1, count)]
+
+
+def _inner(net, count):
+    # a string of two has one inner net, drawn without an index (m15s, r1n)
+    if count == 2:
+        return [net]
+    return _bus(net, count)
 
 
 def _string(name, device, nets, gate=None, body="vss"):
@@ -299,6 +316,16 @@ def _array(name, device, count, nodes):
     return [Instance(f"{name}[{index}]", device, nodes(index)) for index in reversed(range(count))]
 
 
+def _stacks(names, device, count, top, inner, bottom, gate, body="vss"):
+    # row k of stack j runs from level k to level k + 1 of that stack's nets
+    rows = []
+    for step, name in enumerate(names):
+        for index in reversed(range(count)):
+            levels = [top, *(f"{net}[{index}]" for net in inner), bottom]
+            rows.append(Instance(f"{name}[{index}]", device, (levels[step], gate, levels[step + 1], body)))
+    return rows
+
+
 def _mos(name, device, drain, gate, source, body):
     return [Instance(name, device, (drain, gate, source, body))]
 
@@ -307,7 +334,9 @@ def instances(sizing):
     series = sizing.devices["mi1"]["series"]
     units = sizing.resistor["r0_units"]
     degeneration = sizing.resistor["degeneration_units"]
-    stacks = sizing.devices["m13"]["stacks"]
+    drawn = drawn_counts(sizing)
+    m15_series, _ = drawn["m15"]
+    m13_series, stacks = drawn["m13"]
     i1_bottom = "i1deg" if degeneration else "vss"
     rows = []
 
@@ -324,9 +353,8 @@ def instances(sizing):
     rows += _mos("XMPB2", "mpb2", "bmb", "bma", "vdd", "vdd")
     rows += _mos("XMP10", "mp10", "lc", "bma", "vdd", "vdd")
     rows += _mos("XMP2D", "mp2d", "d2", "bma", "vdd", "vdd")
-    rows += _string("XM15", "m15", ["bmb", "m15s", "vss"], gate="bmb")
-    rows += _array("XM13A", "m13", stacks, lambda index: ("bma", "bmb", f"m13s[{index}]", "vss"))
-    rows += _array("XM13B", "m13", stacks, lambda index: (f"m13s[{index}]", "bmb", "bms", "vss"))
+    rows += _string("XM15", "m15", ["bmb", *_inner("m15s", m15_series), "vss"], gate="bmb")
+    rows += _stacks(M13_ROWS[:m13_series], "m13", stacks, "bma", M13_NETS[:m13_series - 1], "bms", gate="bmb")
     rows += _mos("XMN2D", "mn2d", "d2", "d2", "vss", "vss")
     rows += _mos("XMN2S", "mn2s", "lb", "d2", "vss", "vss")
 
@@ -380,12 +408,12 @@ def check(sizing):
             raise SchematicError(f"{where}: [device.{name}] model {device['model']} is not "
                                  f"a {polarity}-channel {kit.name} transistor")
         drawn = (device["series"], device["stacks"])
-        expected = DRAWN_COUNTS.get(name, (1, 1))
+        expected = drawn_counts(sizing).get(name, (1, 1))
         if name == "mi1":
             expected = (device["series"], 1)
         if drawn != expected:
-            raise SchematicError(f"{where}: [device.{name}] series {drawn[0]} and stacks {drawn[1]}, "
-                                 f"the schematic draws series {expected[0]} and stacks {expected[1]}")
+            raise SchematicError(f"{where}: [device.{name}] series {drawn[0]} and stacks {drawn[1]}, the "
+                                 f"{kit.name} schematic draws series {expected[0]} and stacks {expected[1]}")
 
     if kit.drawn.get(sizing.resistor["model"]) not in kit.resistors:
         raise SchematicError(f"{where}: [resistor] model {sizing.resistor['model']} is not a {kit.name} resistor")

@@ -62,23 +62,31 @@ def _deck(kit, corner, netlist, sizing, code, control, root=None):
     return "\n".join(lines)
 
 
+def sweep_name(temp):
+    return bench.SWEEP_NAME if temp == TRIM_TEMP else f"trim_sweep_{temp:g}.txt"
+
+
 def _sweep_control(vdd):
-    return [
-        f"option temp={TRIM_TEMP:g}",
-        'echo "* code iout_ua" > trim_sweep.txt',
-        "let code = 0",
-        "while code < 32",
-        f"  alter vt0 dc = {vdd:g} * (code - 2 * floor(code / 2))",
-        f"  alter vt1 dc = {vdd:g} * (floor(code / 2) - 2 * floor(code / 4))",
-        f"  alter vt2 dc = {vdd:g} * (floor(code / 4) - 2 * floor(code / 8))",
-        f"  alter vt3 dc = {vdd:g} * (floor(code / 8) - 2 * floor(code / 16))",
-        f"  alter vt4 dc = {vdd:g} * floor(code / 16)",
-        "  op",
-        "  let iout_ua = i(vout) * 1e6",
-        '  echo "$&code $&iout_ua" >> trim_sweep.txt',
-        "  let code = code + 1",
-        "end",
-    ]
+    lines = []
+    for temp in (TRIM_TEMP, *optimise.EDGE_TEMPS):
+        name = sweep_name(temp)
+        lines += [
+            f"option temp={temp:g}",
+            f'echo "* code iout_ua" > {name}',
+            "let code = 0",
+            "while code < 32",
+            f"  alter vt0 dc = {vdd:g} * (code - 2 * floor(code / 2))",
+            f"  alter vt1 dc = {vdd:g} * (floor(code / 2) - 2 * floor(code / 4))",
+            f"  alter vt2 dc = {vdd:g} * (floor(code / 4) - 2 * floor(code / 8))",
+            f"  alter vt3 dc = {vdd:g} * (floor(code / 8) - 2 * floor(code / 16))",
+            f"  alter vt4 dc = {vdd:g} * floor(code / 16)",
+            "  op",
+            "  let iout_ua = i(vout) * 1e6",
+            f'  echo "$&code $&iout_ua" >> {name}',
+            "  let code = code + 1",
+            "end",
+        ]
+    return lines
 
 
 def _temp_control(vdd):
@@ -105,9 +113,11 @@ def check(kit, sizing_path, corners, workers=None, folder="build/size", root=Non
 
     jobs = [spice.Job(f"trim-{corner}", _deck(kit, corner, netlist, sizing, nominal, _sweep_control(vdd), root))
             for corner in corners]
-    laws = {}
+    laws, edge_laws = {}, {}
     for corner, result in zip(corners, spice.run_many(jobs, folder, kit, workers, root=root)):
         laws[corner] = np.array(bench.read_sweep(result.folder / bench.SWEEP_NAME)) * 1e-6
+        edge_laws[corner] = {temp: np.array(bench.read_sweep(result.folder / sweep_name(temp))) * 1e-6
+                             for temp in optimise.EDGE_TEMPS}
 
     if "tt" not in laws:
         raise SizeError("the check needs the tt corner, whose law the calibration uses")
@@ -143,6 +153,9 @@ def check(kit, sizing_path, corners, workers=None, folder="build/size", root=Non
             "tc_by_code": by_code[corner],
             "supply": float(np.max(supply)),
             "trim": trim.trim_figures(list(laws[corner]), nominal),
+            "edge_laws": edge_laws[corner],
+            "trim_edges": {temp: trim.trim_figures(list(values), nominal)
+                           for temp, values in edge_laws[corner].items()},
         }
     return simulated, law
 
@@ -170,6 +183,19 @@ def _figure_rows(evaluation, simulated, nominal):
     return rows
 
 
+def _edge_rows(evaluation, simulated):
+    rows = []
+    for corner, entry in evaluation.corners.items():
+        for temp, figures in entry["trim_edges"].items():
+            sim = simulated[corner]["trim_edges"][temp]
+            rows.append([corner, f"{temp:g}",
+                         f"{figures['reach_low_pct']:.2f} / {sim['reach_low_pct']:.2f}",
+                         f"{figures['reach_high_pct']:.2f} / {sim['reach_high_pct']:.2f}",
+                         f"{figures['step_max_pct']:.3f} / {sim['step_max_pct']:.3f}"])
+    return rows
+
+
+EDGE_HEADER   = ["Corner", "Temperature (C)", "Reach low (%)", "Reach high (%)", "Step (%)"]
 FIGURE_HEADER = ["Corner", "Code", "TC (ppm/C)", "Window TC (ppm/C)", "Supply (uA)", "Reach low (%)",
                  "Reach high (%)", "Step (%)", "Untrimmed (uA)"]
 
@@ -192,6 +218,19 @@ def budget(table, sizing):
             "law_error": (float(100 * figures["law_error"].min()), float(100 * figures["law_error"].max())),
         }
     return rows
+
+
+def every_law(simulated):
+    # each corner's law at 27 C and at both ends of the temperature range
+    laws = {}
+    for corner, entry in simulated.items():
+        edges = entry.get("edge_laws", {})
+        missing = [temp for temp in optimise.EDGE_TEMPS if temp not in edges]
+        if missing:
+            raise SizeError(f"corner {corner} has no simulated law at {missing[0]:g} C")
+        laws[corner] = list(entry["law"])
+        laws.update({f"{corner}/{temp:g}C": list(edges[temp]) for temp in optimise.EDGE_TEMPS})
+    return laws
 
 
 def _code_control():
@@ -220,9 +259,9 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
         "ngspice at every corner on the typed netlist of ``meerkat_bias.schematic``, which holds "
         "the schematic's devices and nets. The second pass adds the first pass's ngspice offsets "
         "to the table figures, corner by corner (section 5). "
-        f"The nominal code was then chosen again from the simulated laws of every corner (codes "
-        f"{NOMINAL_CODES.start} to {NOMINAL_CODES.stop - 1}, largest smallest margin of the reach "
-        f"and step rows). {_choice_text(choice)}", "",
+        f"The nominal code was then chosen again from the simulated laws of every corner at 0, 27 "
+        f"and 100 C (codes {NOMINAL_CODES.start} to {NOMINAL_CODES.stop - 1}, largest smallest margin "
+        f"of the reach and step rows). {_choice_text(choice)}", "",
         *heading(2, "Chosen variables"),
         "The optimiser's variables and the fitted unit length are listed below.", "",
     ]
@@ -241,6 +280,10 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
               f"untrimmed output {optimise.WINDOW_SIGMAS:g} sigma either side "
               f"({optimise.UNTRIMMED_SIGMA_PCT[kit.name]:g}% a sigma); the optimiser minimises it.", ""]
     lines += list_table(FIGURE_HEADER, _figure_rows(evaluation, simulated, nominal))
+    lines += ["The trim rows are held again at both ends of the temperature range, against the "
+              "output at the nominal code at the same temperature. The figures are listed below in "
+              "the same form.", ""]
+    lines += list_table(EDGE_HEADER, _edge_rows(evaluation, simulated))
 
     lines += [*heading(4, "Margins"),
               "The margins of the simulated figures against the specification's limits are "
@@ -251,6 +294,12 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
                      f"{-limits.reach_pct - sim['trim']['reach_low_pct']:.2f} %",
                      f"{sim['trim']['reach_high_pct'] - limits.reach_pct:.2f} %",
                      f"{limits.step_pct - sim['trim']['step_max_pct']:.3f} %"])
+    for corner, sim in simulated.items():
+        for temp, figures in sim["trim_edges"].items():
+            rows.append([f"{corner}, {temp:g} C", "", "",
+                         f"{-limits.reach_pct - figures['reach_low_pct']:.2f} %",
+                         f"{figures['reach_high_pct'] - limits.reach_pct:.2f} %",
+                         f"{limits.step_pct - figures['step_max_pct']:.3f} %"])
     lines += list_table(["Corner", "TC", "Supply", "Reach low", "Reach high", "Step"], rows)
 
     lines += [*heading(5, "Offsets of ngspice against the tables"),
@@ -259,6 +308,10 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
     rows = [[corner, f"{offset['tc']:+.0f}", f"{offset['supply'] * 1e6:+.3f}", f"{offset['reach_low_pct']:+.2f}",
              f"{offset['reach_high_pct']:+.2f}", f"{offset['step_max_pct']:+.3f}"]
             for corner, offset in (corrections or {}).items()]
+    for corner, offset in (corrections or {}).items():
+        for temp, edge in offset.get("edges", {}).items():
+            rows.append([f"{corner}, {temp:g} C", "", "", f"{edge['reach_low_pct']:+.2f}",
+                         f"{edge['reach_high_pct']:+.2f}", f"{edge['step_max_pct']:+.3f}"])
     lines += list_table(["Corner", "TC (ppm/C)", "Supply (uA)", "Reach low (%)", "Reach high (%)", "Step (%)"], rows)
 
     first, first_simulated = passes[0][0], passes[0][1]
@@ -270,8 +323,8 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
     lines += [*heading(7, "Temperature budget"),
               "The drift of I1, I2 (R included) and the output over 0 to 100 C at the nominal code, "
               "from the tables, is listed below with the loop's inversion coefficient and the "
-              "error of its product law (Iloop against the square root of I6 I10 times the "
-              "devices' aspect ratios) over that range. The output drifts by about half the sum "
+              "error of its product law (the geometric mean of I17 and I18 against the square root "
+              "of I6 I10 times the devices' aspect ratios) over that range. The output drifts by about half the sum "
               "of the two currents' drifts, plus the change of the product-law error.", ""]
     rows = [[corner, f"{entry['i1']:+.0f}", f"{entry['i2']:+.0f}", f"{entry['iout']:+.0f}",
              f"{entry['inversion'][0]:.2f} to {entry['inversion'][1]:.2f}",
@@ -378,8 +431,7 @@ def run(kit, generations=8, population=5, workers=None, progress=None, root=None
 
     # the nominal code is chosen again from the simulated laws of every corner
     nominal = sizing["trim"]["nominal_code"]
-    laws = {corner: list(entry["law"]) for corner, entry in simulated.items()}
-    chosen, margin, worst, _ = trim.choose_nominal(laws, NOMINAL_CODES)
+    chosen, margin, worst, _ = trim.choose_nominal(every_law(simulated), NOMINAL_CODES)
     choice = (nominal, chosen, margin, worst)
     if chosen != nominal:
         sizing["trim"]["nominal_code"] = chosen

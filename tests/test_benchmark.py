@@ -6,7 +6,6 @@ import math
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from meerkat_bias import benchmark, optimise
@@ -16,22 +15,25 @@ from meerkat_bias.reference import CODES
 ROOT     = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "designs" / "sky130" / "iref" / "template.toml"
 LIMITS   = optimise.Limits()
-KEPT     = {"supply", "exponent", "reach_low", "reach_high", "step"}
+KEPT     = {"supply", "reach_low", "reach_high", "step"}
 
 
 def sizing():
     return tomllib.loads(TEMPLATE.read_text())
 
 
-def power_law(exponent, r0_units=48):
-    return list((1 + np.arange(CODES) / r0_units) ** -exponent)
-
-
 def spice_corner(**changes):
-    entry = {"supply": 4.9e-6, "exponent": 0.95,
-             "trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.8}}
+    figures = {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.8}
+    entry = {"supply": 4.9e-6, "trim": dict(figures), "trim_edges": {0.0: dict(figures), 100.0: dict(figures)}}
     entry.update(changes)
     return entry
+
+
+def edges(temp, **changes):
+    # both ends of the temperature range inside their limits, one figure changed
+    result = spice_corner()["trim_edges"]
+    result[temp].update(changes)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -94,33 +96,6 @@ def test_bad_corners_fail(predicted, simulated, message):
 
 
 # ------------------------------------------------------------------------------
-# Exponent from the simulated law
-# ------------------------------------------------------------------------------
-
-def test_exponent_of_a_power_law():
-    assert benchmark.law_exponent(power_law(0.9), 48) == pytest.approx(0.9)
-
-
-def test_least_exponent_either_end():
-    low_start = power_law(0.9)
-    low_start[1] = low_start[0] * (49 / 48) ** -0.8
-    low_end = power_law(0.9)
-    low_end[-1] = low_end[-2] * (79 / 78) ** -0.8
-    for law in (low_start, low_end):
-        assert benchmark.law_exponent(law, 48) == pytest.approx(0.8)
-
-
-@pytest.mark.parametrize("law, message", [
-    (power_law(0.9)[:-1],               "31 values"),
-    (power_law(0.9)[:-1] + [0.0],       "not a positive current"),
-    (power_law(0.9)[:-1] + [math.nan],  "not a positive current"),
-])
-def test_bad_law_fails(law, message):
-    with pytest.raises(BenchmarkError, match=message):
-        benchmark.law_exponent(law, 48)
-
-
-# ------------------------------------------------------------------------------
 # ngspice margins
 # ------------------------------------------------------------------------------
 
@@ -140,18 +115,20 @@ def test_margins_match_the_optimiser():
 
 @pytest.mark.parametrize("name, inside, past", [
     ("supply@tt",     {"supply": 4.99e-6},   {"supply": 5.01e-6}),
-    ("exponent@tt",   {"exponent": 0.901},   {"exponent": 0.899}),
     ("reach_low@tt",  {"trim": {"reach_low_pct": -20.31, "reach_high_pct": 21.0, "step_max_pct": 1.8}},
                       {"trim": {"reach_low_pct": -20.29, "reach_high_pct": 21.0, "step_max_pct": 1.8}}),
     ("step@tt",       {"trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.89}},
                       {"trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.91}}),
+    ("step@tt/100C",  {"trim_edges": edges(100.0, step_max_pct=1.89)}, {"trim_edges": edges(100.0, step_max_pct=1.91)}),
+    ("reach_low@tt/0C", {"trim_edges": edges(0.0, reach_low_pct=-20.31)},
+                        {"trim_edges": edges(0.0, reach_low_pct=-20.29)}),
 ])
 def test_margin_edges(name, inside, past):
     assert benchmark.spice_constraints({"tt": spice_corner(**inside)}, sizing(), LIMITS)[name] > 0
     assert benchmark.spice_constraints({"tt": spice_corner(**past)}, sizing(), LIMITS)[name] < 0
 
 
-@pytest.mark.parametrize("figure", ["supply", "exponent", "trim"])
+@pytest.mark.parametrize("figure", ["supply", "trim", "trim_edges"])
 def test_corner_without_a_figure_fails(figure):
     entry = spice_corner()
     del entry[figure]

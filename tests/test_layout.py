@@ -2,6 +2,7 @@
 # test_layout.py    guard-ring check on the generated layouts
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import importlib.util
 import os
 import shutil
@@ -29,12 +30,14 @@ def copy_layout(tmp_path, patch):
     return copy
 
 
-def build_copy(tmp_path, patch=None):
+def build_copy(tmp_path, patch=None, design=None):
     copy = copy_layout(tmp_path, patch)
+    if design is None:
+        design = sizing.load(ROOT / "designs/sky130/iref/sizing.toml")
 
     sizing_tcl = copy / "build" / "sizing.tcl"
     sizing_tcl.parent.mkdir(parents=True)
-    sizing_tcl.write_text(sizing.tcl(sizing.load(ROOT / "designs/sky130/iref/sizing.toml")))
+    sizing_tcl.write_text(sizing.tcl(design))
 
     out = copy / "build" / "gds"
     environment = dict(os.environ, SIZING_TCL=str(sizing_tcl), OUT_DIR=str(out))
@@ -66,6 +69,19 @@ def test_check_command_passes_on_built_layout(built):
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1].startswith("guard_ring: PASS")
+
+
+# The sizing tool picks the M13 and M15 finger length and the resistor unit
+# from ranges; the generator draws both ends of them.
+@pytest.mark.parametrize("length, units, unit_l", [(15.0, 34, 20.0), (20.0, 44, 30.0)])
+def test_generator_draws_the_sizing_ranges(tmp_path, length, units, unit_l):
+    design = sizing.load(ROOT / "designs/sky130/iref/sizing.toml")
+    devices = {**design.devices, "m13": {**design.devices["m13"], "l": length},
+               "m15": {**design.devices["m15"], "l": length}}
+    resistor = {**design.resistor, "r0_units": units, "unit_l": unit_l}
+    design = dataclasses.replace(design, devices=devices, resistor=resistor)
+    result = check_guard_ring(build_copy(tmp_path, design=design), kit="sky130")
+    assert result.ok, result.lines()
 
 
 def test_open_ring_fault_fails(tmp_path):

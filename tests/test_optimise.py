@@ -22,16 +22,23 @@ def sizing():
     return tomllib.loads(TEMPLATE.read_text())
 
 
+def trim_inside():
+    return {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.8}
+
+
 def corner(**changes):
     # every figure inside its limit by a small margin
     entry = {
-        "supply": 4.9e-6, "exponent": 0.95,
-        "trim": {"reach_low_pct": -21.0, "reach_high_pct": 21.0, "step_max_pct": 1.8},
+        "supply": 4.9e-6,
+        "trim": trim_inside(), "trim_edges": {0.0: trim_inside(), 100.0: trim_inside()},
         "law_spread": 0.4, "vgs_sum": 1.0, "margin": 0.05, "inversion": 0.2,
     }
     trim = changes.pop("trim", {})
+    edges = changes.pop("trim_edges", {})
     entry.update(changes)
     entry["trim"].update(trim)
+    for temp, figures in edges.items():
+        entry["trim_edges"][temp].update(figures)
     return entry
 
 
@@ -49,10 +56,17 @@ def test_all_met_inside():
 
 @pytest.mark.parametrize("name, inside, past", [
     ("supply@tt",     {"supply": 4.99e-6},                   {"supply": 5.01e-6}),
-    ("exponent@tt",   {"exponent": 0.901},                   {"exponent": 0.899}),
     ("reach_low@tt",  {"trim": {"reach_low_pct": -20.31}},   {"trim": {"reach_low_pct": -20.29}}),
     ("reach_high@tt", {"trim": {"reach_high_pct": 20.31}},   {"trim": {"reach_high_pct": 20.29}}),
     ("step@tt",       {"trim": {"step_max_pct": 1.89}},      {"trim": {"step_max_pct": 1.91}}),
+    ("reach_low@tt/0C",    {"trim_edges": {0.0: {"reach_low_pct": -20.31}}},
+                           {"trim_edges": {0.0: {"reach_low_pct": -20.29}}}),
+    ("reach_high@tt/100C", {"trim_edges": {100.0: {"reach_high_pct": 20.31}}},
+                           {"trim_edges": {100.0: {"reach_high_pct": 20.29}}}),
+    ("step@tt/100C",       {"trim_edges": {100.0: {"step_max_pct": 1.89}}},
+                           {"trim_edges": {100.0: {"step_max_pct": 1.91}}}),
+    ("step@tt/0C",         {"trim_edges": {0.0: {"step_max_pct": 1.89}}},
+                           {"trim_edges": {0.0: {"step_max_pct": 1.91}}}),
     ("law_spread@tt", {"law_spread": 0.49},                  {"law_spread": 0.51}),
     ("headroom@tt",   {"vgs_sum": 1.79},                     {"vgs_sum": 1.81}),
     ("saturation@tt", {"margin": 0.001},                     {"margin": -0.001}),
@@ -120,19 +134,20 @@ def test_box_tc_by_hand():
     assert optimise.box_tc(np.array([0.0, 50.0, 100.0]), [1.0, 1.01, 0.995], 1.0) == pytest.approx(150.0)
 
 
-def test_exponent_of_power_law():
-    resistance = 48.0 + np.arange(32)
-    outputs = resistance ** -0.9
-    assert np.allclose(optimise.local_exponents(outputs, resistance), 0.9)
+def test_edge_miss_leaves_27c_met():
+    # a step past its limit at 100 C alone is a miss at 100 C only
+    result = margins(trim_edges={100.0: {"step_max_pct": 2.05}})
+    assert result["step@tt/100C"] < 0
+    assert result["step@tt"] > 0 and result["step@tt/0C"] > 0
 
 
 def test_apply_rounds_integers():
     variables = optimise.VARIABLES["sky130"]
-    result = optimise.apply(sizing(), variables, [12.6, 1.4, 0.6, 47.4, 12.2])
+    result = optimise.apply(sizing(), variables, [12.6, 1.4, 1.6, 37.4, 12.2])
     assert result["device"]["mi1"]["series"] == 13
     assert result["device"]["mi1"]["l"] == 15.0
     assert result["device"]["m13"]["l"] == result["device"]["m15"]["l"] == 20.0
-    assert result["resistor"]["r0_units"] == 47
+    assert result["resistor"]["r0_units"] == 37
     assert result["trim"]["nominal_code"] == 12
 
 
@@ -202,6 +217,34 @@ def test_corrections_by_code_by_hand():
     offsets = optimise.corrections_from(evaluation, simulated)["tt"]
     assert offsets["tc_by_code"] == pytest.approx({11: 100.0, 12: -160.0, 13: 220.0})
     assert offsets["tc"] == pytest.approx(-160.0)
+
+
+def test_corrections_at_both_ends_by_hand():
+    figures = {"reach_low_pct": -21.5, "reach_high_pct": 22.0, "step_max_pct": 1.9}
+    evaluation = optimise.Evaluation({}, corners={"tt": {
+        "tc": 310.0, "tc_own": 250.0, "supply": 3.5e-6, "trim": dict(figures),
+        "trim_edges": {0.0: dict(figures), 100.0: {"reach_low_pct": -23.0, "reach_high_pct": 25.0,
+                                                     "step_max_pct": 2.05}}}})
+    simulated = {"tt": {"tc": 90.0, "supply": 3.6e-6, "trim": dict(figures),
+                        "trim_edges": {0.0: {"reach_low_pct": -19.5, "reach_high_pct": 21.0, "step_max_pct": 1.85},
+                                       100.0: {"reach_low_pct": -22.0, "reach_high_pct": 24.0,
+                                               "step_max_pct": 2.10}}}}
+    offsets = optimise.corrections_from(evaluation, simulated)["tt"]
+    assert offsets["edges"][0.0] == pytest.approx({"reach_low_pct": 2.0, "reach_high_pct": -1.0,
+                                                   "step_max_pct": -0.05})
+    assert offsets["edges"][100.0] == pytest.approx({"reach_low_pct": 1.0, "reach_high_pct": -1.0,
+                                                     "step_max_pct": 0.05})
+    assert offsets["step_max_pct"] == pytest.approx(0.0)
+
+
+def test_corrections_without_simulated_ends_fail():
+    figures = {"reach_low_pct": -21.5, "reach_high_pct": 22.0, "step_max_pct": 1.9}
+    evaluation = optimise.Evaluation({}, corners={"tt": {
+        "tc": 310.0, "tc_own": 250.0, "supply": 3.5e-6, "trim": dict(figures),
+        "trim_edges": {0.0: dict(figures), 100.0: dict(figures)}}})
+    simulated = {"tt": {"tc": 90.0, "supply": 3.6e-6, "trim": dict(figures)}}
+    with pytest.raises(OptimiseError, match="0 and 100 C at corner tt"):
+        optimise.corrections_from(evaluation, simulated)
 
 
 def test_corrections_need_every_corner():

@@ -131,10 +131,6 @@ def tc_pairs(tmp_path_factory):
     return codes, predicted, simulated
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: on a tt table at 0, 50 and 100 C the tables give "
-                   "356, 29 and 224 ppm/C at codes 0, 12 and 31 against ngspice's 384, 137 and 100 "
-                   "(2026-12-25), so only code 0 lies within a factor of 2; the optimiser adds per-code "
-                   "ngspice offsets in its second pass")
 def test_tc_at_three_codes_within_a_factor_of_two(tc_pairs):
     codes, predicted, simulated = tc_pairs
     for code in codes:

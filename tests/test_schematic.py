@@ -33,6 +33,9 @@ PDKS         = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}
 
 PARAMETER = re.compile(r"(\w+)=('[^']*'|\S+)")
 
+# M15 and M13 fingers drawn: 4 + 4 x 4 on SKY130, 2 + 4 x 2 on SG13G2
+BETA_DEVICES = {"sky130": 20, "sg13g2": 10}
+
 
 def load_draw():
     spec = importlib.util.spec_from_file_location("draw", SG_DESIGN / "draw.py")
@@ -333,6 +336,7 @@ def test_instances_follow_each_segment():
 
 SEGMENT_LABEL  = "C {lab_pin.sym} 1800 670 0 0 {name=l108 lab=t1}"
 SEGMENT_SYMBOL = "C {sky130_fd_pr/res_high_po_0p35.sym} 1800 700 0 0 {name=XRS0\n"
+SEGMENT_LINE   = SCHEMATIC.read_text().splitlines().index(SEGMENT_SYMBOL.rstrip("\n")) + 1
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -353,7 +357,7 @@ SEGMENT_SYMBOL = "C {sky130_fd_pr/res_high_po_0p35.sym} 1800 700 0 0 {name=XRS0\
     (SEGMENT_LABEL, SEGMENT_LABEL + "\nC {lab_pin.sym} 0 0 0 1 {name=XRS0 lab=x}",
      "instance XRS0 appears 2 times"),
     (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("1800 700", "18OO 700"),
-     "unreadable position on line 334"),
+     f"unreadable position on line {SEGMENT_LINE}"),
     (SEGMENT_SYMBOL, SEGMENT_SYMBOL.replace("700 0 0", "700 0"), "XRS0 is not an instance line"),
 ])
 def test_apply_on_a_broken_segment_fails(tmp_path, old, new, message):
@@ -414,12 +418,13 @@ def test_typed_netlist_matches_xschem(committed):
     drawn = parse(netlist.read_text())
     written = parse(typed.read_text())
 
-    # 148 devices at 13 in the I1 stack, 48 R0 units and 31 segment units, without degeneration
+    # 138 devices besides M15 and M13 at 13 in the I1 stack, 48 R0 units and 31
+    # segment units, without degeneration
     series = case.devices["mi1"]["series"]
     resistor = case.resistor
     segments = sum(case.trim["segments"])
-    assert len(drawn) == (148 + (series - 13) + (resistor["r0_units"] - 48) + (segments - 31)
-                          + resistor["degeneration_units"])
+    assert len(drawn) == (138 + BETA_DEVICES[kit] + (series - 13) + (resistor["r0_units"] - 48)
+                          + (segments - 31) + resistor["degeneration_units"])
     assert set(written) == set(drawn)
     for name, (nodes, model, parameters) in drawn.items():
         assert written[name][0] == nodes, name
@@ -470,11 +475,15 @@ def test_one_degeneration_unit(tmp_path):
     ("[device.m6]\nmodel   = \"nfet_01v8\"", "[device.m6]\nmodel   = \"res_high_po_0p35\"",
      r"\[device.m6\] model res_high_po_0p35 is not a n-channel sky130 transistor"),
     ("stacks  = 4\n", "stacks  = 3\n",
-     r"\[device.m13\] series 2 and stacks 3, the schematic draws series 2 and stacks 4"),
-    ("series  = 2\n\n[device.m13]", "series  = 3\n\n[device.m13]",
-     r"\[device.m15\] series 3 and stacks 1, the schematic draws series 2 and stacks 1"),
+     r"\[device.m13\] series 4 and stacks 3, the sky130 schematic draws series 4 and stacks 4"),
+    ("series  = 4\n\n[device.m13]", "series  = 3\n\n[device.m13]",
+     r"\[device.m15\] series 3 and stacks 1, the sky130 schematic draws series 4 and stacks 1"),
+    ("series  = 4\n\n[device.m13]", "series  = 2\n\n[device.m13]",
+     r"\[device.m15\] series 2 and stacks 1, the sky130 schematic draws series 4 and stacks 1"),
+    ("series  = 4\nstacks  = 4\n", "series  = 2\nstacks  = 4\n",
+     r"\[device.m13\] series 2 and stacks 4, the sky130 schematic draws series 4 and stacks 4"),
     ("fingers = 4\n\n[device.mn2s]", "fingers = 4\nseries  = 2\n\n[device.mn2s]",
-     r"\[device.mn2d\] series 2 and stacks 1, the schematic draws series 1 and stacks 1"),
+     r"\[device.mn2d\] series 2 and stacks 1, the sky130 schematic draws series 1 and stacks 1"),
     ('model    = "res_high_po_0p35"', 'model    = "nfet_01v8"',
      r"\[resistor\] model nfet_01v8 is not a sky130 resistor"),
     (f"series  = {SERIES}\n", "series  = 1\n", r"\[device.mi1\] series is 1, the bus MI1 needs at least 2"),
@@ -486,6 +495,39 @@ def test_typed_netlist_of_a_bad_sizing_fails(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(SchematicError, match=message):
         schematic.netlist(sizing.load(path))
+
+
+def test_sizing_of_two_in_series_fails_on_sky130(tmp_path):
+    text = SIZING.read_text()
+    for device in ("m15", "m13"):
+        text, count = re.subn(rf"(\[device\.{device}\][^\[]*?\nseries\s*=\s*)4", r"\g<1>2", text)
+        assert count == 1, device
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(SchematicError, match=r"\[device.m13\] series 2 and stacks 4, the sky130 schematic draws "
+                                             r"series 4 and stacks 4"):
+        schematic.netlist(sizing.load(path))
+
+
+def test_typed_beta_multiplier_sky130():
+    devices = parse(schematic.netlist(sizing.load(SIZING)))
+    m15 = [devices[f"XM15[{index}]"][0] for index in (3, 2, 1, 0)]
+    assert m15 == [("bmb", "bmb", "m15s[1]", "vss"), ("m15s[1]", "bmb", "m15s[2]", "vss"),
+                   ("m15s[2]", "bmb", "m15s[3]", "vss"), ("m15s[3]", "bmb", "vss", "vss")]
+    for index in range(4):
+        stack = [devices[f"{row}[{index}]"][0] for row in ("XM13A", "XM13B", "XM13C", "XM13D")]
+        assert stack == [("bma", "bmb", f"m13s[{index}]", "vss"), (f"m13s[{index}]", "bmb", f"m13t[{index}]", "vss"),
+                         (f"m13t[{index}]", "bmb", f"m13u[{index}]", "vss"), (f"m13u[{index}]", "bmb", "bms", "vss")]
+    assert sum(name.startswith("XM15[") for name in devices) == 4
+    assert sum(name.startswith("XM13") for name in devices) == 16
+    assert devices["XMP10"][2]["mult"] == devices["XMP10"][2]["m"] == "2"
+
+
+def test_instances_without_a_drawing_fail():
+    case = sizing.load(SIZING)
+    other = sizing.Sizing(case.path, case.name, "gf180", case.vdd, case.devices, case.resistor, case.trim, case.vout)
+    with pytest.raises(SchematicError, match="no meerkat_iref schematic is drawn for kit 'gf180'"):
+        schematic.instances(other)
 
 
 def test_typed_netlist_at_two_units(tmp_path):
@@ -510,6 +552,29 @@ def test_sg13g2_instance_syntax():
                                    {"w": "1u", "l": "10u", "m": "1", "b": "0"})
     assert devices["XXRDEG[0]"][0] == ("rdegn[3]", "vss", "vss")
     assert sum(name.startswith("XXRDEG[") for name in devices) == 4
+
+
+def test_sg13g2_beta_multiplier_keeps_two_in_series():
+    devices = parse(schematic.netlist(sizing.load(SG_SIZING)))
+    assert devices["XM15[1]"][0] == ("bmb", "bmb", "m15s", "vss")
+    assert devices["XM15[0]"][0] == ("m15s", "bmb", "vss", "vss")
+    assert devices["XM13A[3]"][0] == ("bma", "bmb", "m13s[3]", "vss")
+    assert devices["XM13B[3]"][0] == ("m13s[3]", "bmb", "bms", "vss")
+    assert sum(name.startswith("XM15[") for name in devices) == 2
+    assert sum(name.startswith("XM13") for name in devices) == 8
+
+
+@pytest.mark.parametrize("device, message", [
+    ("m15", r"\[device.m15\] series 4 and stacks 1, the sg13g2 schematic draws series 2 and stacks 1"),
+    ("m13", r"\[device.m13\] series 4 and stacks 4, the sg13g2 schematic draws series 2 and stacks 4"),
+])
+def test_sg13g2_sizing_of_four_in_series_fails(tmp_path, device, message):
+    text, count = re.subn(rf"(\[device\.{device}\][^\[]*?\nseries\s*=\s*)2", r"\g<1>4", SG_SIZING.read_text())
+    assert count == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(SchematicError, match=message):
+        schematic.netlist(sizing.load(path))
 
 
 def test_sg13g2_operating_point(tmp_path):

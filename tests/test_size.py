@@ -5,6 +5,7 @@
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from meerkat_bias import cli, kits, optimise, size, sizing
@@ -40,10 +41,11 @@ def test_dump_writes_segments_as_whole_numbers():
     assert tomllib.loads(text)["trim"]["segments"] == [2, 2, 4, 8, 16]
 
 
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_dump_gives_back_the_committed_sizing(kit):
+@pytest.mark.parametrize("kit, command", [("sky130", "meerkat-bias size sky130 iref"),
+                                          ("sg13g2", "meerkat-bias size sg13g2")])
+def test_dump_gives_back_the_committed_sizing(kit, command):
     committed = (ROOT / "designs" / kit / "iref" / "sizing.toml").read_text()
-    assert size.dump(tomllib.loads(committed), f"meerkat-bias size {kit}", "template.toml") == committed
+    assert size.dump(tomllib.loads(committed), command, "template.toml") == committed
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -111,6 +113,67 @@ def test_check_needs_tt(tmp_path):
     path.write_text(size.dump(data, "test", TEMPLATE.name))
     with pytest.raises(size.SizeError, match="needs the tt corner"):
         size.check(kits.get("sky130"), path, ["ff"], workers=1, folder=tmp_path / "runs")
+
+
+# ------------------------------------------------------------------------------
+# Trim laws at 0, 27 and 100 C
+# ------------------------------------------------------------------------------
+
+def test_sweep_files_by_temperature():
+    assert size.sweep_name(27.0) == "trim_sweep.txt"
+    assert size.sweep_name(0.0) == "trim_sweep_0.txt"
+    assert size.sweep_name(100.0) == "trim_sweep_100.txt"
+    control = size._sweep_control(1.8)
+    for temp, name in ((27, "trim_sweep.txt"), (0, "trim_sweep_0.txt"), (100, "trim_sweep_100.txt")):
+        start = control.index(f"option temp={temp}")
+        assert control[start + 1] == f'echo "* code iout_ua" > {name}'
+        assert f'  echo "$&code $&iout_ua" >> {name}' in control[start:start + 15]
+
+
+def power_law(exponent, r0_units):
+    return list((1 + np.arange(32) / r0_units) ** -exponent)
+
+
+def test_every_law_names_each_end():
+    entry = {"law": power_law(0.8, 40), "edge_laws": {0.0: power_law(0.75, 40), 100.0: power_law(0.85, 40)}}
+    laws = size.every_law({"tt": entry, "ff": entry})
+    assert list(laws) == ["tt", "tt/0C", "tt/100C", "ff", "ff/0C", "ff/100C"]
+    assert laws["tt/100C"] == entry["edge_laws"][100.0]
+
+
+def test_every_law_without_an_end_fails():
+    entry = {"law": power_law(0.8, 40), "edge_laws": {0.0: power_law(0.75, 40)}}
+    with pytest.raises(size.SizeError, match="corner tt has no simulated law at 100 C"):
+        size.every_law({"tt": entry})
+
+
+def law_with_slope(exponent, slope, r0_units=40):
+    # exponent of Io ~ R^-p rising by slope a code
+    exponents = exponent + slope * np.arange(31)
+    steps = exponents * np.log((r0_units + np.arange(1, 32)) / (r0_units + np.arange(31)))
+    return list(np.exp(-np.concatenate([[0.0], np.cumsum(steps)])))
+
+
+def test_nominal_code_follows_the_hot_law():
+    # the 27 C law alone keeps code 12; a hot law whose exponent falls with
+    # the code moves the choice to code 11
+    entry = {"law": law_with_slope(0.74, 0.0),
+             "edge_laws": {0.0: law_with_slope(0.74, 0.0), 100.0: law_with_slope(0.82, -0.006)}}
+    alone = size.trim.choose_nominal({"tt": entry["law"]}, range(8, 17))
+    both = size.trim.choose_nominal(size.every_law({"tt": entry}), range(8, 17))
+    assert alone[:1] == (12,) and alone[2] == "step@tt"
+    assert both[0] == 11
+
+
+def test_edge_rows_give_prediction_and_simulation():
+    predicted = {0.0: {"reach_low_pct": -20.5, "reach_high_pct": 21.25, "step_max_pct": 1.9},
+                 100.0: {"reach_low_pct": -22.0, "reach_high_pct": 24.0, "step_max_pct": 1.98}}
+    simulated = {0.0: {"reach_low_pct": -20.25, "reach_high_pct": 21.0, "step_max_pct": 1.875},
+                 100.0: {"reach_low_pct": -21.5, "reach_high_pct": 23.5, "step_max_pct": 2.05}}
+    evaluation = optimise.Evaluation({}, corners={"ff": {"trim_edges": predicted}})
+    rows = size._edge_rows(evaluation, {"ff": {"trim_edges": simulated}})
+    assert rows == [["ff", "0", "-20.50 / -20.25", "21.25 / 21.00", "1.900 / 1.875"],
+                    ["ff", "100", "-22.00 / -21.50", "24.00 / 23.50", "1.980 / 2.050"]]
 
 
 # ------------------------------------------------------------------------------

@@ -61,7 +61,7 @@ def test_reference_sizing_loads():
     assert result.kit == "sky130"
     assert result.devices["m17"]["fingers"] == 48
     assert result.devices["mi1"]["series"] == 13
-    assert result.resistor["r0_units"] == 48
+    assert result.resistor["r0_units"] == 38
     assert result.trim["nominal_code"] == 12
     assert result.trim["segments"] == (1, 2, 4, 8, 16)
 

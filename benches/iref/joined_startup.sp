@@ -58,7 +58,10 @@ let output_ua = i(vtail) * 1e6
 .include $ROOT/benches/common/t90.ctl
 
 echo "t90_ramp_us = $&t90_us"
-echo "on_ua = $&on_ua"
+* on_ua goes out with nine digits, since a slow entry into the band turns its
+* sixth digit into a visible part of t90
+set numdgt=9
+print on_ua
 echo "settled = $&t90_settled"
 .endc
 

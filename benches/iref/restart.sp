@@ -53,7 +53,10 @@ let su_peak_v = vecmax(v(x1.su))
 wrdata restart_wave.txt output_ua v(vdd)
 
 echo "t90_zero_us = $&t90_us"
-echo "on_ua = $&on_ua"
+* on_ua goes out with nine digits, since a slow entry into the band turns its
+* sixth digit into a visible part of t90
+set numdgt=9
+print on_ua
 echo "settled = $&t90_settled"
 echo "su_peak_v = $&su_peak_v"
 .endc

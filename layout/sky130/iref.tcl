@@ -55,6 +55,23 @@ proc quad_g_elements {order length} {
     return $elements
 }
 
+proc centroids_agree {label devices} {
+    set xs {}
+    set ys {}
+    foreach device $devices {
+        lassign [centroid $device] cx cy
+        puts [format "%s centroid %-4s x %9.4f um  y %9.4f um" $label $device $cx $cy]
+        lappend xs $cx
+        lappend ys $cy
+    }
+    foreach axis {x y} values [list $xs $ys] {
+        set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        if {$spread > 0.001} {
+            error [format "%s centroids differ by %.4f um in %s" $label $spread $axis]
+        }
+    }
+}
+
 proc quad_build {} {
     global quad rule
     same_finger m6 {m17 m10 m18 mdum}
@@ -158,20 +175,7 @@ proc quad_build {} {
     tracks_draw
 
     # common centroid of the four devices, in quad cell coordinates
-    set xs {}
-    set ys {}
-    foreach device {m6 m17 m10 m18} {
-        lassign [centroid $device] cx cy
-        puts [format "quad centroid %-4s x %9.4f um  y %9.4f um" $device $cx $cy]
-        lappend xs $cx
-        lappend ys $cy
-    }
-    foreach axis {x y} values [list $xs $ys] {
-        set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-        if {$spread > 0.001} {
-            error [format "quad centroids differ by %.4f um in %s" $spread $axis]
-        }
-    }
+    centroids_agree quad {m6 m17 m10 m18}
 
     gates_write [file join $::out_dir meerkat_iref_quad.gates] meerkat_iref_quad \
         [dict create quad {m6 m17 m10 m18 dummy_h dummy_g}]
@@ -301,14 +305,29 @@ proc paired_elements {order gates drains source} {
     return $elements
 }
 
-proc mn2_elements {} {
+# MN2 over two rows back to back, the second half of the mirrored order
+# under the first, so both devices centre on the tap between the rows.
+proc mn2_rows {} {
     same_finger mn2d {mn2s}
-    return [paired_elements [mirrored_pairs mn2d mn2s] {mn2d d2 mn2s d2} {mn2d d2 mn2s lb} vss]
+    if {[size mn2d.fingers] % 4 != 0} {
+        error "mn2d and mn2s need a multiple of 4 fingers for two rows"
+    }
+    set order [mirrored_pairs mn2d mn2s]
+    set half  [expr {[llength $order] / 2}]
+    set rows  {}
+    foreach part [list [lrange $order 0 [expr {$half - 1}]] [lrange $order $half end]] {
+        lappend rows [paired_elements $part {mn2d d2 mn2s d2} {mn2d d2 mn2s lb} vss]
+    }
+    return $rows
 }
 
 proc msd_msu_elements {} {
     same_finger msd {msu}
     return [list su [list bmb [size msd.l] msd] vss [list su [size msu.l] msu] bma]
+}
+
+proc msp_elements {} {
+    return [list vdd [list i1d [size msp.l] msp] su]
 }
 
 # I1 group: MP6 pairs split to both ends, MP1 pairs in the middle.
@@ -323,12 +342,12 @@ proc i1_group_elements {} {
     return [paired_elements $order {mp6 i1d mp1 i1d} {mp6 la mp1 i1d} vdd]
 }
 
-# I2 group: MPB1 at both ends around the MPB2 pair, MP10 and MP2D on their own diffusion.
+# I2 group: MPB1 at both ends around the MPB2 pairs; MP2D, then MP10 pairs
+# around their lc drains on a second diffusion.
 proc i2_elements {} {
     same_finger mpb1 {mpb2 mp10 mp2d}
-    if {[size mpb1.fingers] != 2 || [size mpb2.fingers] % 2 != 0 ||
-        [size mp10.fingers] != 1 || [size mp2d.fingers] != 1} {
-        error "the I2 rows are drawn for 2 mpb1, an even mpb2, 1 mp10 and 1 mp2d fingers"
+    if {[size mpb1.fingers] != 2 || [size mpb2.fingers] % 2 != 0 || [size mp2d.fingers] != 1} {
+        error "the I2 rows are drawn for 2 mpb1, an even mpb2 and 1 mp2d fingers"
     }
     set length [size mpb1.l]
     set main [list bma [list bma $length mpb1] vdd]
@@ -336,7 +355,14 @@ proc i2_elements {} {
         lappend main [list bma $length mpb2] bmb [list bma $length mpb2] vdd
     }
     lappend main [list bma $length mpb1] bma
-    set side [list lc [list bma $length mp10] vdd [list bma $length mp2d] d2]
+
+    set side [list d2 [list bma $length mp2d] vdd]
+    for {set k 0} {$k < [size mp10.fingers] / 2} {incr k} {
+        lappend side [list bma $length mp10] lc [list bma $length mp10] vdd
+    }
+    if {[size mp10.fingers] % 2} {
+        lappend side [list bma $length mp10] lc
+    }
     return [list $side $main]
 }
 
@@ -442,8 +468,50 @@ proc i1_row_elements {entry base} {
 # ------------------------------------------------------------------------------
 # nMOS band
 # ------------------------------------------------------------------------------
-# Five series stacks (M13 M13 M15 M13 M13, M15 at the centroid of M13) with
-# MN2 and MSD/MSU beside the first two, then the folded I1 string.
+# Five series stacks (M13 M13 M15 M13 M13, M15 at the centroid of M13), then
+# the folded I1 string. The long stacks leave no room beside them, so MN2
+# and MSD/MSU stand as islands left of the I1 rows: the two MN2 rows back to
+# back on the tap between I1 rows 0 and 1, MSD/MSU beside row 3 at the top
+# of the band, under MSP. Each island shares its row's tap and channel, and
+# its tracks cross the I1 rows to the risers.
+
+proc nmos_islands {} {
+    lassign [mn2_rows] upper lower
+    return [dict create \
+        0 [dict create elements $upper w [size mn2d.w] nets {d2 lb}] \
+        1 [dict create elements $lower w [size mn2d.w] nets {d2 lb}] \
+        3 [dict create elements [msd_msu_elements] w [size msd.w] nets {su bma bmb}]]
+}
+
+proc island_nets {islands k} {
+    if {[dict exists $islands $k]} {
+        return [dict get $islands $k nets]
+    }
+    return {}
+}
+
+# height of a row line: the I1 row and its island, if any
+proc line_height {islands k} {
+    set height [size mi1.w]
+    if {[dict exists $islands $k]} {
+        set height [expr {max($height, [dict get $islands $k w])}]
+    }
+    return $height
+}
+
+# I1 slots start where the first row's i1d strip ends, clear of the islands
+proc i1_base {} {
+    global plan
+    set width 0.0
+    dict for {k island} [nmos_islands] {
+        set width [expr {max($width, [row_width [dict get $island elements]])}]
+    }
+    return [expr {$plan(left) + $plan(stack_inset) + $width + $plan(island_gap) + $plan(turn_end)}]
+}
+
+proc i1_span {} {
+    return [expr {$::plan(i1_per_row) * [size mi1.l] + ($::plan(i1_per_row) - 1) * $::rule(internal)}]
+}
 
 proc nmos_band {bottom} {
     global plan rule
@@ -451,31 +519,30 @@ proc nmos_band {bottom} {
     set tap_x0   $plan(trunk)
     set m13      [stack_elements bma bmb bms m13]
     set m15      [stack_elements bmb bmb vss m15]
-    set island_x [expr {$stack_x + [row_width $m13] + $plan(island_gap)}]
     set stack_w  [size m13.w]
     same_finger m13 {m15}
 
-    # I1 slots start where the first row's i1d strip ends
-    set i1_base   [expr {$plan(left) + $plan(turn_end) + $rule(strip)}]
-    set i1_length [size mi1.l]
-    set i1_span   [expr {$plan(i1_per_row) * $i1_length + ($plan(i1_per_row) - 1) * $rule(internal)}]
-    set tap_x1    [expr {$plan(width) - $plan(trunk) - $plan(edge_gap) / 2.0}]
+    set i1_base [i1_base]
+    set i1_span [i1_span]
+    set i1_w    [size mi1.w]
+    set tap_x1  [expr {$plan(width) - $plan(trunk) - $plan(edge_gap) / 2.0}]
+    set islands [nmos_islands]
+    set rows    [i1_rows]
+    if {[llength $rows] < 4} {
+        error "the nMOS islands need at least four I1 rows, mi1.series gives [llength $rows]"
+    }
 
-    # first pair: M13 with MN2, M13 with MSD/MSU
+    # first pair: M13 facing M13
     set tap_y [expr {$bottom + $rule(tap_half)}]
     set tap   [list vss {*}[tap_strip ptap $tap_x0 $tap_x1 $tap_y]]
     set y1    [expr {$tap_y + [tap_step]}]
-    set first_channel [channel_plan $y1 [expr {$y1 + [size mn2d.w]}] {d2 lb} {bma bms bmb} {su} [size msd.w]]
+    set first_channel [channel_plan $y1 [expr {$y1 + $stack_w}] {} {bma bms bmb} {} $stack_w]
     set top_of_pair [dict get $first_channel upper_top]
     set next_tap_y  [expr {$top_of_pair + [tap_step]}]
     set next_tap    [list vss {*}[tap_strip ptap $tap_x0 $tap_x1 $next_tap_y]]
-    set up   [row_side [dict get $first_channel below]]
-    set down [row_side [dict get $first_channel above]]
-    mos_row nmos $stack_x  $y1 $stack_w $m13 $up [row_side {} $tap]
-    mos_row nmos $island_x $y1 [size mn2d.w] [mn2_elements] $up [row_side {} $tap]
-    mos_row nmos $stack_x  [expr {$top_of_pair - $stack_w}] $stack_w $m13 [row_side {} $next_tap] $down
-    mos_row nmos $island_x [expr {$top_of_pair - [size msd.w]}] [size msd.w] [msd_msu_elements] \
-        [row_side {} $next_tap] $down
+    mos_row nmos $stack_x $y1 $stack_w $m13 [row_side [dict get $first_channel below]] [row_side {} $tap]
+    mos_row nmos $stack_x [expr {$top_of_pair - $stack_w}] $stack_w $m13 \
+        [row_side {} $next_tap] [row_side [dict get $first_channel above]]
     register_buses [dict get $first_channel below]
     register_buses [dict get $first_channel above]
 
@@ -492,12 +559,11 @@ proc nmos_band {bottom} {
     register_buses [dict get $second_channel below]
     register_buses [dict get $second_channel above]
 
-    # third pair: M13, then the first I1 row
-    set rows [i1_rows]
+    # third pair: M13, then the first I1 row and its island
     set tap $next_tap
     set y1  [expr {$next_tap_y + [tap_step]}]
-    set i1_w [size mi1.w]
-    set third_channel [channel_plan $y1 [expr {$y1 + $stack_w}] {bma bms bmb} {} {vdd i1d} $i1_w]
+    set third_channel [channel_plan $y1 [expr {$y1 + $stack_w}] {bma bms bmb} {} \
+        [concat {vdd i1d} [island_nets $islands 0]] [line_height $islands 0]]
     mos_row nmos $stack_x $y1 $stack_w $m13 [row_side [dict get $third_channel below]] [row_side {} $tap]
     register_buses [dict get $third_channel below]
     register_buses [dict get $third_channel above]
@@ -505,7 +571,8 @@ proc nmos_band {bottom} {
 
     # I1 rows: even rows face down, odd rows face up; turns cross the shared
     # tap below an odd row and the channel above it. An odd last row keeps
-    # its vdd track above it and ends the band.
+    # its vdd track above it and ends the band. Islands line up with their
+    # row on its tap side.
     set row_y [dict create 0 [expr {[dict get $third_channel upper_top] - $i1_w}]]
     set buses_below [dict create 0 [dict get $third_channel above]]
     for {set k 0} {$k < [llength $rows]} {incr k} {
@@ -518,16 +585,31 @@ proc nmos_band {bottom} {
             }
             set tap_y [expr {$y + $i1_w + [tap_step]}]
             set tap   [list vss {*}[tap_strip ptap $tap_x0 $cut $tap_y]]
+            set up    [row_side {} $tap]
+            set down  [row_side [dict get $buses_below $k]]
             lassign [i1_row_elements $entry $i1_base] x elements
-            mos_row nmos $x $y $i1_w $elements [row_side {} $tap] [row_side [dict get $buses_below $k]]
+            mos_row nmos $x $y $i1_w $elements $up $down
+            if {[dict exists $islands $k]} {
+                set w [dict get $islands $k w]
+                mos_row nmos $stack_x [expr {$y + $i1_w - $w}] $w [dict get $islands $k elements] $up $down
+            }
             dict set row_y [expr {$k + 1}] [expr {$tap_y + [tap_step]}]
             set band_top [expr {$tap_y + $rule(tap_half)}]
         } else {
-            set channel [channel_plan $y [expr {$y + $i1_w}] {} {vdd} {} $i1_w]
+            set next [expr {$k + 1}]
+            set channel [channel_plan $y [expr {$y + [line_height $islands $k]}] [island_nets $islands $k] \
+                {vdd} [island_nets $islands $next] [line_height $islands $next]]
+            set up   [row_side [dict get $channel below]]
+            set down [row_side {} $tap]
             lassign [i1_row_elements $entry $i1_base] x elements
-            mos_row nmos $x $y $i1_w $elements [row_side [dict get $channel below]] [row_side {} $tap]
-            dict set row_y [expr {$k + 1}] [expr {[dict get $channel upper_top] - $i1_w}]
-            dict set buses_below [expr {$k + 1}] [dict get $channel above]
+            mos_row nmos $x $y $i1_w $elements $up $down
+            if {[dict exists $islands $k]} {
+                mos_row nmos $stack_x $y [dict get $islands $k w] [dict get $islands $k elements] $up $down
+            }
+            register_buses [dict get $channel below]
+            register_buses [dict get $channel above]
+            dict set row_y $next [expr {[dict get $channel upper_top] - $i1_w}]
+            dict set buses_below $next [dict get $channel above]
             lappend ::vdd_tracks [dict get $channel below vdd]
             set band_top [expr {[dict get $channel below vdd] + $plan(track_margin)}]
         }
@@ -547,15 +629,28 @@ proc nmos_band {bottom} {
         paint_rect ndiff $x0 [expr {min($y0, $y1)}] [expr {$x0 + $plan(turn_width)}] \
             [expr {max($y0, $y1) + $i1_w}]
     }
+
+    centroids_agree mn2 {mn2d mn2s}
     return $band_top
 }
 
 # ------------------------------------------------------------------------------
 # n-well band
 # ------------------------------------------------------------------------------
-# One n-well with an n-tap ring; an inner tap strip splits it into the I2 and
-# I1/output rows below and the output and inverter rows above. The ring's top
-# side carries no m1, so inverter strips reach the channel above the well.
+# One n-well with an n-tap ring; an inner tap strip splits it into the I2, I1
+# and first output rows below and the output and inverter rows above. The
+# tall I2 and I1 groups share one row line. The ring's top side carries no
+# m1, so inverter strips reach the channel above the well.
+
+# Islands of row P1, left to right, each with its device width
+proc p1_islands {} {
+    lassign [i2_elements] i2_side i2_main
+    return [list \
+        [msp_elements]        [size msp.w]  \
+        $i2_side              [size mpb1.w] \
+        $i2_main              [size mpb1.w] \
+        [i1_group_elements]   [size mp6.w]]
+}
 
 proc nwell_band {bottom} {
     global plan rule
@@ -570,33 +665,28 @@ proc nwell_band {bottom} {
     set island_x [expr {$inner_x0 + $plan(ring_inset)}]
     set gap      $plan(island_gap)
 
-    # row P1: I2 group and MSP
-    lassign [i2_elements] i2_side i2_main
-    set msp [list vdd [list i1d [size msp.l] msp] su]
-    set y1 [expr {$ring_y0 + $ring + $plan(tap_gap)}]
-    set i2_w [size mpb1.w]
-    set lower_channel [channel_plan $y1 [expr {$y1 + $i2_w}] {lc d2 bma bmb su} {i1d} {ld iout la} [size mp6.w]]
+    # row P1: I2 group, MSP and the I1 group
+    set y1     [expr {$ring_y0 + $ring + $plan(tap_gap)}]
+    set w_out  [size mpo.w]
+    set p1_top [expr {$y1 + max([size mpb1.w], [size mp6.w], [size msp.w])}]
+    set lower_channel [channel_plan $y1 $p1_top {su lc d2 bma bmb i1d la} {} {ld iout} $w_out]
     set ring_tap [list vdd [expr {$ring_y0}] [expr {$ring_y0 + $ring}]]
     set up [row_side [dict get $lower_channel below]]
     set x $island_x
-    foreach {elements w} [list $i2_side $i2_w $i2_main $i2_w $msp [size msp.w]] {
+    foreach {elements w} [p1_islands] {
         mos_row pmos $x $y1 $w $elements $up [row_side {} $ring_tap]
         set x [expr {$x + [row_width $elements] + $gap}]
     }
     register_buses [dict get $lower_channel below]
     register_buses [dict get $lower_channel above]
 
-    # row P2: first output row and the I1 group, hanging from the inner tap
+    # row P2: first output row, hanging from the inner tap
     lassign [output_elements] out_low out_high
-    set hang_top   [dict get $lower_channel upper_top]
-    set tap_y  [expr {$hang_top + [tap_step]}]
-    set inner  [list vdd {*}[tap_strip ntap $inner_x0 $inner_x1 $tap_y]]
-    set down   [row_side [dict get $lower_channel above]]
-    set w_out  [size mpo.w]
-    mos_row pmos $island_x [expr {$hang_top - $w_out}] $w_out $out_low [row_side {} $inner] $down
-    set i1_x [expr {$island_x + [row_width $out_low] + $gap}]
-    mos_row pmos $i1_x [expr {$hang_top - [size mp6.w]}] [size mp6.w] [i1_group_elements] \
-        [row_side {} $inner] $down
+    set hang_top [dict get $lower_channel upper_top]
+    set tap_y    [expr {$hang_top + [tap_step]}]
+    set inner    [list vdd {*}[tap_strip ntap $inner_x0 $inner_x1 $tap_y]]
+    mos_row pmos $island_x [expr {$hang_top - $w_out}] $w_out $out_low [row_side {} $inner] \
+        [row_side [dict get $lower_channel above]]
 
     # row P3: inverter pMOS under their nMOS halves, second output row
     set y3 [expr {$tap_y + [tap_step]}]
@@ -763,24 +853,24 @@ proc islands_width {islands gap} {
 }
 
 proc block_width {quad_width switch_x} {
-    global plan rule
+    global plan
     set gap   $plan(island_gap)
     set stack [row_width [stack_elements bma bmb bms m13]]
-    set nmos  [expr {$plan(left) + $plan(stack_inset) + $stack + $gap +
-        max([row_width [mn2_elements]], [row_width [msd_msu_elements]])}]
-    set i1    [expr {$plan(left) + $rule(strip) + 3 * $plan(turn_end) +
-        $plan(i1_per_row) * [size mi1.l] + ($plan(i1_per_row) - 1) * $rule(internal)}]
+    set nmos  [expr {max($plan(left) + $plan(stack_inset) + $stack,
+        [i1_base] + [i1_span] + $plan(turn_end))}]
 
-    lassign [i2_elements] i2_side i2_main
     lassign [output_elements] out_low out_high
-    set msp [list vdd [list i1d [size msp.l] msp] su]
     set inverters {}
     foreach elements [inverter_islands mip vdd] {
         lappend inverters $elements $plan(wide_strip)
     }
+    set p1 {}
+    foreach {elements w} [p1_islands] {
+        lappend p1 $elements ""
+    }
     set rows [list \
-        [islands_width [list $i2_side "" $i2_main "" $msp ""] $gap] \
-        [islands_width [list $out_low "" [i1_group_elements] ""] $gap] \
+        [islands_width $p1 $gap] \
+        [row_width $out_low] \
         [expr {[islands_width $inverters $plan(inverter_gap)] + $gap + [row_width $out_high]}]]
     set island_x [expr {$plan(left) - $plan(well_inset) + $plan(well_overlap) + $plan(well_ring) + $plan(ring_inset)}]
     set well [expr {$island_x + [tcl::mathfunc::max {*}$rows] + $plan(ring_inset) + $plan(well_ring)}]
@@ -793,7 +883,6 @@ proc block_width {quad_width switch_x} {
     set right [tcl::mathfunc::max \
         [expr {$plan(left) + $quad_width + $plan(edge_gap)}] \
         [expr {$nmos + $plan(edge_gap)}] \
-        [expr {$i1 + $plan(edge_gap)}] \
         $well]
     set width [expr {max($right + $plan(trunk), max([resistor_right], $switches) + $plan(edge_gap))}]
     return [expr {ceil($width * 10.0) / 10.0}]
@@ -839,6 +928,15 @@ proc check_counts {} {
 # Quad nets continue the quad's straps; the others take free columns to the
 # right of them. bms and the segment taps come down from the resistor pads.
 
+# su carries only MSP's start-up current, and wiring capacitance on it
+# delays the start-up from a slow supply ramp, so its riser stands beside
+# MSD/MSU, right under MSP, and its tracks stay short.
+proc start_up_riser_x {} {
+    global plan
+    return [expr {$plan(left) + $plan(stack_inset) + [row_width [msd_msu_elements]] +
+        $plan(riser_pitch) / 2.0}]
+}
+
 proc risers_draw {quad_cell resistor quad_top} {
     global plan stops
     set riser_x {}
@@ -846,10 +944,11 @@ proc risers_draw {quad_cell resistor quad_top} {
         dict set riser_x $net [expr {$x + $plan(left)}]
     }
     set column [dict get $riser_x ld]
-    foreach net {d2 bma bmb su i1d iout} {
+    foreach net {d2 bma bmb i1d iout} {
         set column [expr {$column + $plan(riser_pitch)}]
         dict set riser_x $net $column
     }
+    dict set riser_x su [start_up_riser_x]
     dict for {net x} [dict get $resistor pads] {
         dict set riser_x $net $x
     }

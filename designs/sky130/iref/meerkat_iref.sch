@@ -11,6 +11,8 @@ T {I2 generator} 700 -380 0 0 0.4 0.4 {}
 T {Translinear loop} 1600 -380 0 0 0.4 0.4 {}
 T {Output and start-up} 2400 -380 0 0 0.4 0.4 {}
 T {Resistor and trim} 700 520 0 0 0.4 0.4 {}
+N 820 40 820 70 {lab=bmb,m15s[1:3]}
+N 820 130 820 160 {lab=m15s[1:3],vss}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -240 0 0 {name=p3 lab=iout}
@@ -51,7 +53,7 @@ C {lab_pin.sym} 520 -130 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 480 -100 0 0 {name=l10 lab=i1d}
 C {lab_pin.sym} 520 -70 0 1 {name=l11 lab=su}
 C {lab_pin.sym} 520 -100 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MI1[11:0]
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MI1[16:0]
 W="tcleval($::sz(mi1.w))"
 L="tcleval($::sz(mi1.l))"
 nf=1
@@ -59,9 +61,9 @@ mult="tcleval($::sz(mi1.fingers))"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 70 0 1 {name=l13 lab=i1d,i1s[1:11]}
+C {lab_pin.sym} 120 70 0 1 {name=l13 lab=i1d,i1s[1:16]}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 120 130 0 1 {name=l15 lab=i1s[1:11],vss}
+C {lab_pin.sym} 120 130 0 1 {name=l15 lab=i1s[1:16],vss}
 C {lab_pin.sym} 120 100 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPB1
 W="tcleval($::sz(mpb1.w))"
@@ -111,7 +113,7 @@ C {lab_pin.sym} 1420 -130 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1380 -100 0 0 {name=l30 lab=bma}
 C {lab_pin.sym} 1420 -70 0 1 {name=l31 lab=d2}
 C {lab_pin.sym} 1420 -100 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M15[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M15[3:0]
 W="tcleval($::sz(m15.w))"
 L="tcleval($::sz(m15.l))"
 nf=1
@@ -119,9 +121,9 @@ mult="tcleval($::sz(m15.fingers))"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 70 0 1 {name=l33 lab=bmb,m15s}
+C {lab_pin.sym} 820 40 0 1 {name=l33 lab=bmb,m15s[1:3]}
 C {lab_pin.sym} 780 100 0 0 {name=l34 lab=bmb}
-C {lab_pin.sym} 820 130 0 1 {name=l35 lab=m15s,vss}
+C {lab_pin.sym} 820 160 0 1 {name=l35 lab=m15s[1:3],vss}
 C {lab_pin.sym} 820 100 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M13A[3:0]
 W="tcleval($::sz(m13.w))"
@@ -135,7 +137,7 @@ C {lab_pin.sym} 1020 70 0 1 {name=l37 lab=bma}
 C {lab_pin.sym} 980 100 0 0 {name=l38 lab=bmb}
 C {lab_pin.sym} 1020 130 0 1 {name=l39 lab=m13s[3:0]}
 C {lab_pin.sym} 1020 100 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=M13B[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=M13B[3:0]
 W="tcleval($::sz(m13.w))"
 L="tcleval($::sz(m13.l))"
 nf=1
@@ -143,10 +145,34 @@ mult="tcleval($::sz(m13.fingers))"
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 230 0 1 {name=l41 lab=m13s[3:0]}
-C {lab_pin.sym} 980 260 0 0 {name=l42 lab=bmb}
-C {lab_pin.sym} 1020 290 0 1 {name=l43 lab=bms}
-C {lab_pin.sym} 1020 260 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1020 190 0 1 {name=l41 lab=m13s[3:0]}
+C {lab_pin.sym} 980 220 0 0 {name=l42 lab=bmb}
+C {lab_pin.sym} 1020 250 0 1 {name=l43 lab=m13t[3:0]}
+C {lab_pin.sym} 1020 220 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 340 0 0 {name=M13C[3:0]
+W="tcleval($::sz(m13.w))"
+L="tcleval($::sz(m13.l))"
+nf=1
+mult="tcleval($::sz(m13.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 310 0 1 {name=l142 lab=m13t[3:0]}
+C {lab_pin.sym} 980 340 0 0 {name=l143 lab=bmb}
+C {lab_pin.sym} 1020 370 0 1 {name=l144 lab=m13u[3:0]}
+C {lab_pin.sym} 1020 340 0 1 {name=l145 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=M13D[3:0]
+W="tcleval($::sz(m13.w))"
+L="tcleval($::sz(m13.l))"
+nf=1
+mult="tcleval($::sz(m13.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 430 0 1 {name=l146 lab=m13u[3:0]}
+C {lab_pin.sym} 980 460 0 0 {name=l147 lab=bmb}
+C {lab_pin.sym} 1020 490 0 1 {name=l148 lab=bms}
+C {lab_pin.sym} 1020 460 0 1 {name=l149 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN2D
 W="tcleval($::sz(mn2d.w))"
 L="tcleval($::sz(mn2d.l))"
@@ -291,13 +317,13 @@ C {lab_pin.sym} 2720 70 0 1 {name=l89 lab=bma}
 C {lab_pin.sym} 2680 100 0 0 {name=l90 lab=su}
 C {lab_pin.sym} 2720 130 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2720 100 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 700 0 0 {name=XR0[45:0]
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 700 0 0 {name=XR0[35:0]
 L="tcleval($::sz(resistor.unit_l))"
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 670 0 0 {name=l93 lab=bms,r0n[1:45]}
-C {lab_pin.sym} 800 730 0 0 {name=l94 lab=r0n[1:45],t5}
+C {lab_pin.sym} 800 670 0 0 {name=l93 lab=bms,r0n[1:35]}
+C {lab_pin.sym} 800 730 0 0 {name=l94 lab=r0n[1:35],t5}
 C {lab_pin.sym} 780 700 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 700 0 0 {name=XRS4[15:0]
 L="tcleval($::sz(resistor.unit_l))"
