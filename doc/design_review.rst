@@ -65,18 +65,18 @@ The findings are listed below, most severe first within each severity.
        p = 0.87 reach_low is -19.8%, and scaling Ru by 1/p breaks the step
        row.
      - high
-     - I2 held in strong inversion (M15 and M13 as two 15 um devices in
-       series) and the ladder sized from the simulated law at the five
-       corners, switch resistance included (optimiser constraints, then the
-       nominal code chosen again from the simulated laws of every corner).
-       The re-sized block keeps p between 0.75 and 0.79 on the tables,
-       below the 0.9 guide, and meets the rows on the extracted layout with
-       0.04% on the step (ss) and 0.09% on reach_low (ff).
-     - The trim rows at five corners (trim bench). Calibration against a
-       p = 0.85 law in ``tests/test_trim.py``; the nominal-code choice
-       against power laws in both corner orders, and the optimiser's
-       exponent, reach and step constraints just inside and just past
-       their limits.
+     - I2 held in strong inversion (M15 and M13 as four 15 um fingers in
+       series) and the ladder sized from the simulated laws at the five
+       corners at 0, 27 and 100 C, switch resistance included (optimiser
+       constraints, then the nominal code chosen again from every simulated
+       law). The block keeps p between 0.60 and 0.73 and meets the rows on
+       the extracted layout with 0.034% on the step (res_high, 100 C) and
+       0.55% on reach_low (ff, 0 C).
+     - The trim rows at five corners (trim bench) and the own rows at 0 and
+       100 C. Calibration against a p = 0.85 law in ``tests/test_trim.py``;
+       the nominal-code choice against power laws in both corner orders and
+       against a hot law, and the optimiser's reach and step constraints at
+       27, 0 and 100 C just inside and just past their limits.
    * - R4
      - A start-up bench measured against the end of its own transient passes
        a circuit that stays off; measured against a live value it crashes,
@@ -120,7 +120,7 @@ The findings are listed below, most severe first within each severity.
        tc_box to 3763 to 8221 ppm/C and is caught
        (``doc/iref_sg13g2.rst`` section 5.5). On SKY130 the layout
        generator refuses the widened M15, so the fault stays on
-       ``signoff/pending`` (``brief:fault_m13_m15``), with 5526 ppm/C on
+       ``signoff/pending`` (``brief:fault_m13_m15``), with 5350 ppm/C on
        the typed netlist (``doc/iref_sky130.rst`` section 4.4).
    * - R8
      - A part outside the trim reach clamps, the bench exits non-zero and
@@ -183,7 +183,7 @@ The findings are listed below, most severe first within each severity.
        layout); the sizing's vin constraint at every corner and
        temperature (``tests/test_bank.py``); the joined configurations'
        vin rows with the reference's output on the bank's extracted
-       input (SKY130 0.629 to 0.733 V, SG13G2 0.373 to 0.474 V).
+       input (SKY130 0.628 to 0.737 V, SG13G2 0.373 to 0.474 V).
    * - R12
      - The joined rows spend the 2% twice: the trimmed reference sits at
        up to -1.01% and the bank may add its full 2%.
@@ -195,8 +195,8 @@ The findings are listed below, most severe first within each severity.
        own ngspice check (``meerkat_bias.bank.reference_budget``, hand
        case in ``tests/test_bank.py``, figures in each sizing report's
        section 5); the joined configurations' rows on both extracted
-       layouts (SKY130: trimmed tail 3.958 to 4.028 uA and loads 1.980 to
-       2.015 uA at 27 C, box TC at most 289 ppm/C,
+       layouts (SKY130: trimmed tail 3.992 to 4.024 uA and loads 1.997 to
+       2.014 uA at 27 C, box TC at most 247 ppm/C,
        ``doc/mirrors_sky130.rst`` section 6; SG13G2: tail 3.993 to
        4.034 uA, loads 1.998 to 2.017 uA, box TC at most 285 ppm/C,
        ``doc/mirrors_sg13g2.rst`` section 5.4).
@@ -284,7 +284,7 @@ and each stands on ``signoff/pending`` under ``brief:crossings`` or
        at tt, 581 ppm/C at res_high; 450 ppm/C at ff and 1.98 V.
      - high
      - MI1 has its gates on vdd, so I1 and the cancellation follow the
-       supply (line sensitivity about 99%/V at tt).
+       supply (line sensitivity about 113 %/V at tt).
      - open, listed; the specification holds vdd at 1.8 V, and the fix is
        a supply-independent gate bias for MI1.
    * - C2
@@ -293,15 +293,16 @@ and each stands on ``signoff/pending`` under ``brief:crossings`` or
      - medium
      - At code 0 M13 leaves saturation (bma - bms = 0.279 V against an
        overdrive of 0.40 V), because MPB1 needs 1.207 V.
-     - open, listed; wider beta-multiplier pMOS mend it but worsen C3.
+     - met at 27 C by 0.002% since C6's fix with wider beta-multiplier
+       pMOS; +17.57% at 100 C, listed (``brief:crossings``).
    * - C3
      - Trim reach low at fast MOS with high resistors, 27 C, 1.8 V:
        -19.64% against -20%.
      - medium
      - The output exponent of R falls to 0.795 there; with R0 of 48 units
        no integer nominal code meets both reaches at the crossings.
-     - open, listed; the trim exponent must vary less with code and
-       corner, which is the optimiser's work.
+     - met since C6's fix: -20.67% at 27 C, -20.31% at 0 C
+       (``study/crossings/run`` and its 0 C and 100 C trim runs).
    * - C4
      - Supply at 1.98 V, code 0, 100 C: 5.20 uA at res_low, 5.55 uA at
        slow MOS with low resistors.
@@ -315,10 +316,11 @@ and each stands on ``signoff/pending`` under ``brief:crossings`` or
      - as C1
      - open, listed with C1.
    * - C6
-     - Largest step at 100 C: 2.02% at tt, 2.04% at res_high.
-     - low
-     - as C3; the row is judged at 27 C, where the step is 1.89%.
-     - open, listed with C3.
+     - Step 2.09% at 100 C (tt), reach_low -19.53% at 0 C (ff), extracted.
+     - medium
+     - Loop's gain on I2 falls as I2 grows, so the trim exponent holds over
+       temperature.
+     - Own rows trim_*_temp at 0 and 100 C.
    * - C7
      - ``set rndseed`` gives a new mismatch draw on every ngspice run.
      - low

@@ -327,7 +327,7 @@ its ratio of 4 at the nominal code (the reference's one-point calibration),
 then swept from 0 C to 100 C at the code it was given. Its rows hold each
 output within 2% of its ideal at 27 C, each output's box TC within 400
 ppm/C, and the reference's output, the bank's input, within 0.1 V of 0.7 V.
-The run of 2026-12-25 met every row and ended in SIGNOFF PASS. Its figures
+The run of 2026-12-26 met every row and ended in SIGNOFF PASS. Its figures
 are listed below; load_b reads as load_a at every corner.
 
 .. list-table::
@@ -342,41 +342,41 @@ are listed below; load_b reads as load_a at every corner.
      - iin, 0 to 100 C (V)
    * - tt
      - 12
-     - 4.028
-     - 2.015
-     - 138
-     - 134
-     - 0.655 to 0.715
+     - 4.009
+     - 2.006
+     - 160
+     - 164
+     - 0.650 to 0.716
    * - ss
-     - 12
-     - 4.012
+     - 10
+     - 4.014
      - 2.008
-     - 289
-     - 284
-     - 0.667 to 0.724
+     - 90
+     - 94
+     - 0.661 to 0.726
    * - ff
-     - 13
-     - 3.997
-     - 2.000
-     - 17
-     - 21
-     - 0.642 to 0.705
+     - 14
+     - 3.992
+     - 1.997
+     - 243
+     - 247
+     - 0.638 to 0.706
    * - res_low
-     - 23
-     - 3.978
-     - 1.991
-     - 128
-     - 122
-     - 0.629 to 0.691
+     - 20
+     - 4.024
+     - 2.014
+     - 155
+     - 160
+     - 0.628 to 0.695
    * - res_high
      - 6
-     - 3.958
-     - 1.980
-     - 116
-     - 112
-     - 0.673 to 0.733
+     - 4.019
+     - 2.011
+     - 160
+     - 163
+     - 0.672 to 0.737
 
 The same run ramps the supply from 0 to 1.8 V in 1 us and in 10 us at 0 C
 and 100 C at the nominal code, and times the tail current's entry into 10%
-of its final value by the t90 rule of the reference's start-up rows: 10.2
-to 22.6 us at every corner, against the reference's own limit of 50 us.
+of its final value by the t90 rule of the reference's start-up rows: 14.3
+to 32.5 us at every corner, against the reference's own limit of 50 us.

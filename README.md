@@ -37,7 +37,8 @@ mobility cancels in its output (`meerkat-bias prove`, report in
 ngspice from the kits' own models (`meerkat-bias tables KIT`, described in
 `doc/tables.rst`). It solves the reference on those tables and picks the
 I1 stack, the resistor units and the nominal trim code for the least
-worst-corner drift (`meerkat-bias size KIT iref`, reports in
+worst-corner drift, with the trim rows held at 0, 27 and 100 C
+(`meerkat-bias size KIT iref`, reports in
 `doc/sizing_sky130.rst` and `doc/sizing_sg13g2.rst`). It sizes the mirror
 bank for the least area that meets the bank's rows at both ends of every
 compliance range, at every corner and temperature, and its mismatch band
