@@ -262,8 +262,7 @@ def evaluate(tables, sizing, limits=Limits(), corners=None, fit=True, correction
         at27 = _at_trim_temp(model, corner, codes)
         edges = {temp: model.solve(corner, np.repeat(model.rows([temp]), CODES), codes)["iout"]
                  for temp in EDGE_TEMPS}
-        evaluation.corners[corner] = {"law": at27["iout"], "resistance": at27["resistance"], "at27": at27,
-                                      "edge_laws": edges}
+        evaluation.corners[corner] = {"law": at27["iout"], "at27": at27, "edge_laws": edges}
 
     law = evaluation.corners["tt"]["law"] / evaluation.corners["tt"]["law"][nominal]
     rows = np.arange(model.temps.size)

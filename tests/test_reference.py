@@ -104,13 +104,19 @@ TC_TEMPS      = (0.0, 50.0, 100.0)
 
 
 @pytest.fixture(scope="module")
-def tc_pairs(tmp_path_factory):
-    from meerkat_bias import optimise
-
+def sky130_table(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tc_table")
     grid = tables.default_grid("sky130", corners=["tt"], temps=TC_TEMPS,
                                lengths=[0.15, 1.0, 2.0, 4.0, 8.0, 15.0, 20.0])
-    table = tables.build("sky130", folder / "small.npz", grid=grid, runs=folder / "runs")
+    return tables.build("sky130", folder / "small.npz", grid=grid, runs=folder / "runs")
+
+
+@pytest.fixture(scope="module")
+def tc_pairs(sky130_table, tmp_path_factory):
+    from meerkat_bias import optimise
+
+    folder = tmp_path_factory.mktemp("tc_pairs")
+    table = sky130_table
     data = tomllib.loads(SKY130_SIZING.read_text())
     codes = (0, data["trim"]["nominal_code"], 31)
     predicted = optimise.tc_by_code(table, data, "tt", codes)
@@ -140,3 +146,33 @@ def test_tc_at_three_codes_within_a_factor_of_two(tc_pairs):
 def test_tc_at_code_0_within_a_factor_of_two(tc_pairs):
     codes, predicted, simulated = tc_pairs
     assert 0.5 < predicted[codes[0]] / simulated[codes[0]] < 2.0, (predicted, simulated)
+
+
+# ------------------------------------------------------------------------------
+# Strings of four fingers, SKY130
+# ------------------------------------------------------------------------------
+
+STRING_BIAS = (1.2, 0.9, 0.2)     # gate, drain and source, bulk at 0 V
+
+
+def string_deck(kit, temp):
+    gate, drain, source = STRING_BIAS
+    fingers = [f"X{index} n{index} g n{index + 1} 0 sky130_fd_pr__nfet_01v8 w=0.5 l=15" for index in range(4)]
+    fingers[0] = fingers[0].replace("n0", "d", 1)
+    fingers[-1] = fingers[-1].replace("n4", "s")
+    return "\n".join([
+        "* string of four fingers", *kits.model_lines(kit, "tt"), *fingers,
+        f"Vg g 0 {gate}", f"Vd d 0 {drain}", f"Vs s 0 {source}",
+        ".control", f"option temp={temp:g}", "op", "let id = -i(vd)", "print id", ".endc", ".end", ""])
+
+
+def test_string_of_four_matches_ngspice(sky130_table, tmp_path):
+    # the pair of pairs against ngspice's four fingers, body effect on each
+    kit = kits.get("sky130")
+    result = spice.run(spice.Job("string", string_deck(kit, 50.0), expect=("id",)), tmp_path / "run", kit)
+    name = kit.table_device(kit.drawn["nfet_01v8"], 0.5)
+    string = reference.device(sky130_table, "tt", name, {"w": 0.5, "l": 15.0, "fingers": 1, "series": 4})
+    gate, drain, source = STRING_BIAS
+    row = int(np.flatnonzero(np.isclose(sky130_table.temps, 50.0))[0])
+    predicted = float(string.current(row, gate - source, drain - source, source))
+    assert predicted == pytest.approx(result.figures["id"], rel=0.02)
