@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from meerkat_bias import bench, kits, optimise, schematic, size, spice, tables, trim
-from meerkat_bias.reference import CODES, TRIM_TEMP
+from meerkat_bias.reference import TRIM_TEMP
 
 SEED            = 7
 LOOKUPS         = 20000

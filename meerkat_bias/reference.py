@@ -59,7 +59,7 @@ def device(tables, corner, model, size):
     width = size["w"] * size["fingers"] * size.get("stacks", 1)
     if series in STACKED:
         grid = GRIDS[key]
-        for count in (2, 4)[:STACKED.index(series) + 1]:
+        for count in STACKED[:STACKED.index(series) + 1]:
             if key + (count,) not in GRIDS:
                 GRIDS[key + (count,)] = grid.stacked()
             grid = GRIDS[key + (count,)]

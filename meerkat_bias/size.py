@@ -183,6 +183,12 @@ def _figure_rows(evaluation, simulated, nominal):
     return rows
 
 
+def _trim_margin_cells(figures, limits):
+    return [f"{-limits.reach_pct - figures['reach_low_pct']:.2f} %",
+            f"{figures['reach_high_pct'] - limits.reach_pct:.2f} %",
+            f"{limits.step_pct - figures['step_max_pct']:.3f} %"]
+
+
 def _edge_rows(evaluation, simulated):
     rows = []
     for corner, entry in evaluation.corners.items():
@@ -288,18 +294,10 @@ def report(kit, command, passes, tables_key, limits, choice, drifts, areas=None,
     lines += [*heading(4, "Margins"),
               "The margins of the simulated figures against the specification's limits are "
               "listed below. A negative margin is a miss.", ""]
-    rows = []
-    for corner, sim in simulated.items():
-        rows.append([corner, f"{limits.tc_ppm - sim['tc']:.0f} ppm/C", f"{limits.supply_ua - sim['supply'] * 1e6:.2f} uA",
-                     f"{-limits.reach_pct - sim['trim']['reach_low_pct']:.2f} %",
-                     f"{sim['trim']['reach_high_pct'] - limits.reach_pct:.2f} %",
-                     f"{limits.step_pct - sim['trim']['step_max_pct']:.3f} %"])
-    for corner, sim in simulated.items():
-        for temp, figures in sim["trim_edges"].items():
-            rows.append([f"{corner}, {temp:g} C", "", "",
-                         f"{-limits.reach_pct - figures['reach_low_pct']:.2f} %",
-                         f"{figures['reach_high_pct'] - limits.reach_pct:.2f} %",
-                         f"{limits.step_pct - figures['step_max_pct']:.3f} %"])
+    rows = [[corner, f"{limits.tc_ppm - sim['tc']:.0f} ppm/C", f"{limits.supply_ua - sim['supply'] * 1e6:.2f} uA",
+             *_trim_margin_cells(sim["trim"], limits)] for corner, sim in simulated.items()]
+    rows += [[f"{corner}, {temp:g} C", "", "", *_trim_margin_cells(figures, limits)]
+             for corner, sim in simulated.items() for temp, figures in sim["trim_edges"].items()]
     lines += list_table(["Corner", "TC", "Supply", "Reach low", "Reach high", "Step"], rows)
 
     lines += [*heading(5, "Offsets of ngspice against the tables"),

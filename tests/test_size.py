@@ -176,6 +176,16 @@ def test_edge_rows_give_prediction_and_simulation():
                     ["ff", "100", "-22.00 / -21.50", "24.00 / 23.50", "1.980 / 2.050"]]
 
 
+def test_margin_cells_just_past_each_limit():
+    # reach_low -19.99%, reach_high +19.99%, step 2.001%: every margin a miss
+    cells = size._trim_margin_cells({"reach_low_pct": -19.99, "reach_high_pct": 19.99, "step_max_pct": 2.001},
+                                    optimise.Limits())
+    assert cells == ["-0.01 %", "-0.01 %", "-0.001 %"]
+    cells = size._trim_margin_cells({"reach_low_pct": -20.01, "reach_high_pct": 20.01, "step_max_pct": 1.999},
+                                    optimise.Limits())
+    assert cells == ["0.01 %", "0.01 %", "0.001 %"]
+
+
 # ------------------------------------------------------------------------------
 # Block area section
 # ------------------------------------------------------------------------------
