@@ -116,6 +116,22 @@ def test_sg13g2_layout_has_a_closed_guard_ring(tmp_path):
     assert result.figures["licon_on_ring"] > 0
 
 
+def test_sg13g2_generators_keep_the_kit_files_apart(tmp_path):
+    # two imports of the generator get two temporary folders, each gone at exit
+    probe = ("import sys, tempfile; sys.path.insert(0, 'layout/sg13g2'); import iref; "
+             "print(tempfile.gettempdir())")
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    folders = []
+    for _ in range(2):
+        result = subprocess.run([PYTHON_EXE, "-c", probe], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stderr[-2000:]
+        folders.append(Path(result.stdout.strip().splitlines()[-1]))
+    assert folders[0] != folders[1]
+    assert all(folder.parent == tmp_path and not folder.exists() for folder in folders)
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_sg13g2_open_ring_fault_fails(tmp_path):
     patch = FAULTS / "guard_ring_open_sg13g2.patch"
     assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")

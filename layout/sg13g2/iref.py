@@ -7,8 +7,11 @@
 # one topology.
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +22,13 @@ sys.path.insert(0, str(ROOT))
 
 from meerkat_bias.schematic import instances  # noqa: E402
 from meerkat_bias.sizing import load          # noqa: E402
+
+# The kit's PCell library writes and deletes its preprocessed modules under
+# fixed names in the temporary folder, so two generators that start together
+# remove each other's files. Each run takes a folder of its own.
+PRIVATE_TMP = tempfile.mkdtemp(prefix="sg13g2_pcells_")
+tempfile.tempdir = PRIVATE_TMP
+atexit.register(shutil.rmtree, PRIVATE_TMP, ignore_errors=True)
 
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
