@@ -37,7 +37,7 @@ $(VENV)/installed: pyproject.toml
 IREF_SG    := build/sg13g2/iref
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
-DECKS      := $(foreach name,trim supply loop tc mc startup restart line noise tc_codes joined joined_startup,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
+DECKS      := $(foreach name,trim supply loop tc mc startup restart line noise tc_codes joined joined_startup outage,$(IREF_SKY)/benches/$(name).sp $(IREF_SG)/benches/$(name).sp)
 JOINED_SG  := build/sg13g2/mirrors/benches/joined.sp build/sg13g2/mirrors/benches/joined_startup.sp
 
 netlists: $(IREF_SKY)/meerkat_iref.spice $(IREF_SKY)/trim_law.ctl $(IREF_SKY)/corners.lib \

@@ -14,8 +14,8 @@ from meerkat_bias.bench import BenchError, deck, nodeset, offstate
 
 ROOT    = Path(__file__).resolve().parent.parent
 KITS    = ("sky130", "sg13g2")
-NAMES   = ("trim", "supply", "loop", "tc", "mc", "startup", "restart", "line", "noise", "tc_codes")
-LAWS    = ("tc", "mc", "startup", "restart", "line", "noise", "tc_codes")
+NAMES   = ("trim", "supply", "loop", "tc", "mc", "startup", "restart", "outage", "line", "noise", "tc_codes")
+LAWS    = ("tc", "mc", "startup", "restart", "outage", "line", "noise", "tc_codes")
 CONFIGS = {"sky130": ROOT / "signoff" / "iref_sky130.toml", "sg13g2": ROOT / "signoff" / "iref_sg13g2.toml"}
 COMMON  = ROOT / "benches" / "common"
 SHARED  = {
@@ -26,6 +26,7 @@ SHARED  = {
     "mc":     ["set_code.ctl", "calibrate.ctl", "set_code.ctl"],
     "startup": ["set_code.ctl", "t90.ctl"],
     "restart": ["set_code.ctl", "zero_state.ctl", "t90.ctl"],
+    "outage":  ["set_code.ctl", "t90.ctl"],
     "line":    ["line.ctl"],
     "noise":   ["noise.ctl"],
     "tc_codes": ["tc_codes.ctl"],

@@ -494,10 +494,10 @@ T90        = ("t90_us", "t90_settled")
 RC_SECONDS = 1e-6
 
 
-def run_t90(folder, output, on_ua, window=WINDOW, stop=None, measured="v(o)"):
+def run_t90(folder, output, on_ua, window=WINDOW, stop=None, measured="v(o)", start=0):
     circuit = f"V1 o 0 {output}\nR1 o 0 1k\n"
-    body = [f"let on_ua = {on_ua}", f"let t90_window = {window}",
-            f"tran 10n {stop or window} 0 10n",
+    body = [f"let on_ua = {on_ua}", f"let t90_window = {window}", f"let t90_start = {start}",
+            f"tran 10n {stop or start + window} 0 10n",
             f"let output_ua = {measured}", f".include {COMMON / 't90.ctl'}"]
     return simulate(folder, circuit, body, T90)
 
@@ -532,17 +532,58 @@ def test_t90_by_hand(tmp_path, name):
     assert figures["t90_settled"] == settled
 
 
+# (output, on_ua, start in us, t90_us from the start, settled)
+T90_LATE_CASES = {
+    "band left before the start":    (pwl((0, 1), (2, 0), (4, 1)),           1.0, 5, 0.0,  1),
+    "fall and rise after the start": (pwl((0, 1), (6, 1), (7, 0), (17, 1)), 1.0, 5, 11.0, 1),
+    "rise from before the start":    (pwl((0, 0), (10, 1)),                  1.0, 5, 4.0,  1),
+    "never rises after the start":   (pwl((0, 1), (4, 1), (5, 0)),           1.0, 5, 20.0, 0),
+    "enters as the window ends":     (pwl((0, 1), (4.99, 1), (5, 0), (24.98, 0), (24.99, 1)),
+                                      1.0, 5, 24.98 + 0.9 * 0.01 - 5, 1),
+}
+
+
+@pytest.mark.parametrize("name", list(T90_LATE_CASES))
+def test_t90_from_a_later_start_by_hand(tmp_path, name):
+    output, on_ua, start, t90_us, settled = T90_LATE_CASES[name]
+    figures = run_t90(tmp_path, output, on_ua, start=start * 1e-6)
+    assert figures["t90_us"] == pytest.approx(t90_us, rel=1e-6, abs=1e-9)
+    assert figures["t90_settled"] == settled
+
+
 def test_t90_of_an_rc_charge_is_tau_ln10(tmp_path):
     circuit = "V1 a 0 pwl(0 0 1p 1)\nR1 a o 1k\nC1 o 0 1n\n"
-    body = ["let on_ua = 1", f"let t90_window = {WINDOW}", f"tran 10n {WINDOW} 0 10n",
+    body = ["let on_ua = 1", f"let t90_window = {WINDOW}", "let t90_start = 0", f"tran 10n {WINDOW} 0 10n",
             "let output_ua = v(o)", f".include {COMMON / 't90.ctl'}"]
     figures = simulate(tmp_path, circuit, body, T90)
     assert figures["t90_us"] == pytest.approx(RC_SECONDS * 1e6 * math.log(10), rel=1e-3)
 
 
 def test_t90_transient_shorter_than_the_window_voids_the_run(tmp_path):
-    with pytest.raises(spice.SpiceError, match="does not span 0 to the window"):
+    with pytest.raises(spice.SpiceError, match="does not span 0 to the end of the window"):
         run_t90(tmp_path, pwl((0, 0), (5, 1)), 1.0, stop=WINDOW / 2)
+
+
+def test_t90_window_just_past_the_transient_end_voids_the_run(tmp_path):
+    with pytest.raises(spice.SpiceError, match="does not span 0 to the end of the window"):
+        run_t90(tmp_path, pwl((0, 0), (5, 1)), 1.0, start=5e-6, stop=WINDOW + 4.9e-6)
+
+
+def test_t90_window_ending_on_the_transient_end_runs(tmp_path):
+    assert run_t90(tmp_path, pwl((0, 0), (5, 1)), 1.0, start=5e-6, stop=WINDOW + 5e-6)["t90_settled"] == 1
+
+
+def test_t90_negative_start_voids_the_run(tmp_path):
+    with pytest.raises(spice.SpiceError, match="does not span 0 to the end of the window"):
+        run_t90(tmp_path, pwl((0, 0), (5, 1)), 1.0, start=-1e-6, stop=WINDOW)
+
+
+def test_t90_without_start(tmp_path):
+    circuit = f"V1 o 0 {pwl((0, 0), (5, 1))}\nR1 o 0 1k\n"
+    body = ["let on_ua = 1", f"let t90_window = {WINDOW}", f"tran 10n {WINDOW} 0 10n",
+            "let output_ua = v(o)", f".include {COMMON / 't90.ctl'}"]
+    with pytest.raises(spice.SpiceError, match="t90_start"):
+        simulate(tmp_path, circuit, body, T90)
 
 
 def test_t90_without_output_vector(tmp_path):
@@ -552,7 +593,7 @@ def test_t90_without_output_vector(tmp_path):
 
 def test_t90_without_on_state(tmp_path):
     circuit = f"V1 o 0 {pwl((0, 0), (5, 1))}\nR1 o 0 1k\n"
-    body = [f"let t90_window = {WINDOW}", f"tran 10n {WINDOW} 0 10n",
+    body = [f"let t90_window = {WINDOW}", "let t90_start = 0", f"tran 10n {WINDOW} 0 10n",
             "let output_ua = v(o)", f".include {COMMON / 't90.ctl'}"]
     with pytest.raises(spice.SpiceError, match="on_ua"):
         simulate(tmp_path, circuit, body, T90)

@@ -11,10 +11,11 @@ from test_bench_decks import KITS, ROOT, header
 
 STARTUP = ("t90_ramp_us", "on_ua", "settled", "su_peak_v")
 RESTART = ("t90_zero_us", "on_ua", "settled", "su_peak_v")
+OUTAGE  = ("t90_outage_us", "on_ua", "settled", "bmb_back_v", "d2_back_v", "su_back_v")
 WINDOW  = 200.0
 
 
-def deck_job(kit, deck, expect, tramp=None, edit=None):
+def deck_job(kit, deck, expect, tramp=None, edit=None, outage=None):
     text = (kit.build / "benches" / f"{deck}.sp").read_text().replace("$ROOT", str(ROOT))
     if edit:
         text = edit(text)
@@ -22,12 +23,16 @@ def deck_job(kit, deck, expect, tramp=None, edit=None):
     lines = header(kit, title, "tt")
     if tramp:
         lines.append(f".param tramp={tramp}")
+    if outage:
+        lines.append(f".param outage={outage}")
     return spice.Job(f"{deck}_{kit.name}", "\n".join(lines) + "\n" + body, expect=expect)
 
 
 # t90 from the written waveform, apart from t90.ctl; the deck prints six digits
-def t90_by_hand(times, outputs, on_ua):
+def t90_by_hand(times, outputs, on_ua, start=0.0):
     band = 0.1 * on_ua
+    kept = [(time, value) for time, value in zip(times, outputs) if time >= start]
+    times, outputs = [time - start for time, _ in kept], [value for _, value in kept]
     outside = [abs(value - on_ua) > band for value in outputs]
     if on_ua < 0.5 or outside[-1]:
         return WINDOW
@@ -68,3 +73,46 @@ def test_restart_without_the_zero_state_voids_the_run(tmp_path, kit_name):
 
     with pytest.raises(spice.SpiceError, match="does not start from the zero-current state"):
         spice.run(deck_job(kit, "restart", RESTART, edit=drop_ic), tmp_path / "run", kit=kit.name)
+
+
+# ------------------------------------------------------------------------------
+# Outage deck
+# ------------------------------------------------------------------------------
+# The supply is on for 1 us, falls in 1 us and returns after the outage, so
+# the ramp back starts at 2 us plus the outage.
+
+@pytest.mark.parametrize("kit_name", list(KITS))
+def test_outage_t90_matches_its_waveform(tmp_path, kit_name):
+    kit = KITS[kit_name]
+    result = spice.run(deck_job(kit, "outage", OUTAGE, outage="10u"), tmp_path / "run", kit=kit.name)
+    figures = result.figures
+    times, outputs, supplies = read_wave(result.folder / "outage_wave.txt")
+    start = 12.0
+
+    assert figures["settled"] == 1
+    assert figures["t90_outage_us"] == pytest.approx(t90_by_hand(times, outputs, figures["on_ua"], start),
+                                                     rel=1e-5)
+    assert times[-1] == pytest.approx(start + WINDOW)
+    assert outputs[0] == pytest.approx(figures["on_ua"], rel=1e-3)
+    off = [supply for time, supply in zip(times, supplies) if 2.0 <= time <= start]
+    assert max(off) == pytest.approx(0.0, abs=1e-12)
+    assert supplies[-1] == pytest.approx(supplies[0])
+
+
+@pytest.mark.parametrize("kit_name", list(KITS))
+def test_outage_from_the_off_state_voids_the_run(tmp_path, kit_name):
+    kit = KITS[kit_name]
+
+    def off_start(text):
+        assert text.count("pwl(0 {vdd} {edge} {vdd}") == 1
+        return text.replace("pwl(0 {vdd} {edge} {vdd}", "pwl(0 0 {edge} {vdd}")
+
+    with pytest.raises(spice.SpiceError, match="does not start from the on state"):
+        spice.run(deck_job(kit, "outage", OUTAGE, outage="10u", edit=off_start), tmp_path / "run", kit=kit.name)
+
+
+@pytest.mark.parametrize("kit_name", list(KITS))
+def test_outage_without_its_length_fails(tmp_path, kit_name):
+    kit = KITS[kit_name]
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck_job(kit, "outage", OUTAGE), tmp_path / "run", kit=kit.name)

@@ -54,6 +54,7 @@ set restart_plot = $curplot
 setplot const
 let on_ua      = 0
 let t90_window = 200e-6
+let t90_start  = 0
 setplot $restart_plot
 
 * on state

@@ -68,6 +68,7 @@ set startup_plot = $curplot
 setplot const
 let on_ua      = 0
 let t90_window = 200e-6
+let t90_start  = 0
 setplot $startup_plot
 
 * on state
