@@ -266,9 +266,9 @@ to a 0.25 uA loop with a 1:4 output copy. That design went through the same
 kind of review, by a pass that had no part in it and was given the
 requirements, the specification and sections 1 to 3 of the datasheet with
 the schematic. The review ran plain ngspice on the schematic netlist with
-iout at 0.7 V. Its findings are listed below; none was mended in this cut,
-and each stands on ``signoff/pending`` under ``brief:crossings`` or
-``brief:supply_range``.
+iout at 0.7 V. Its findings and later ones on the same block are listed
+below with their status. Those still open stand on ``signoff/pending`` under
+``brief:crossings`` or ``brief:supply_range``.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,12 @@ and each stands on ``signoff/pending`` under ``brief:crossings`` or
      - low
      - ngspice 45 behaviour; ``.option seed=N`` repeats.
      - kept in mind for the project's own mismatch runs outside signoff.
+   * - C8
+     - Supply off 10 to 30 us, then back: start-up took up to 113 us (ss,
+       100 C), extracted.
+     - high
+     - MSD sensed bmb, whose gates keep the outage's charge.
+     - MSD now senses d2. Own row startup_outage on both kits.
 
 The review found these sound: at 1.8 V every binding row at the five
 corners and at the crossings other than C2 and C3; TC after trim from 3 to

@@ -378,5 +378,5 @@ are listed below; load_b reads as load_a at every corner.
 
 The same run ramps the supply from 0 to 1.8 V in 1 us and in 10 us at 0 C
 and 100 C at the nominal code, and times the tail current's entry into 10%
-of its final value by the t90 rule of the reference's start-up rows: 14.3
-to 32.5 us at every corner, against the reference's own limit of 50 us.
+of its final value by the t90 rule of the reference's start-up rows: 15.6
+to 31.4 us at every corner, against the reference's own limit of 50 us.

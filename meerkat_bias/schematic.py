@@ -278,6 +278,9 @@ DRAWN_COUNTS = {
     "sg13g2": {"m15": (2, 1), "m13": (2, 4)},
 }
 
+# gate of the start-up sense device MSD in each kit's schematic
+START_UP_SENSE = {"sky130": "d2", "sg13g2": "bmb"}
+
 # M13 rows from bma down to bms, and the nets between them
 M13_ROWS = ("XM13A", "XM13B", "XM13C", "XM13D")
 M13_NETS = ("m13s", "m13t", "m13u")
@@ -369,7 +372,7 @@ def instances(sizing):
     # Output and start-up
     rows += _mos("XMPO", "mpo", "ld", "ld", "vdd", "vdd")
     rows += _mos("XMPOUT", "mpout", "iout", "ld", "vdd", "vdd")
-    rows += _mos("XMSD", "msd", "su", "bmb", "vss", "vss")
+    rows += _mos("XMSD", "msd", "su", START_UP_SENSE[sizing.kit], "vss", "vss")
     rows += _mos("XMSU", "msu", "bma", "su", "vss", "vss")
 
     # Resistor and trim

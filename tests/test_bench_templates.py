@@ -20,7 +20,7 @@ CONFIGS = {"sky130": ROOT / "signoff" / "iref_sky130.toml", "sg13g2": ROOT / "si
 COMMON  = ROOT / "benches" / "common"
 SHARED  = {
     "trim":   ["sweep_codes.ctl"],
-    "supply": ["sweep_codes.ctl"],
+    "supply": ["sweep_codes.ctl", "set_code.ctl"],
     "loop":   ["set_code.ctl"],
     "tc":     ["trimmed_tc.ctl"],
     "mc":     ["set_code.ctl", "calibrate.ctl", "set_code.ctl"],

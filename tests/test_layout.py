@@ -84,6 +84,19 @@ def test_generator_draws_the_sizing_ranges(tmp_path, length, units, unit_l):
     assert result.ok, result.lines()
 
 
+# MSD's fingers share their drains in pairs, with the sources on vss outside.
+@pytest.mark.parametrize("fingers, drawn", [(3, False), (2, True)])
+def test_generator_draws_msd_in_pairs_only(tmp_path, fingers, drawn):
+    design = sizing.load(ROOT / "designs/sky130/iref/sizing.toml")
+    devices = {**design.devices, "msd": {**design.devices["msd"], "fingers": fingers}}
+    design = dataclasses.replace(design, devices=devices)
+    if drawn:
+        assert check_guard_ring(build_copy(tmp_path, design=design), kit="sky130").ok
+        return
+    with pytest.raises(AssertionError, match="msd needs an even finger count"):
+        build_copy(tmp_path, design=design)
+
+
 def test_open_ring_fault_fails(tmp_path):
     patch = FAULTS / "guard_ring_open.patch"
     assert patch.read_text().splitlines()[0].lower().startswith("# deliberate test bug")

@@ -116,3 +116,28 @@ def test_outage_without_its_length_fails(tmp_path, kit_name):
     kit = KITS[kit_name]
     with pytest.raises(spice.SpiceError):
         spice.run(deck_job(kit, "outage", OUTAGE), tmp_path / "run", kit=kit.name)
+
+
+# ------------------------------------------------------------------------------
+# Start-up node in the on state
+# ------------------------------------------------------------------------------
+# The supply deck's su_hold_v against one operating point at code 31 set by
+# the trim sources directly, without set_code.ctl.
+
+@pytest.mark.parametrize("kit_name", list(KITS))
+def test_supply_su_hold_matches_an_operating_point(tmp_path, kit_name):
+    kit = KITS[kit_name]
+    figures = spice.run(deck_job(kit, "supply", ("idd_max_ua", "su_hold_v")), tmp_path / "deck", kit=kit.name).figures
+
+    text = (kit.build / "benches" / "supply.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body[:body.index(".control")]
+    for bit in range(5):
+        body = body.replace(f"Vt{bit}  t{bit}   0  0", f"Vt{bit}  t{bit}   0  {{vdd}}")
+    control = [".control", "op", 'echo "su_v = $&v(x1.su)"', ".endc", ".end"]
+    job = spice.Job(f"su_{kit.name}", "\n".join(header(kit, title, "tt")) + "\n" + body + "\n".join(control),
+                    expect=("su_v",))
+    su_v = spice.run(job, tmp_path / "op", kit=kit.name).figures["su_v"]
+
+    assert figures["su_hold_v"] == pytest.approx(su_v, rel=1e-3, abs=1e-6)
+    assert 0 < figures["su_hold_v"] < 0.05

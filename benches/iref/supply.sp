@@ -23,8 +23,15 @@ set num_threads=1
 let supply = @vdd[dc]
 .include $ROOT/benches/common/sweep_codes.ctl
 
+* start-up node at code 31, where I2 is least and MSD holds su the least
+let code = 31
+.include $ROOT/benches/common/set_code.ctl
+op
+let su_hold_v = v(x1.su)
+
 echo "idd_max_ua = $&idd_max_ua"
 echo "idd_worst_code = $&idd_worst_code"
+echo "su_hold_v = $&su_hold_v"
 .endc
 
 .end

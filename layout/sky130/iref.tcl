@@ -321,9 +321,16 @@ proc mn2_rows {} {
     return $rows
 }
 
-proc msd_msu_elements {} {
-    same_finger msd {msu}
-    return [list su [list bmb [size msd.l] msd] vss [list su [size msu.l] msu] bma]
+proc msd_elements {} {
+    if {[size msd.fingers] % 2 != 0} {
+        error "msd needs an even finger count, drains shared in pairs"
+    }
+    set order [lrepeat [expr {[size msd.fingers] / 2}] msd]
+    return [paired_elements $order {msd d2} {msd su} vss]
+}
+
+proc msu_elements {} {
+    return [list vss [list su [size msu.l] msu] bma]
 }
 
 proc msp_elements {} {
@@ -469,18 +476,20 @@ proc i1_row_elements {entry base} {
 # nMOS band
 # ------------------------------------------------------------------------------
 # Five series stacks (M13 M13 M15 M13 M13, M15 at the centroid of M13), then
-# the folded I1 string. The long stacks leave no room beside them, so MN2
-# and MSD/MSU stand as islands left of the I1 rows: the two MN2 rows back to
-# back on the tap between I1 rows 0 and 1, MSD/MSU beside row 3 at the top
-# of the band, under MSP. Each island shares its row's tap and channel, and
-# its tracks cross the I1 rows to the risers.
+# the folded I1 string. The long stacks leave no room beside them, so MN2,
+# MSD and MSU stand as islands left of the I1 rows: the two MN2 rows back to
+# back on the tap between I1 rows 0 and 1, MSD and MSU back to back on the
+# tap between rows 2 and 3 at the top of the band, under MSP. Each island
+# shares its row's tap and channel, and its tracks cross the I1 rows to the
+# risers.
 
 proc nmos_islands {} {
     lassign [mn2_rows] upper lower
     return [dict create \
         0 [dict create elements $upper w [size mn2d.w] nets {d2 lb}] \
         1 [dict create elements $lower w [size mn2d.w] nets {d2 lb}] \
-        3 [dict create elements [msd_msu_elements] w [size msd.w] nets {su bma bmb}]]
+        2 [dict create elements [msd_elements] w [size msd.w] nets {su d2}] \
+        3 [dict create elements [msu_elements] w [size msu.w] nets {su bma}]]
 }
 
 proc island_nets {islands k} {
@@ -909,7 +918,6 @@ proc check_counts {} {
         m15.fingers    1
         mi1.fingers    1
         mi1.stacks     1
-        msd.fingers    1
         msu.fingers    1
         msp.fingers    1
         mip.fingers    1
@@ -930,11 +938,11 @@ proc check_counts {} {
 
 # su carries only MSP's start-up current, and wiring capacitance on it
 # delays the start-up from a slow supply ramp, so its riser stands beside
-# MSD/MSU, right under MSP, and its tracks stay short.
+# MSD and MSU, right under MSP, and its tracks stay short.
 proc start_up_riser_x {} {
     global plan
-    return [expr {$plan(left) + $plan(stack_inset) + [row_width [msd_msu_elements]] +
-        $plan(riser_pitch) / 2.0}]
+    set width [expr {max([row_width [msd_elements]], [row_width [msu_elements]])}]
+    return [expr {$plan(left) + $plan(stack_inset) + $width + $plan(riser_pitch) / 2.0}]
 }
 
 proc risers_draw {quad_cell resistor quad_top} {

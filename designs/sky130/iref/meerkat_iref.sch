@@ -302,7 +302,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2520 70 0 1 {name=l85 lab=su}
-C {lab_pin.sym} 2480 100 0 0 {name=l86 lab=bmb}
+C {lab_pin.sym} 2480 100 0 0 {name=l86 lab=d2}
 C {lab_pin.sym} 2520 130 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2520 100 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=MSU

@@ -12,9 +12,10 @@ measurement at 27 C, brings it to 1 uA. The SKY130 block (1.8 V) has an
 xschem schematic, a Magic layout drawn from source and benches for the
 trim, supply, temperature coefficient, mismatch and start-up rows; its datasheet is
 `doc/iref_sky130.rst` and the review of its plan is `doc/design_review.rst`.
-The SG13G2 block (1.2 V) has the same schematic topology, a layout placed
-from the kit's SG13_dev PCells by a KLayout Python generator and the same
-benches (`doc/iref_sg13g2.rst`). The SKY130 mirror bank `meerkat_mirrors`,
+The SG13G2 block (1.2 V) has the same schematic topology, apart from the
+node that the start-up senses, a layout placed from the kit's SG13_dev
+PCells by a KLayout Python generator and the same benches
+(`doc/iref_sg13g2.rst`). The SKY130 mirror bank `meerkat_mirrors`,
 which copies the reference's 1 uA into a 4 uA tail and two 2 uA loads, is
 sized by the tool and has its schematic, a Magic layout with common-centroid
 unit rows and its benches (`doc/mirrors_sky130.rst`). The SG13G2 bank
@@ -143,12 +144,14 @@ the trim law and the corner library that the testbenches include.
 `make cace-study` compares the two at every corner of both kits and writes
 the tables to `study/KIT/iref/cace_compare.txt`.
 
-Two studies run outside CI, on the extracted layouts. `study/tc/run` gives
+Three studies run outside CI, on the extracted layouts. `study/tc/run` gives
 the box TC at every trim code and over 60 mismatch samples at each corner
 (`study/KIT/iref/tc_codes.txt`, `tc_mismatch.txt`, and the plots
 `doc/tc_codes_KIT.png`). `study/crossings/run` gives the trim, TC and supply
 figures of every MOS corner against every resistor corner at the nominal
 supply and 10% either side (`study/KIT/iref/crossings.txt`).
+`study/outage/run` gives the start-up time after supply outages of 5 us to
+100 us at every corner (`study/KIT/iref/outage.txt`).
 
 Each reference configuration also plants the faults of its datasheet
 (`tests/faults/trim_segment_KIT.patch` and `startup_open_KIT.patch`, and on
